@@ -1,7 +1,7 @@
 * Sources and loads shared by the macro benches: supply, bias, en through a kit
 * inverter and 1k, vmod through 1k a side, vfine through 10k, the driver input,
 * and the seeded start-up current across the tank.
-.param vmod=0 vf=0.9 ten=5n noise_rms=2u
+.param vmod=0 vf=0.9 ten=5n noise_rms=1.1u
 
 vsup vdd 0 {vdd}
 iref vdd ibias 100u
@@ -26,5 +26,7 @@ cwop outp 0 50f
 cwon outn 0 50f
 
 * START-UP CURRENT
-* gaussian, 10 ps steps, seeded through .option seed
-inz tankp tankn trrandom(2 10p 0 {noise_rms} 0)
+* Gaussian, seeded through .option seed. 1.1 uA rms held for 100 ps steps has the
+* 15 pA/rtHz that .noise gives across the tank at tt (noise bench). Finer steps
+* double the run time.
+inz tankp tankn trrandom(2 100p 0 {noise_rms} 0)

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Figures of the macro benches, from the waveforms that each deck writes into SIGNOFF_DIR."""
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np  # noqa: E402
 import wlmeasure as wm  # noqa: E402
 
 HYSTERESIS = 0.05  # V, differential, on the tank
@@ -15,13 +18,13 @@ def tank(data):
 
 
 def startup(folder, vdd):
-    """The deck steps from code 31 to code 0 at 150 ns, once the tank runs."""
+    """The deck steps from code 31 to code 0 at 80 ns, once the tank runs."""
     data = wm.read_wrdata(folder / "startup.dat")
     time, diff = tank(data)
     en_rise = wm.rising_crossings(time, data["v(en)"], vdd / 2, 0.1 * vdd)[0]
 
     ratios = {}
-    for code, (start, stop) in {31: (100e-9, 148e-9), 0: (200e-9, 248e-9)}.items():
+    for code, (start, stop) in {31: (45e-9, 78e-9), 0: (105e-9, 138e-9)}.items():
         carrier = wm.frequency(time, diff, 0.0, HYSTERESIS, start, stop)
         divided = wm.frequency(time, data["v(div4)"], vdd / 2, 0.1 * vdd, start, stop)
         ratios[code] = carrier / divided
@@ -30,12 +33,208 @@ def startup(folder, vdd):
 
     worst = max(ratios.values(), key=lambda ratio: abs(ratio - 4))
     print(f"div_ratio = {worst:.6f}")
-    print(f"swing_v = {wm.peak_swing(time, diff, 100e-9, 148e-9):.6f}")
-    start = wm.settle_time(time, diff, en_rise, 0.9, 100e-9, 148e-9)
+    print(f"swing_v = {wm.peak_swing(time, diff, 45e-9, 78e-9):.6f}")
+    start = wm.settle_time(time, diff, en_rise, 0.9, 45e-9, 78e-9)
+    hold = wm.rising_crossings(time, data["v(enlogic)"], vdd / 2, 0.1 * vdd)[0] - en_rise
     print(f"start_ns = {start * 1e9:.3f}")
+    print(f"reset_hold_ns = {hold * 1e9:.3f}")
+    print(f"hold_margin_ns = {(hold - start) * 1e9:.3f}")
 
 
-BENCHES = {"startup": startup}
+# CODES
+# Slot of code c: code 31 until 70 ns, then code 31 - k from 30 + 40k ns.
+SLOT_END = {31 - k: (70 + 40 * k) * 1e-9 for k in range(32)}
+MEASURE = 14e-9
+
+STRESS_PAIRS = [
+    # cross-coupled pair, gate-source, gate-drain, drain-source
+    ("core_gs", "v(tankn)", "v(xdut.xvco.xcore.tail)"),
+    ("core_gs", "v(tankp)", "v(xdut.xvco.xcore.tail)"),
+    ("core_gd", "v(tankn)", "v(tankp)"),
+    ("core_ds", "v(tankp)", "v(xdut.xvco.xcore.tail)"),
+    ("core_ds", "v(tankn)", "v(xdut.xvco.xcore.tail)"),
+    # tail and enable switch
+    ("tail_ds", "v(xdut.xvco.xcore.taild)", "0"),
+    ("tail_gd", "v(xdut.xvco.xcore.tailgate)", "v(xdut.xvco.xcore.taild)"),
+    ("enable_gs", "v(en)", "v(xdut.xvco.xcore.taild)"),
+    ("enable_gd", "v(en)", "v(xdut.xvco.xcore.tail)"),
+    ("enable_ds", "v(xdut.xvco.xcore.tail)", "v(xdut.xvco.xcore.taild)"),
+    # fixed capacitors and varactors, gate to the joined source, drain and well
+    ("fixed_cap", "v(tankp)", "v(xdut.xvco.xtank.vacc)"),
+    ("fixed_cap", "v(tankn)", "v(xdut.xvco.xtank.vacc)"),
+    ("mod_varactor", "v(xdut.xvco.xtank.modgp)", "v(vmodp)"),
+    ("mod_varactor", "v(vmodn)", "v(xdut.xvco.xtank.modwn)"),
+    ("fine_varactor", "v(xdut.xvco.xtank.finegp)", "v(vfine)"),
+    ("fine_varactor", "v(xdut.xvco.xtank.finegn)", "v(vfine)"),
+    # bank switches, the largest and the smallest bit
+    ("bank_msb_gs", "v(xdut.xvco.xtank.g4)", "v(xdut.xvco.xtank.xu4_0.a)"),
+    ("bank_msb_gd", "v(xdut.xvco.xtank.g4)", "v(xdut.xvco.xtank.xu4_0.b)"),
+    ("bank_msb_ds", "v(xdut.xvco.xtank.xu4_0.a)", "v(xdut.xvco.xtank.xu4_0.b)"),
+    ("bank_lsb_gs", "v(xdut.xvco.xtank.g0)", "v(xdut.xvco.xtank.xu0_0.a)"),
+    ("bank_lsb_gd", "v(xdut.xvco.xtank.g0)", "v(xdut.xvco.xtank.xu0_0.b)"),
+    ("bank_lsb_ds", "v(xdut.xvco.xtank.xu0_0.a)", "v(xdut.xvco.xtank.xu0_0.b)"),
+    # buffer input pair
+    ("buffer_gs", "v(tankp)", "v(xdut.xbuf.tail)"),
+    ("buffer_gs", "v(tankn)", "v(xdut.xbuf.tail)"),
+    ("buffer_gd", "v(tankp)", "v(outn)"),
+    ("buffer_gd", "v(tankn)", "v(outp)"),
+    ("buffer_ds", "v(outn)", "v(xdut.xbuf.tail)"),
+    ("buffer_ds", "v(outp)", "v(xdut.xbuf.tail)"),
+    # first divider, clock and sense devices
+    ("divider_clock_gs", "v(xdut.xdiv1.clkp)", "v(xdut.xdiv1.mt)"),
+    ("divider_clock_gd", "v(xdut.xdiv1.clkp)", "v(xdut.xdiv1.ms)"),
+    ("divider_clock_ds", "v(xdut.xdiv1.ms)", "v(xdut.xdiv1.mt)"),
+    ("divider_sense_ds", "v(xdut.xdiv1.mn)", "v(xdut.xdiv1.ms)"),
+]
+
+
+def codes(folder, vdd):
+    """Frequency, swing and worst device voltage of every code, in the last 14 ns of its slot."""
+    data = wm.read_wrdata(folder / "codes.dat")
+    time, diff = tank(data)
+    carrier, swing = {}, {}
+    for code, end in SLOT_END.items():
+        carrier[code] = wm.frequency(time, diff, 0.0, HYSTERESIS, end - MEASURE, end)
+        swing[code] = wm.peak_swing(time, diff, end - MEASURE, end)
+    steps = [carrier[code] - carrier[code + 1] for code in range(31)]
+
+    print(f"fmax_ghz = {carrier[0] / 1e9:.6f}")
+    print(f"fmin_ghz = {carrier[31] / 1e9:.6f}")
+    print(f"max_step_mhz = {max(steps) / 1e6:.4f}")
+    print(f"min_step_mhz = {min(steps) / 1e6:.4f}")
+    print(f"min_swing_v = {min(swing.values()):.5f}")
+
+    # Stress is taken in the settled window of each code. The code changes themselves
+    # overshoot the rail by about 50 mV for tens of ps at the switch gates, which is
+    # not the stress of every carrier cycle that this figure bounds.
+    data["0"] = 0 * time
+    label, worst = max((wm.worst_pair_voltage(data, STRESS_PAIRS, end - MEASURE, end) for end in SLOT_END.values()),
+                       key=lambda found: found[1])
+    print(f"max_device_v = {worst:.4f}")
+    print(f"worst device pair: {label}")
+    for code in range(32):
+        print(f"code {code:2d}: {carrier[code] / 1e9:.6f} GHz, swing {swing[code]:.4f} V")
+
+
+# CALIBRATION
+REFERENCE_PERIOD = 400e-9
+ARMING_EDGES = 5  # div4 edges from the logic's en to arming, two for the reset synchroniser, two to arm, one spare
+TAIL = 100e-9     # carrier and power are taken over the last 100 ns
+
+
+def calibration(folder, vdd):
+    """Carrier, code and settling time of one calibration, and the supply power after done."""
+    data = wm.read_wrdata(folder / "cal.dat")
+    time, diff = tank(data)
+    target = float(os.environ["SIGNOFF_FTARGET"])
+    half, hysteresis = vdd / 2, 0.1 * vdd
+
+    en_rise = wm.rising_crossings(time, data["v(en)"], half, hysteresis)[0]
+    release = wm.rising_crossings(time, data["v(enlogic)"], half, hysteresis)[0]
+    div4_edges = wm.rising_crossings(time, data["v(div4)"], half, hysteresis, release)
+    if len(div4_edges) < ARMING_EDGES:
+        raise ValueError("div4 does not run after the logic is released")
+    armed = div4_edges[ARMING_EDGES - 1]
+    first_edge = wm.rising_crossings(time, data["v(ref)"], half, hysteresis, armed)[0]
+    done_edges = wm.rising_crossings(time, data["v(done)"], half, hysteresis)
+    if len(done_edges) != 1:
+        raise ValueError(f"done rose {len(done_edges)} times")
+    done = done_edges[0]
+    if time[-1] - done < TAIL:
+        raise ValueError(f"done at {done * 1e9:.1f} ns leaves less than {TAIL * 1e9:.0f} ns to measure")
+
+    code = sum(int(data[f"v(c{bit})"][-1] > half) << bit for bit in range(5))
+    carrier = wm.frequency(time, diff, 0.0, HYSTERESIS, time[-1] - TAIL, time[-1])
+    window = time >= time[-1] - TAIL
+    power = -vdd * float(np.mean(data["i(vsup)"][window]))
+
+    print(f"code = {code}")
+    print(f"carrier_ghz = {carrier / 1e9:.6f}")
+    print(f"carrier_error_mhz = {(carrier - target) / 1e6:.3f}")
+    print(f"settle_us = {((armed - en_rise) + REFERENCE_PERIOD + (done - first_edge)) * 1e6:.4f}")
+    print(f"settle_seen_us = {(done - en_rise) * 1e6:.4f}")
+    print(f"armed_ns = {(armed - en_rise) * 1e9:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+
+
+# PHASE NOISE ESTIMATE
+NOISE_OFFSET = 400e3  # Hz
+TANK_INDUCTANCE = 3e-9  # H, differential
+NOISE_WINDOW = (45e-9, 60e-9)  # s, end of the 60 ns transient
+PRINTED = re.compile(r"\s*(\S+)\s*=\s*(\S+)\s*")
+
+
+def phase_noise_dbc(noise_density, carrier, amplitude, offset=NOISE_OFFSET, inductance=TANK_INDUCTANCE):
+    """Linear time-invariant phase noise of a parallel LC tank, in dBc/Hz.
+
+    noise_density is the differential noise current across the tank (A/rtHz),
+    amplitude the peak differential tank voltage. The differential tank
+    capacitance follows from the carrier and the inductance.
+    """
+    for name, value in {"noise density": noise_density, "carrier": carrier, "amplitude": amplitude,
+                        "offset": offset, "inductance": inductance}.items():
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be positive and finite, not {value}")
+    capacitance = 1 / ((2 * math.pi * carrier) ** 2 * inductance)
+    charge = capacitance * amplitude
+    return 10 * math.log10(noise_density ** 2 / (4 * charge ** 2 * (2 * math.pi * offset) ** 2))
+
+
+def read_printed(path):
+    """Lines 'name = number' that an ngspice print writes into a file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from error
+
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = PRINTED.fullmatch(line)
+        try:
+            value = float(match[2]) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: not a line 'name = number'")
+        found[match[1]] = value
+    if not found:
+        raise ValueError(f"{path}: empty file")
+    return found
+
+
+def noise(folder, vdd):
+    """Estimate only: .noise at the balanced operating point, taken at the transient's carrier and amplitude."""
+    operating = read_printed(folder / "noise_op.txt")
+    for name in ("v(en)", "v(tankp)", "v(tankn)"):
+        if name not in operating:
+            raise ValueError(f"{name} missing from noise_op.txt")
+    if operating["v(en)"] < vdd / 2:
+        raise ValueError(f"en is {operating['v(en)']:.3f} V at the noise operating point, the core is off")
+    if abs(operating["v(tankp)"] - operating["v(tankn)"]) > 0.01:
+        raise ValueError("the noise operating point is not balanced")
+
+    time, diff = tank(wm.read_wrdata(folder / "noise_tran.dat"))
+    carrier = wm.frequency(time, diff, 0.0, HYSTERESIS, *NOISE_WINDOW)
+    amplitude = wm.peak_swing(time, diff, *NOISE_WINDOW)
+
+    spectrum = wm.read_wrdata(folder / "noise_spectrum.dat")
+    if "frequency" not in spectrum or "inoise_spectrum" not in spectrum:
+        raise ValueError("noise_spectrum.dat needs the columns frequency and inoise_spectrum")
+    band = spectrum["frequency"]
+    if not band[0] <= carrier <= band[-1]:
+        raise ValueError(f"carrier {carrier / 1e9:.4f} GHz outside the noise band")
+    density = float(np.interp(carrier, band, spectrum["inoise_spectrum"]))
+
+    print(f"pn_f0_ghz = {carrier / 1e9:.6f}")
+    print(f"pn_amplitude_v = {amplitude:.6f}")
+    print(f"noise_current_pa_rthz = {density * 1e12:.4f}")
+    print(f"pn_400k_dbc = {phase_noise_dbc(density, carrier, amplitude):.3f}")
+
+
+BENCHES = {"startup": startup, "codes": codes, "cal": calibration, "noise": noise}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -2,8 +2,9 @@
 .subckt wl_endelay vdd vss en enlogic
 
 * RC
-* 60k * 1.2 pF = 72 ns; the first inverter trips near vdd/2 after about 50 ns
-xr en slow vss sky130_fd_pr__res_high_po w=0.35 l=70
+* 45k * 1.2 pF = 54 ns; the first inverter trips near vdd/2 after about 35 to 55 ns,
+* which clears the 20 ns start-up of the tank and leaves room in the 2.5 us budget
+xr en slow vss sky130_fd_pr__res_high_po w=0.35 l=52
 xc slow vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * SHAPING

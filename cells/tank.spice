@@ -4,25 +4,27 @@
 * BIAS LADDER
 * vacc = vdd/4 keeps the fixed capacitors accumulated and under 1.98 V across the oxide at peak swing
 * vmid = vdd/2 biases the varactors and the off switches of the bank
+* vlow = 3% of vdd biases the on switches, so their gate-source voltage stays under 1.98 V with ripple
 xrl1 vdd l3 vss sky130_fd_pr__res_high_po w=0.35 l=25   $ four equal legs, about 25 uA
 xrl2 l3 vmid vss sky130_fd_pr__res_high_po w=0.35 l=25
 xrl3 vmid vacc vss sky130_fd_pr__res_high_po w=0.35 l=25
-xrl4 vacc vss vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrl4 vacc vlow vss sky130_fd_pr__res_high_po w=0.35 l=22
+xrl5 vlow vss vss sky130_fd_pr__res_high_po w=0.35 l=3
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcacc vacc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * FIXED CAPACITANCE
 * pfet accumulation capacitors move by under 1% over the corners, MIM moves by 15%
-xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=182 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=182 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=176 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=176 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * MODULATION VARACTORS
 * Opposite orientation, so a differential vmod moves both halves the same way and a common-mode move cancels
 xcmodp tankp modgp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xrmodp modgp vmid vss sky130_fd_pr__res_high_po w=0.35 l=115   $ 100k, far above the coupling reactance
+xrmodp modgp vmid vss sky130_fd_pr__res_high_po w=0.35 l=23   $ 20k, settles a vmod step in 10 ns and loads the tank by 1%
 xvmodp vmodp modgp vmodp vmodp sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcmodn tankn modwn sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xrmodn modwn vmid vss sky130_fd_pr__res_high_po w=0.35 l=115
+xrmodn modwn vmid vss sky130_fd_pr__res_high_po w=0.35 l=23
 xvmodn modwn vmodn modwn modwn sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * FINE VARACTORS
@@ -34,37 +36,37 @@ xrfinen finegn vmid vss sky130_fd_pr__res_high_po w=0.35 l=115
 xvfinen vfine finegn vfine vfine sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * BANK DRIVERS
-* g follows the bit at full rail; sb is 0 for an on unit and vdd/2 for an off one
+* g follows the bit at full rail; sb is vlow for an on unit and vdd/2 for an off one
 xdi4p bb4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi4n bb4 b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg4p g4 bb4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdg4n g4 bb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xds4p sb4 b4 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds4n sb4 b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds4n sb4 b4 vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdi3p bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi3n bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg3p g3 bb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdg3n g3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xds3p sb3 b3 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds3n sb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds3n sb3 b3 vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdi2p bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi2n bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg2p g2 bb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdg2n g2 bb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xds2p sb2 b2 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds2n sb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds2n sb2 b2 vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdi1p bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi1n bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg1p g1 bb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdg1n g1 bb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xds1p sb1 b1 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds1n sb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds1n sb1 b1 vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdi0p bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi0n bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg0p g0 bb0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdg0n g0 bb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xds0p sb0 b0 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds0n sb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds0n sb0 b0 vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BANK
 * one instance per unit, so that each unit draws its own mismatch
@@ -104,8 +106,8 @@ xu4_15 tankp tankn g4 sb4 vss wl_bank_unit
 * BANK UNIT
 * differential 32 fF when on, the MIM in series through the switch
 .subckt wl_bank_unit tankp tankn g sb vss
-xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
+xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=5.88 l=5.88
+xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=5.88 l=5.88
 xsw a g b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
 xra a sb vss sky130_fd_pr__res_high_po w=0.35 l=115   $ 100k, 62 legs in parallel still load the tank by under 2%
 xrb b sb vss sky130_fd_pr__res_high_po w=0.35 l=115

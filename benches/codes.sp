@@ -1,0 +1,46 @@
+wrasse-lock coarse range: all 32 codes at 0.9 V fine voltage, from code 31 down to code 0
+.include ../cells/wrasse_lock.spice
+.include fixture.spice
+.param vdd=1.8 tstep=6p
+
+* CODE SEQUENCE
+* Code 31 until 70 ns, then one code less every 40 ns, so bit i falls first at
+* 30 ns + 40 ns * 2^i. Each code settles for 26 ns, because an off unit's switch
+* nodes recharge through 100k with a time constant near 8 ns.
+vc4 c4 0 pulse({vdd} 0 {30n+40n*16} 100p 100p {40n*16-100p} {80n*16})
+xbuf4 c4 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
+vc3 c3 0 pulse({vdd} 0 {30n+40n*8} 100p 100p {40n*8-100p} {80n*8})
+xbuf3 c3 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+vc2 c2 0 pulse({vdd} 0 {30n+40n*4} 100p 100p {40n*4-100p} {80n*4})
+xbuf2 c2 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+vc1 c1 0 pulse({vdd} 0 {30n+40n*2} 100p 100p {40n*2-100p} {80n*2})
+xbuf1 c1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+vc0 c0 0 pulse({vdd} 0 {30n+40n*1} 100p 100p {40n*1-100p} {80n*1})
+xbuf0 c0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+
+* DIV4 LOAD
+xlogic div4 0 0 vdd vdd div4b sky130_fd_sc_hd__inv_1
+cdiv4b div4b 0 2f
+
+.tran {tstep} 1310n 0 {tstep}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(tankp) v(tankn) v(vdd) v(en) v(vmodp) v(vmodn) v(vfine) v(outp) v(outn)
++ v(xdut.xvco.xcore.tail) v(xdut.xvco.xcore.taild) v(xdut.xvco.xcore.tailgate)
++ v(xdut.xvco.xtank.vacc) v(xdut.xvco.xtank.modgp) v(xdut.xvco.xtank.modwn)
++ v(xdut.xvco.xtank.finegp) v(xdut.xvco.xtank.finegn)
++ v(xdut.xvco.xtank.g4) v(xdut.xvco.xtank.xu4_0.a) v(xdut.xvco.xtank.xu4_0.b)
++ v(xdut.xvco.xtank.g0) v(xdut.xvco.xtank.xu0_0.a) v(xdut.xvco.xtank.xu0_0.b)
++ v(xdut.xbuf.tail) v(xdut.xdiv1.clkp) v(xdut.xdiv1.ms) v(xdut.xdiv1.mt) v(xdut.xdiv1.mn)
+run
+wrdata codes.dat v(tankp) v(tankn) v(vdd) v(en) v(vmodp) v(vmodn) v(vfine) v(outp) v(outn)
++ v(xdut.xvco.xcore.tail) v(xdut.xvco.xcore.taild) v(xdut.xvco.xcore.tailgate)
++ v(xdut.xvco.xtank.vacc) v(xdut.xvco.xtank.modgp) v(xdut.xvco.xtank.modwn)
++ v(xdut.xvco.xtank.finegp) v(xdut.xvco.xtank.finegn)
++ v(xdut.xvco.xtank.g4) v(xdut.xvco.xtank.xu4_0.a) v(xdut.xvco.xtank.xu4_0.b)
++ v(xdut.xvco.xtank.g0) v(xdut.xvco.xtank.xu0_0.a) v(xdut.xvco.xtank.xu0_0.b)
++ v(xdut.xbuf.tail) v(xdut.xdiv1.clkp) v(xdut.xdiv1.ms) v(xdut.xdiv1.mt) v(xdut.xdiv1.mn)
+.endc
+.end

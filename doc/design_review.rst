@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan added three cases (rows 10 to 12). The table keeps each failing case, how it was settled in the design, and the test or run that covers it. A run named here is a bench of ``signoff/wrasse_lock.toml``; "not built yet" means the part that would cover the case is still in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - high
+     - The kit moves a MIM unit by -13.9% (cap low) and +15.2% (cap high), so with the first frequency plan code 31 at ff_hot sits above 1.66 GHz and the code-0 step at ss_cold exceeds 18 MHz.
+     - Bank re-centred (3 nH, code 0 near 1.953 GHz and code 31 near 1.615 GHz at tt). The fixed part of the tank is pfet accumulation capacitance, which moves by under 1% over the corners where MIM and VPP capacitors move by 12 to 22% (checked at 1.8 GHz in ngspice, see doc/notes/fixed-capacitance.md).
+     - ``codes`` at tt, ss_cold and ff_hot (rows range_top, range_bottom, code_step, monotonic); ``make sweep-codes`` recorded in results/sweep-codes.
+   * - 2
+     - high
+     - The swing of an NMOS pair is (2/pi) I Rp, so 2.5 mA gives only 0.40 V at code 31 before switch loss.
+     - Tail of 3.5 mA (140 fingers of the 25 uA reference). The old cap of 0.35 V above vdd is replaced by a device check.
+     - ``codes`` prints min_swing_v (row swing) and max_device_v (row device_voltage) at every corner.
+   * - 3
+     - high
+     - The model row allows 8 MHz, less than one code step, and one count of ref-to-div4 phase flips a code in about a third of runs.
+     - model.carrier_error_mhz is to compare the model's frequency at the transistors' code with the transistors' carrier, and model.code_error keeps the one-code allowance.
+     - Not built yet: the model bench (rows model_code, model_carrier) and the logic bench case one edge from the threshold are pending.
+   * - 4
+     - high
+     - A registered end-state detector behind a flag makes reached mean target + 1 or + 2 edges, so 1.80 GHz can end 31.8 MHz high.
+     - The LFSR start state counts the detector's latency, so reached means exactly target or more div4 cycles in the window.
+     - tests/rtl/tb_wl_cal.sv runs windows of exactly target - 1, target and target + 1 cycles for every target from 2 to 255 (``make unit``).
+   * - 5
+     - medium
+     - A ref already high at arming looks like a rising edge after reset, so window 1 is short and the MSB is cleared at 1.70 GHz.
+     - A window opens only on a low-to-high change of the synchronised ref seen after arming.
+     - tests/rtl/tb_wl_cal.sv (ref high at arming, and en phase swept over one ref period in 16 steps); ``cal`` has ref high at arming at every carrier and corner.
+   * - 6
+     - medium
+     - A DC-coupled clock pair at the tank's common mode is in triode at 1.62 V and -40 C.
+     - Both dividers take their clock through 206 fF MIM capacitors, biased 0.45 V below vdd by a poly resistor carrying one reference finger. A source follower giving vdd less one Vgs was tried and gave only 0.74 V at ss_cold.
+     - ``startup`` at every corner and startup_mismatch at ss_cold, -40 and 85 C; ``cal`` at ss_cold.
+   * - 7
+     - medium
+     - A dead tank leaves the first divider self-oscillating, and its kickback makes zero crossings read div_ratio 4.00.
+     - ``startup`` counts tank cycles from differential crossings with 50 mV of hysteresis, so a dead tank gives no frequency and the run fails.
+     - The measurement's dead-tank test in tests/test_wlmeasure.py. The planted fault that holds the tail off is not built yet (pending).
+   * - 8
+     - medium
+     - Trapezoidal integration lowers an LC frequency by (w h)^2/12, 2.4 MHz at 50 points a cycle.
+     - Every absolute frequency is measured with a fixed 6 ps step (80 points a cycle at 2.08 GHz). ``kmod`` repeats 0 mV at the end.
+     - ``make timestep``: codes and cal at tt with 3 ps, recorded in results/timestep-codes and results/timestep-cal; ``kmod`` prints repeat_khz.
+   * - 9
+     - medium
+     - The CI estimate left out the planted-fault phase.
+     - The faults are not built yet. CI's wall time is recorded in the README at each landing.
+     - README, CI wall time.
+   * - 10
+     - high
+     - The dividers run free while en is low. If the logic arms 16 ns after en and ref rises at 20 ns, window 1 counts a divider still at its own frequency, the MSB is cleared at 1.70 GHz and the carrier ends about 65 MHz high.
+     - wl_endelay holds the logic's en low for about 50 ns after the macro's en, through a kit poly resistor and MIM that do not count div4, and releases it at once when en falls. The tank reaches 90% of its swing about 25 ns after en at tt.
+     - ``cal`` puts the first ref edge 20 ns after en at every carrier and corner; ``startup`` prints hold_margin_ns, the hold less the start-up time (row reset_hold), including the mismatch runs.
+   * - 11
+     - high
+     - Off bank switches with drain and source pulled to vdd see about 2.4 V from gate to drain at ff_hot, and no row fails on it.
+     - Off units are pulled to vdd/2 through 100 kohm by a driver powered from a vdd/2 ladder, and on units to 0 V, so an off switch sees about 1.4 V.
+     - ``codes`` prints max_device_v over gate-source, gate-drain and drain-source of the pair, tail, enable switch, bank switches, fixed capacitors, varactors, buffer pair and first divider; row device_voltage fails above 1.98 V.
+   * - 12
+     - high
+     - Start-up runs only at code 31, so a divider that drops edges above 1.85 GHz at ss and 1.62 V passes every row, and 1.90 GHz then ends 43 MHz high.
+     - ``startup`` steps from code 31 to code 0 once the tank runs and reports the div_ratio farther from 4, in the mismatch runs too.
+     - ``startup`` (rows startup and startup_mismatch).

@@ -1,0 +1,16 @@
+#!/usr/bin/env bash
+# Runs one signoff sim of a bench and keeps its command, output, table and values under a results folder, failures too.
+set -u
+folder=$1
+bench=$2
+shift 2
+mkdir -p "$folder"
+echo "signoff sim signoff/wrasse_lock.toml $bench $*" > "$folder/command.txt"
+status=0
+signoff sim signoff/wrasse_lock.toml "$bench" "$@" > "$folder/output.txt" 2>&1 || status=$?
+echo "exit status $status" >> "$folder/command.txt"
+for file in table.md values.csv; do
+  cp "build/signoff/wrasse_lock.sim.$bench/spec/$file" "$folder/$file" 2>/dev/null || echo "no $file written" >> "$folder/command.txt"
+done
+cat "$folder/output.txt"
+exit $status
