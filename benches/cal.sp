@@ -48,6 +48,5 @@ option numdgt=12
 save v(tankp) v(tankn) v(div4) v(en) v(enlogic) v(ref) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) i(vsup)
 run
 wrdata cal.dat v(tankp) v(tankn) v(div4) v(en) v(enlogic) v(ref) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) i(vsup)
-echo "target_count = $&target"
 .endc
 .end

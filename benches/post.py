@@ -119,6 +119,7 @@ def codes(folder, vdd):
 # CALIBRATION
 REFERENCE_PERIOD = 400e-9
 ARMING_EDGES = 5  # div4 edges from the logic's en to arming, two for the reset synchroniser, two to arm, one spare
+ACCEPT_EDGES = 3  # the logic already takes a ref rise that comes after the third div4 edge
 TAIL = 100e-9     # carrier and power are taken over the last 100 ns
 
 
@@ -135,7 +136,7 @@ def calibration(folder, vdd):
     if len(div4_edges) < ARMING_EDGES:
         raise ValueError("div4 does not run after the logic is released")
     armed = div4_edges[ARMING_EDGES - 1]
-    first_edge = wm.rising_crossings(time, data["v(ref)"], half, hysteresis, armed)[0]
+    first_edge = wm.rising_crossings(time, data["v(ref)"], half, hysteresis, div4_edges[ACCEPT_EDGES - 1])[0]
     done_edges = wm.rising_crossings(time, data["v(done)"], half, hysteresis)
     if len(done_edges) != 1:
         raise ValueError(f"done rose {len(done_edges)} times")
