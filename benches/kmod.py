@@ -204,6 +204,10 @@ def sweep_carriers(setup, code, segments):
         times = crossings(data, segment.start, segment.stop, CYCLES)
         check_level(data, times, segment.level)
         carriers.append(carrier(times))
+        middle = len(times) // 2
+        drift = carrier(times[middle:]) - carrier(times[:middle + 1])
+        print(f"vmod {segment.level * 1e3:+4.0f} mV: {carriers[-1] / 1e9:.6f} GHz, "
+              f"second half of the window {drift / 1e3:+.1f} kHz from the first", flush=True)
     return carriers
 
 
@@ -236,8 +240,6 @@ def main():
     except (BenchError, ValueError) as error:
         sys.exit(f"kmod: {error}")
 
-    for segment, found in zip(segments, carriers):
-        print(f"vmod {segment.level * 1e3:+4.0f} mV: {found / 1e9:.6f} GHz")
     for name, value in figures.items():
         print(f"{name} = {value:.6f}")
     print(f"kmod_code = {code}")

@@ -15,22 +15,22 @@ xcacc vacc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * FIXED CAPACITANCE
 * pfet accumulation capacitors move by under 1% over the corners, MIM moves by 15%
-xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=176 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=176 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=175 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 3.7 pF a side, trimmed for 1.955 GHz at code 0, tt
+xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=175 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * MODULATION VARACTORS
 * Opposite orientation, so a differential vmod moves both halves the same way and a common-mode move cancels
-xcmodp tankp modgp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcmodp tankp modgp sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.45 pF, ten times the varactor, so its own spread hardly reaches the tank
 xrmodp modgp vmid vss sky130_fd_pr__res_high_po w=0.35 l=23   $ 20k, settles a vmod step in 10 ns and loads the tank by 1%
-xvmodp vmodp modgp vmodp vmodp sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvmodp vmodp modgp vmodp vmodp sky130_fd_pr__pfet_01v8 w=4.7 l=0.5 nf=1 m=7 ad=1.363 as=1.363 pd=9.98 ps=9.98   $ 33 um, about 5 MHz/V at 1.8 GHz; 20 um gave 3.1
 xcmodn tankn modwn sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xrmodn modwn vmid vss sky130_fd_pr__res_high_po w=0.35 l=23
-xvmodn modwn vmodn modwn modwn sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvmodn modwn vmodn modwn modwn sky130_fd_pr__pfet_01v8 w=4.7 l=0.5 nf=1 m=7 ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * FINE VARACTORS
-xcfinep tankp finegp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfinep tankp finegp sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF coupling
 xrfinep finegp vmid vss sky130_fd_pr__res_high_po w=0.35 l=115
-xvfinep vfine finegp vfine vfine sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvfinep vfine finegp vfine vfine sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 100 um, biased at Vgw = 0, the foot of accumulation
 xcfinen tankn finegn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrfinen finegn vmid vss sky130_fd_pr__res_high_po w=0.35 l=115
 xvfinen vfine finegn vfine vfine sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -106,9 +106,9 @@ xu4_15 tankp tankn g4 sb4 vss wl_bank_unit
 * BANK UNIT
 * differential 32 fF when on, the MIM in series through the switch
 .subckt wl_bank_unit tankp tankn g sb vss
-xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=5.88 l=5.88
+xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=5.88 l=5.88   $ about 70 fF, trimmed for 1.615 GHz at code 31, tt
 xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=5.88 l=5.88
-xsw a g b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
+xsw a g b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16   $ about 100 ohm on, Q of the unit near 25; its junctions set the off capacitance
 xra a sb vss sky130_fd_pr__res_high_po w=0.35 l=115   $ 100k, 62 legs in parallel still load the tank by under 2%
 xrb b sb vss sky130_fd_pr__res_high_po w=0.35 l=115
 .ends wl_bank_unit
