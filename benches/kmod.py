@@ -17,6 +17,7 @@ STEP = 6e-12  # s, tran tmax, over 80 points a carrier cycle
 HYSTERESIS = 0.05  # V, differential, on the tank
 RUNNING = 30e-9  # s, the tank runs from here
 TRIAL_STOP = 45e-9
+SWEEP_START = 150e-9  # s, the varactor bias nodes (20k) have settled after start-up from here
 TRIAL_CYCLES = 20
 LEVELS = (0.0, -0.070, -0.035, 0.0, 0.035, 0.070, 0.0)  # V, differential vmod in order
 SWEEP = slice(1, 6)  # -70 to 70 mV
@@ -70,7 +71,7 @@ def schedule(carrier, levels=LEVELS):
     """One segment per level: the step, then SETTLE, then a window of at least CYCLES periods."""
     length = MARGIN * CYCLES / carrier
     segments = []
-    time = RUNNING
+    time = SWEEP_START
     for level in levels:
         start = time + SETTLE
         segments.append(Segment(level, time, start, start + length))

@@ -22,17 +22,25 @@ xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=175 ad=1.45 a
 * Opposite orientation, so a differential vmod moves both halves the same way and a common-mode move cancels
 xcmodp tankp modgp sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.45 pF, ten times the varactor, so its own spread hardly reaches the tank
 xrmodp modgp vmid vss sky130_fd_pr__res_high_po w=0.35 l=23   $ 20k, settles a vmod step in 10 ns and loads the tank by 1%
-xvmodp vmodp modgp vmodp vmodp sky130_fd_pr__pfet_01v8 w=4.7 l=0.5 nf=1 m=7 ad=1.363 as=1.363 pd=9.98 ps=9.98   $ 33 um, about 5 MHz/V at 1.8 GHz; 20 um gave 3.1
+xvmodp vmodp modgp vmodp vmodp sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 m=6 ad=1.305 as=1.305 pd=9.58 ps=9.58   $ 27 um; 33 um gave 5.2 MHz/V at 1.70 GHz and 7.5 at 1.90 GHz, tt
 xcmodn tankn modwn sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xrmodn modwn vmid vss sky130_fd_pr__res_high_po w=0.35 l=23
-xvmodn modwn vmodn modwn modwn sky130_fd_pr__pfet_01v8 w=4.7 l=0.5 nf=1 m=7 ad=1.363 as=1.363 pd=9.98 ps=9.98
+xvmodn modwn vmodn modwn modwn sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 m=6 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+* CONTROL DECOUPLING
+* The control side of each varactor needs an RF ground on chip. Fed only through
+* the 1k of the pin, vmodp carried 0.25 V of carrier and the gain did not grow
+* with the varactor.
+xdmodp vmodp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF, 50 ohm at 1.8 GHz
+xdmodn vmodn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdfine vfine vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * FINE VARACTORS
 xcfinep tankp finegp sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF coupling
-xrfinep finegp vmid vss sky130_fd_pr__res_high_po w=0.35 l=115
+xrfinep finegp vmid vss sky130_fd_pr__res_high_po w=0.35 l=23   $ 20k, so the bias settles in 120 ns after start-up
 xvfinep vfine finegp vfine vfine sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 100 um, biased at Vgw = 0, the foot of accumulation
 xcfinen tankn finegn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrfinen finegn vmid vss sky130_fd_pr__res_high_po w=0.35 l=115
+xrfinen finegn vmid vss sky130_fd_pr__res_high_po w=0.35 l=23
 xvfinen vfine finegn vfine vfine sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * BANK DRIVERS

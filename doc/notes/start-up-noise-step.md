@@ -1,0 +1,5 @@
+# Seeded start-up current slowed every transient
+
+The start-up current across the tank was first a gaussian trrandom source with 10 ps steps. Each step is a breakpoint for ngspice, so the time step was cut at every one of them and a 60 ns run of the macro took twice as long as with a single current kick (168 s against 83 s, both under the same load).
+
+Fix: 100 ps steps, with the rms scaled from the density that .noise gives across the tank at tt (15 pA/rtHz from the noise bench, 1.1 uA rms held for 100 ps). The gaussian source stays, because a kick or an .ic would start every run in the same way.
