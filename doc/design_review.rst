@@ -60,12 +60,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 10
      - high
      - The dividers run free while en is low. If the logic arms 16 ns after en and ref rises at 20 ns, window 1 counts a divider still at its own frequency, the MSB is cleared at 1.70 GHz and the carrier ends about 65 MHz high.
-     - wl_endelay holds the logic's en low for about 50 ns after the macro's en, through a kit poly resistor and MIM that do not count div4, and releases it at once when en falls. The tank reaches 90% of its swing about 25 ns after en at tt.
+     - wl_endelay holds the logic's en low for 35 to 55 ns after the macro's en, through a kit poly resistor and MIM that do not count div4, and releases it at once when en falls. The tank reaches 90% of its swing about 20 ns after en.
      - ``cal`` puts the first ref edge 20 ns after en at every carrier and corner; ``startup`` prints hold_margin_ns, the hold less the start-up time (row reset_hold), including the mismatch runs.
    * - 11
      - high
      - Off bank switches with drain and source pulled to vdd see about 2.4 V from gate to drain at ff_hot, and no row fails on it.
-     - Off units are pulled to vdd/2 through 100 kohm by a driver powered from a vdd/2 ladder, and on units to 0 V, so an off switch sees about 1.4 V.
+     - Off units are pulled to vdd/2 through 100 kohm by a driver powered from the vdd/2 tap of a ladder, and on units to a 3% tap, so an off switch sees about 1.4 V by hand and an on switch stays under 1.98 V with ripple. In the codes bench at ff_hot the worst pair is a fixed capacitor at 1.972 V, so every bank switch stays below that.
      - ``codes`` prints max_device_v over gate-source, gate-drain and drain-source of the pair, tail, enable switch, bank switches, fixed capacitors, varactors, buffer pair and first divider; row device_voltage fails above 1.98 V.
    * - 12
      - high

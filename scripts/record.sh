@@ -13,5 +13,8 @@ echo "exit status $status" >> "$folder/command.txt"
 for file in table.md values.csv; do
   cp "$out/spec/$file" "$folder/$file" 2>/dev/null || echo "no $file written" >> "$folder/command.txt"
 done
+for log in "$out"/spec/"$bench"/*/post.log; do
+  [ -f "$log" ] && cp "$log" "$folder/post-$(basename "$(dirname "$log")").log"
+done
 cat "$folder/output.txt"
 exit $status

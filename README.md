@@ -27,7 +27,31 @@ An NMOS cross-coupled pair drives a tank made of a lumped 3 nH differential indu
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), simulated in ngspice 45 with the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless the row says otherwise, figures come from `.ci/run` (`make test`, whole `signoff run`) in a clean clone of commit 65977ef; the codes figures come from `make sweep-codes` on the same design (results/sweep-codes).
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| carrier error at 1.70 / 1.80 / 1.90 GHz | within 30 MHz | -2.0 / -6.4 / +7.2 MHz (codes 22, 13, 4) | 1.80 GHz: -1.4 MHz (code 10) | 1.80 GHz: -1.2 MHz (code 15) |
+| settling time, worst reference phase | at most 2.5 us | 2.466 / 2.466 / 2.465 us | 2.476 us | 2.457 us |
+| power after calibration, 1.80 GHz | at most 25 mW at tt | 17.9 mW (17.9 and 17.9 at 1.70 and 1.90 GHz) | 15.5 mW, not judged | 20.4 mW, not judged |
+| code 0 (range top) | at least 1.94 GHz | 1.9594 GHz | 1.9461 GHz | 1.9692 GHz |
+| code 31 (range bottom) | at most 1.66 GHz | 1.6156 GHz | 1.5720 GHz | 1.6569 GHz |
+| largest step between codes | at most 20 MHz | 14.95 MHz | 16.38 MHz | 13.18 MHz |
+| smallest fall between codes | above 0 | 8.64 MHz | 8.98 MHz | 7.58 MHz |
+| swing, lowest over the codes | at least 0.4 V peak | 0.497 V | 0.452 V | 0.528 V |
+| device voltage on the tank swing (project row) | at most 1.98 V | 1.777 V | 1.595 V | 1.972 V (fixed capacitor, code 0) |
+| modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | 4.57 / 5.53 / 6.60 MHz/V | KMOD_SS | KMOD_FF |
+| modulation nonlinearity | at most 5% | 1.67 / 1.83 / 1.16% | KLIN_SS | KLIN_FF |
+| divide ratio, code 31 and code 0 (worse one) | 3.96 to 4.04 | 3.99996 | 3.99998 | 4.00004 |
+| divide ratio, 20 mismatch samples at 1.62 V, -40 and 85 C | 3.96 to 4.04 | | 3.9996 to 4.0029 over the 40 runs | |
+| logic held until the tank runs (project row) | margin at least 0 ns | 23.3 ns | 32.4 ns (14.7 ns least over the 40 mismatch runs) | 16.0 ns |
+| phase noise at 400 kHz, estimate from .noise (stretch) | at most -107 dBc/Hz | -114.8 dBc/Hz | -115.4 dBc/Hz | -114.2 dBc/Hz |
+| model against transistors | 1 code, 8 MHz | not built yet | | |
+| logic bench, reset test, flow timing | 0 failures, slack at least 0 | not built yet | | |
+
+The plan's frequency budget held within a few MHz: it gave code 0 at 1.953, 1.943 and 1.963 GHz and code 31 at 1.615, 1.572 and 1.657 GHz at tt, ss_cold and ff_hot, and the code-0 step at ss_cold as 16.3 MHz. The tightest margins are range_bottom at ff_hot (3.1 MHz), range_top at ss_cold (6.1 MHz) and the device voltage at ff_hot (8 mV). With the time step halved (3 ps), the carrier moved by TIMESTEP (results/timestep-codes and results/timestep-cal).
+
+What is open is listed in `signoff/pending`, which CI prints: the model, the logic bench and flow, the drawn core, the planted faults and the datasheet are not built yet. CI took CI_WALL on this 8-core machine, against an aim of 30 minutes; the five calibration runs (about 30 CPU minutes each) and nine modulation runs (about 15 each) set it.
 
 ## Using it
 

@@ -1,7 +1,29 @@
-# Modulation gain at the bottom of its window
+# Modulation gain outside 3 to 8 MHz/V at the corners
 
-The first modulation pair had four 5 um fingers a side. At tt the kmod bench measured 3.10 MHz/V at 1.80 GHz (code 12) and 2.33 MHz/V at 1.70 GHz (code 21), under the 3 MHz/V of the kmod_gain row. A scratch run with twice the varactor gave no more gain (2.57 against 2.19 MHz/V at code 21, two-point sweeps).
+The kmod_gain row is not met yet. Three attempts are recorded here.
 
-Cause: the control side of each varactor had no RF ground on chip. vmodp and vmodn were fed only through the 1 kohm of the pins, so they carried about 0.25 V peak-to-peak of carrier, and a larger varactor only pushed more carrier onto its own control node. The fine varactors had the same weakness on vfine, and their 100 kohm bias let the tank drift for several hundred ns after start-up, which showed as a repeat error of -70 to +28 kHz at 0 mV.
+## Attempt 1: four 5 um fingers a side, no decoupling
 
-Fix: 1.8 pF MIM decoupling on vmodp, vmodn and vfine inside wl_tank, seven 4.7 um fingers a side for the modulation pair, and 20 kohm in place of 100 kohm on the fine-varactor bias. The kmod sweep starts 150 ns after en, once the bias nodes have settled.
+At tt the kmod bench measured 3.10 MHz/V at 1.80 GHz (code 12) and 2.33 MHz/V at 1.70 GHz (code 21). A scratch run with twice the varactor gave no more gain (2.57 against 2.19 MHz/V at code 21, two-point sweeps).
+
+Cause: the control side of each varactor had no RF ground on chip. vmodp and vmodn were fed only through the 1 kohm of the pins, so they carried about 0.25 V peak-to-peak of carrier, and a larger varactor only pushed more carrier onto its own control node. The fine varactors had the same weakness on vfine, and their 100 kohm bias let the tank drift for several hundred ns after start-up.
+
+## Attempt 2: decoupling, 27 um a side
+
+1.8 pF MIM decoupling on vmodp, vmodn and vfine inside wl_tank, six 4.5 um fingers a side (33 um had given 5.2 and 7.5 MHz/V at 1.70 and 1.90 GHz at tt), 20 kohm in place of 100 kohm on the fine-varactor bias, and the kmod sweep started 150 ns after en. The signoff run of commit 65977ef gave:
+
+| Corner | 1.70 GHz | 1.80 GHz | 1.90 GHz |
+|---|---|---|---|
+| tt | 4.57 | 5.53 | 6.60 |
+| ss_cold | 6.76 | 7.73 | 8.45 |
+| ff_hot | 2.83 | 3.47 | 4.10 |
+
+Nonlinearity stays between 0.37 and 2.0%. The gain moves by a factor of 2.06 from ff_hot to ss_cold at one carrier, and the cube law adds 1.40 from 1.70 to 1.90 GHz, while the row allows 8/3 = 2.67 in all. No size of this varactor fits.
+
+## Attempt 3: bias from the common mode of vmod
+
+The tank side of the pair was biased from vmid = vdd/2, while vmod sits at 0.9 V, so the varactors' bias moved by 90 mV between 1.62 and 1.98 V. Biasing the tank side from the common mode of vmodp and vmodn (100 kohm from each pin, decoupled) holds both at Vgw = -vmod/2 at every supply. It made the spread worse: 8.79 MHz/V at ss_cold, 1.90 GHz, and 2.67 at ff_hot, 1.70 GHz (`signoff sim signoff/wrasse_lock.toml kmod --corner C --samples 0 --at ftarget=F`). The supply shift had been partly cancelling the process and temperature shift of the C-V curve, so attempt 2's design is kept.
+
+## Next
+
+The gain needs a varactor bias that follows the C-V curve over process and temperature, for example from a replica varactor, or an operating point deeper in accumulation where the slope changes less. Both change the tank and are left to the next round.
