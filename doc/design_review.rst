@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - Trapezoidal integration lowers an LC frequency by (w h)^2/12, 2.4 MHz at 50 points a cycle.
      - Every absolute frequency is measured with a fixed 6 ps step (80 points a cycle at 2.08 GHz). ``kmod`` repeats 0 mV at the end.
-     - ``make timestep``: codes and cal at tt with 3 ps, recorded in results/timestep-codes and results/timestep-cal; ``kmod`` prints repeat_khz.
+     - ``make timestep``: codes at tt with 3 ps moved every code by 0.61 MHz at most (results/timestep-codes). The cal run at 3 ps aborted before the search ended (results/timestep-cal) and is pending. ``kmod`` prints repeat_khz, which is 6 to 43 kHz, not the 5 kHz planned (pending).
    * - 9
      - medium
      - The CI estimate left out the planted-fault phase.

@@ -27,7 +27,7 @@ An NMOS cross-coupled pair drives a tank made of a lumped 3 nH differential indu
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), simulated in ngspice 45 with the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless the row says otherwise, figures come from `.ci/run` (`make test`, whole `signoff run`) in a clean clone of commit 65977ef; the codes figures come from `make sweep-codes` on the same design (results/sweep-codes).
+Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), simulated in ngspice 45 with the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless the row says otherwise, figures come from `.ci/run` (`make test`, whole `signoff run`) in a clean clone of commit 65977ef, whose circuits are the ones committed now. The codes figures come from `make sweep-codes` on the same design (results/sweep-codes), because that CI run's codes bench at tt ran past its 30 minute time-out under the load of other simulations on the machine (it now has 60).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -40,8 +40,8 @@ Every figure below is from the schematic with estimated wire loads (no layout is
 | smallest fall between codes | above 0 | 8.64 MHz | 8.98 MHz | 7.58 MHz |
 | swing, lowest over the codes | at least 0.4 V peak | 0.497 V | 0.452 V | 0.528 V |
 | device voltage on the tank swing (project row) | at most 1.98 V | 1.777 V | 1.595 V | 1.972 V (fixed capacitor, code 0) |
-| modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | 4.57 / 5.53 / 6.60 MHz/V | KMOD_SS | KMOD_FF |
-| modulation nonlinearity | at most 5% | 1.67 / 1.83 / 1.16% | KLIN_SS | KLIN_FF |
+| modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | 4.57 / 5.53 / 6.60 MHz/V | 6.76 / 7.73 / 8.45 MHz/V (missed at 1.90 GHz) | 2.83 / 3.47 / 4.10 MHz/V (missed at 1.70 GHz) |
+| modulation nonlinearity | at most 5% | 1.67 / 1.83 / 1.16% | 0.51 / 0.46 / 0.37% | 1.98 / 2.00 / 1.98% |
 | divide ratio, code 31 and code 0 (worse one) | 3.96 to 4.04 | 3.99996 | 3.99998 | 4.00004 |
 | divide ratio, 20 mismatch samples at 1.62 V, -40 and 85 C | 3.96 to 4.04 | | 3.9996 to 4.0029 over the 40 runs | |
 | logic held until the tank runs (project row) | margin at least 0 ns | 23.3 ns | 32.4 ns (14.7 ns least over the 40 mismatch runs) | 16.0 ns |
@@ -49,9 +49,9 @@ Every figure below is from the schematic with estimated wire loads (no layout is
 | model against transistors | 1 code, 8 MHz | not built yet | | |
 | logic bench, reset test, flow timing | 0 failures, slack at least 0 | not built yet | | |
 
-The plan's frequency budget held within a few MHz: it gave code 0 at 1.953, 1.943 and 1.963 GHz and code 31 at 1.615, 1.572 and 1.657 GHz at tt, ss_cold and ff_hot, and the code-0 step at ss_cold as 16.3 MHz. The tightest margins are range_bottom at ff_hot (3.1 MHz), range_top at ss_cold (6.1 MHz) and the device voltage at ff_hot (8 mV). With the time step halved (3 ps), the carrier moved by TIMESTEP (results/timestep-codes and results/timestep-cal).
+The plan's frequency budget held within a few MHz: it gave code 0 at 1.953, 1.943 and 1.963 GHz and code 31 at 1.615, 1.572 and 1.657 GHz at tt, ss_cold and ff_hot, and the code-0 step at ss_cold as 16.3 MHz. The tightest margins are range_bottom at ff_hot (3.1 MHz), range_top at ss_cold (6.1 MHz) and the device voltage at ff_hot (8 mV). With the time step halved to 3 ps, the frequency of every code at tt moved by 0.61 MHz at most (results/timestep-codes, compared by scripts/compare_codes.py). The cal run at 3 ps aborted at 2.025 us with a time step too small, before the search ended, so the carrier's move under a halved step is not shown yet (results/timestep-cal, listed in `signoff/pending`).
 
-What is open is listed in `signoff/pending`, which CI prints: the model, the logic bench and flow, the drawn core, the planted faults and the datasheet are not built yet. CI took CI_WALL on this 8-core machine, against an aim of 30 minutes; the five calibration runs (about 30 CPU minutes each) and nine modulation runs (about 15 each) set it.
+The modulation gain misses its window at two of the nine points. Its C-V slope moves by a factor of 2 from ss_cold to ff_hot, and three attempts at it are kept in doc/notes. It is the one unmet row, and it stands in `signoff/pending`, which CI prints, together with the parts that are not built yet: the model, the logic bench and flow, the drawn core, the planted faults and the datasheet. The last complete `.ci/run` (commit 65977ef) took about 76 minutes on this 8-core machine while five other simulations shared it, against an aim of 30 minutes. The five calibration runs (about 30 CPU minutes each) and the nine modulation runs (about 15 each) set it.
 
 ## Using it
 
