@@ -51,7 +51,7 @@ Every figure below is from the schematic with estimated wire loads (no layout is
 
 The plan's frequency budget held within a few MHz: it gave code 0 at 1.953, 1.943 and 1.963 GHz and code 31 at 1.615, 1.572 and 1.657 GHz at tt, ss_cold and ff_hot, and the code-0 step at ss_cold as 16.3 MHz. The tightest margins are range_bottom at ff_hot (3.1 MHz), range_top at ss_cold (6.1 MHz) and the device voltage at ff_hot (8 mV). With the time step halved to 3 ps, the frequency of every code at tt moved by 0.61 MHz at most (results/timestep-codes, compared by scripts/compare_codes.py). The cal run at 3 ps aborted at 2.025 us with a time step too small, before the search ended, so the carrier's move under a halved step is not shown yet (results/timestep-cal, listed in `signoff/pending`).
 
-The modulation gain misses its window at two of the nine points. Its C-V slope moves by a factor of 2 from ss_cold to ff_hot, and three attempts at it are kept in doc/notes. It is the one unmet row, and it stands in `signoff/pending`, which CI prints, together with the parts that are not built yet: the model, the logic bench and flow, the drawn core, the planted faults and the datasheet. The last complete `.ci/run` (commit 65977ef) took about 76 minutes on this 8-core machine while five other simulations shared it, against an aim of 30 minutes. The five calibration runs (about 30 CPU minutes each) and the nine modulation runs (about 15 each) set it.
+The modulation gain misses its window at two of the nine points. Its C-V slope moves by a factor of 2 from ss_cold to ff_hot, and three attempts at it are kept in doc/notes. It is the one unmet row, and it stands in `signoff/pending`, which CI prints, together with the parts that are not built yet: the model, the logic bench and flow, the drawn core, the planted faults and the datasheet. `.ci/run` in a clean clone of commit a1d9bd4, with an empty HOME, ended SIGNOFF OPEN and took 2891 s (48 minutes) on this 8-core machine, against an aim of 30 minutes. Its figures equal those above, the codes rows included. The five calibration runs (about 30 CPU minutes each) and the nine modulation runs (about 15 each) set it.
 
 ## Using it
 
