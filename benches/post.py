@@ -17,14 +17,17 @@ def tank(data):
     return data["time"], data["v(tankp)"] - data["v(tankn)"]
 
 
+STARTUP_WINDOWS = {31: (45e-9, 78e-9), 0: (105e-9, 138e-9)}  # the deck steps from code 31 to code 0 at 80 ns
+
+
 def startup(folder, vdd):
-    """The deck steps from code 31 to code 0 at 80 ns, once the tank runs."""
+    """Divide ratio at code 31 and code 0, swing and start-up time at code 31, and the reset hold."""
     data = wm.read_wrdata(folder / "startup.dat")
     time, diff = tank(data)
     en_rise = wm.rising_crossings(time, data["v(en)"], vdd / 2, 0.1 * vdd)[0]
 
     ratios = {}
-    for code, (start, stop) in {31: (45e-9, 78e-9), 0: (105e-9, 138e-9)}.items():
+    for code, (start, stop) in STARTUP_WINDOWS.items():
         carrier = wm.frequency(time, diff, 0.0, HYSTERESIS, start, stop)
         divided = wm.frequency(time, data["v(div4)"], vdd / 2, 0.1 * vdd, start, stop)
         ratios[code] = carrier / divided
@@ -33,8 +36,8 @@ def startup(folder, vdd):
 
     worst = max(ratios.values(), key=lambda ratio: abs(ratio - 4))
     print(f"div_ratio = {worst:.6f}")
-    print(f"swing_v = {wm.peak_swing(time, diff, 45e-9, 78e-9):.6f}")
-    start = wm.settle_time(time, diff, en_rise, 0.9, 45e-9, 78e-9)
+    print(f"swing_v = {wm.peak_swing(time, diff, *STARTUP_WINDOWS[31]):.6f}")
+    start = wm.settle_time(time, diff, en_rise, 0.9, *STARTUP_WINDOWS[31])
     hold = wm.rising_crossings(time, data["v(enlogic)"], vdd / 2, 0.1 * vdd)[0] - en_rise
     print(f"start_ns = {start * 1e9:.3f}")
     print(f"reset_hold_ns = {hold * 1e9:.3f}")
