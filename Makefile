@@ -5,6 +5,10 @@ SEEDS ?= 20
 VDD ?= 1.62
 PYTHON ?= python3
 
+# a failed sim must fail make, though its output goes through tee
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 include mk/rtl.mk
 
 .PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check
