@@ -119,6 +119,44 @@ def codes(folder, vdd):
         print(f"code {code:2d}: {carrier[code] / 1e9:.6f} GHz, swing {swing[code]:.4f} V")
 
 
+# RANGE ENDS
+RANGE_WINDOW = (70e-9, 100e-9)  # s, the tank and the varactor bias have settled
+
+
+def range_ends(folder, vdd):
+    """Frequency and swing of code 31 and code 0, each held from its own operating point."""
+    carrier, swing = {}, {}
+    for code in (31, 0):
+        time, diff = tank(wm.read_wrdata(folder / f"range{code}.dat"))
+        carrier[code] = wm.frequency(time, diff, 0.0, HYSTERESIS, *RANGE_WINDOW)
+        swing[code] = wm.peak_swing(time, diff, *RANGE_WINDOW)
+        print(f"code {code:2d}: {carrier[code] / 1e9:.6f} GHz, swing {swing[code]:.4f} V")
+    print(f"fmax_ghz = {carrier[0] / 1e9:.6f}")
+    print(f"fmin_ghz = {carrier[31] / 1e9:.6f}")
+    print(f"min_swing_v = {min(swing.values()):.5f}")
+
+
+# CODE CHANGES
+CODE_CHANGES = {"31 to 0": 80e-9, "0 to 31": 480e-9}  # s, each code is then held for 400 ns
+SETTLE_AFTER = 100e-9
+SETTLE_WINDOW = 30e-9
+
+
+def code_settling(folder, vdd):
+    """Carrier 100 ns after each code change against the same code near the end of its hold."""
+    time, diff = tank(wm.read_wrdata(folder / "codestep.dat"))
+    worst = 0.0
+    for name, change in CODE_CHANGES.items():
+        early_start = change + SETTLE_AFTER
+        late_end = change + 400e-9
+        early = wm.frequency(time, diff, 0.0, HYSTERESIS, early_start, early_start + SETTLE_WINDOW)
+        late = wm.frequency(time, diff, 0.0, HYSTERESIS, late_end - SETTLE_WINDOW, late_end)
+        moved = (late - early) / 1e6
+        print(f"code {name}: {early / 1e9:.6f} GHz after 100 ns, {late / 1e9:.6f} GHz after 370 ns, {moved:+.3f} MHz")
+        worst = max(worst, abs(moved))
+    print(f"settle_mhz = {worst:.4f}")
+
+
 # CALIBRATION
 REFERENCE_PERIOD = 400e-9
 ARMING_EDGES = 5  # div4 edges from the logic's en to arming, two for the reset synchroniser, two to arm, one spare
@@ -238,7 +276,7 @@ def noise(folder, vdd):
     print(f"pn_400k_dbc = {phase_noise_dbc(density, carrier, amplitude):.3f}")
 
 
-BENCHES = {"startup": startup, "codes": codes, "cal": calibration, "noise": noise}
+BENCHES = {"startup": startup, "codes": codes, "range": range_ends, "codestep": code_settling, "cal": calibration, "noise": noise}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -6,13 +6,13 @@
 xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIAS FILTER
-* tau = 4k * (0.4p + 1.2p of tail gate) = 6.5 ns; the filter stays settled while en is low
+* tau = 4k * (0.4p + 1.4p of tail gate) = 7 ns; the filter stays settled while en is low
 xrfilt ibias tailgate vss sky130_fd_pr__res_high_po w=0.35 l=3.4
 xcfilt tailgate vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ about 0.4 pF
 
 * TAIL
-* 140 fingers of the reference, 3.5 mA, sized for 0.4 V peak swing at code 31, slow and cold
-xmtail taild tailgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=140 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 160 fingers of the reference, 4 mA, sized for 0.4 V peak swing at code 31, slow and hot at 1.62 V
+xmtail taild tailgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=160 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ENABLE
 * in the drain path, so the gate keeps full drive and the mirror sees no degeneration

@@ -1,30 +1,59 @@
 * wl_tank: modulation and fine varactor pairs, fixed MOS capacitance, 5-bit MIM bank
-.subckt wl_tank vdd vss tankp tankn vmodp vmodn vfine b4 b3 b2 b1 b0
+.subckt wl_tank vdd vss tankp tankn ibias vmodp vmodn vfine b4 b3 b2 b1 b0
 
-* BIAS LADDER
-* vacc = vdd/4 keeps the fixed capacitors accumulated and under 1.98 V across the oxide at peak swing
-* vmid = vdd/2 biases the varactors and the off switches of the bank
-* vlow = 3% of vdd biases the on switches, so their gate-source voltage stays under 1.98 V with ripple
-xrl1 vdd l3 vss sky130_fd_pr__res_high_po w=0.35 l=25   $ four equal legs, about 25 uA
-xrl2 l3 vmid vss sky130_fd_pr__res_high_po w=0.35 l=25
-xrl3 vmid vacc vss sky130_fd_pr__res_high_po w=0.35 l=25
-xrl4 vacc vlow vss sky130_fd_pr__res_high_po w=0.35 l=22
-xrl5 vlow vss vss sky130_fd_pr__res_high_po w=0.35 l=3
-xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcacc vacc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* VARACTOR REFERENCE
+* vcm is the common mode of vmodp and vmodn, the one level at the pins that
+* moves with neither vdd nor the corner. It biases the tank side of both varactor
+* pairs and sets the fixed capacitors' bias below. Nothing draws DC current from it.
+xrcmp vmodp vcm vss sky130_fd_pr__res_high_po w=0.35 l=115   $ 100k a side, 0.5% of a 1k source's vmod
+xrcmn vmodn vcm vss sky130_fd_pr__res_high_po w=0.35 l=115
+xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, carrier on the varactor bias cancels here
+
+* FIXED-CAPACITOR BIAS
+* The tank's common mode is vdd, so the accumulation capacitors' wells sit a fixed
+* 1.35 V below it: a loop holds x at vcm, so 25 uA flows in rx, and the same
+* current drawn through rdrop puts vacc at vdd - vcm*rdrop/rx at every supply.
+xatail atail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ one 25 uA reference finger
+xain1 amir x atail vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ low current density, so the tail keeps 0.25 V at ss_cold with 0.9 V inputs
+xain2 aout vcm atail vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamir1 amir amir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamir2 aout amir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacomp aout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF, dominant pole; x is the only other node in the loop
+xasrc x aout vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 25 uA into rx
+xrx1 x xm vss sky130_fd_pr__res_high_po w=0.35 l=17   $ rx, two 18k units
+xrx2 xm vss vss sky130_fd_pr__res_high_po w=0.35 l=17
+xacopy adn aout vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ copy of xasrc
+xadn adn adn vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 0.1 V overdrive, vacc is only 0.27 V at 1.62 V
+xasink vacc adn vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrd1 vdd vd1 vss sky130_fd_pr__res_high_po w=0.35 l=17   $ rdrop, three units of rx's kind, so 1.35 V at every corner
+xrd2 vd1 vd2 vss sky130_fd_pr__res_high_po w=0.35 l=17
+xrd3 vd2 vacc vss sky130_fd_pr__res_high_po w=0.35 l=17
+xcacc vacc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* BANK LEVELS
+* voff (0.65 vdd) holds off units' switch nodes, von (3% of vdd) on ones, from a
+* stiff divider with no varactor on it. A code change moves about 2 pC onto them,
+* which settles in tens of ns. voff sits above vdd/2 so that the off drivers keep
+* 1 V of drive at 1.62 V, and an off switch still sees under 1.8 V at 1.98 V.
+xrlv1 vdd voff vss sky130_fd_pr__res_high_po w=0.35 l=2.5   $ 2.7k, 230 uA in the divider
+xrlv2 voff von vss sky130_fd_pr__res_high_po w=0.35 l=4.4   $ 4.9k
+xrlv3 von vss vss sky130_fd_pr__res_high_po w=5.73 l=2.6   $ 220 ohm
+xcoff voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcon von vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * FIXED CAPACITANCE
-* pfet accumulation capacitors move by under 1% over the corners, MIM moves by 15%
-xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=175 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 3.7 pF a side, trimmed for 1.955 GHz at code 0, tt
-xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=175 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* pfet accumulation capacitors move by under 1% over the corners, MIM moves by 15%.
+* Their C still moves by 6%/V with bias, so vacc must track vdd exactly.
+xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=4.98 l=0.5 nf=1 m=175 ad=1.44 as=1.44 pd=10.54 ps=10.54   $ 3.7 pF a side at 1.35 V, trimmed for 1.944 GHz at code 0, ss and -40 C
+xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=4.98 l=0.5 nf=1 m=175 ad=1.44 as=1.44 pd=10.54 ps=10.54
 
 * MODULATION VARACTORS
 * Opposite orientation, so a differential vmod moves both halves the same way and a common-mode move cancels
 xcmodp tankp modgp sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.45 pF, ten times the varactor, so its own spread hardly reaches the tank
-xrmodp modgp vmid vss sky130_fd_pr__res_high_po w=0.35 l=23   $ 20k, settles a vmod step in 10 ns and loads the tank by 1%
+xrmodp modgp vcm vss sky130_fd_pr__res_high_po w=0.35 l=23   $ 20k, settles a vmod step in 10 ns and loads the tank by 1%
 xvmodp vmodp modgp vmodp vmodp sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 m=6 ad=1.305 as=1.305 pd=9.58 ps=9.58   $ 27 um; 33 um gave 5.2 MHz/V at 1.70 GHz and 7.5 at 1.90 GHz, tt
 xcmodn tankn modwn sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xrmodn modwn vmid vss sky130_fd_pr__res_high_po w=0.35 l=23
+xrmodn modwn vcm vss sky130_fd_pr__res_high_po w=0.35 l=23
 xvmodn modwn vmodn modwn modwn sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 m=6 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * CONTROL DECOUPLING
@@ -37,44 +66,45 @@ xdfine vfine vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * FINE VARACTORS
 xcfinep tankp finegp sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF coupling
-xrfinep finegp vmid vss sky130_fd_pr__res_high_po w=0.35 l=23   $ 20k, so the bias settles in 120 ns after start-up
+xrfinep finegp vcm vss sky130_fd_pr__res_high_po w=0.35 l=23   $ 20k, so the bias settles in 120 ns after start-up
 xvfinep vfine finegp vfine vfine sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 100 um, biased at Vgw = 0, the foot of accumulation
 xcfinen tankn finegn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrfinen finegn vmid vss sky130_fd_pr__res_high_po w=0.35 l=23
+xrfinen finegn vcm vss sky130_fd_pr__res_high_po w=0.35 l=23
 xvfinen vfine finegn vfine vfine sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * BANK DRIVERS
-* g follows the bit at full rail; sb is vlow for an on unit and vdd/2 for an off one
+* g follows the bit at full rail, sb is von for an on unit and voff for an off one.
+* The off pfet's well is voff, because with its body at vdd it does not turn on at ss_cold.
 xdi4p bb4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi4n bb4 b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg4p g4 bb4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdg4n g4 bb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds4p sb4 b4 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds4n sb4 b4 vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds4p sb4 b4 voff voff sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xds4n sb4 b4 von vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdi3p bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi3n bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg3p g3 bb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdg3n g3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds3p sb3 b3 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds3n sb3 b3 vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds3p sb3 b3 voff voff sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xds3n sb3 b3 von vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdi2p bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi2n bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg2p g2 bb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdg2n g2 bb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds2p sb2 b2 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds2n sb2 b2 vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds2p sb2 b2 voff voff sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xds2n sb2 b2 von vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdi1p bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi1n bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg1p g1 bb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdg1n g1 bb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds1p sb1 b1 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds1n sb1 b1 vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds1p sb1 b1 voff voff sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xds1n sb1 b1 von vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdi0p bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi0n bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg0p g0 bb0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdg0n g0 bb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds0p sb0 b0 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds0n sb0 b0 vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds0p sb0 b0 voff voff sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xds0n sb0 b0 von vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BANK
 * one instance per unit, so that each unit draws its own mismatch
@@ -114,8 +144,8 @@ xu4_15 tankp tankn g4 sb4 vss wl_bank_unit
 * BANK UNIT
 * differential 32 fF when on, the MIM in series through the switch
 .subckt wl_bank_unit tankp tankn g sb vss
-xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=5.88 l=5.88   $ about 70 fF, trimmed for 1.615 GHz at code 31, tt
-xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=5.88 l=5.88
+xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=6.03 l=6.03   $ about 73 fF, trimmed for 1.656 GHz at code 31, ff and 85 C
+xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=6.03 l=6.03
 xsw a g b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16   $ about 100 ohm on, Q of the unit near 25; its junctions set the off capacitance
 xra a sb vss sky130_fd_pr__res_high_po w=0.35 l=115   $ 100k, 62 legs in parallel still load the tank by under 2%
 xrb b sb vss sky130_fd_pr__res_high_po w=0.35 l=115

@@ -4,11 +4,12 @@ set -u
 folder=$1
 bench=$2
 shift 2
-out=build/record/$(basename "$folder")
+config=${CONFIG:-signoff/wrasse_lock.toml}
+out=build/record/$(echo "$folder" | tr / -)
 mkdir -p "$folder"
-echo "signoff sim signoff/wrasse_lock.toml $bench $* --out $out" > "$folder/command.txt"
+echo "signoff sim $config $bench $* --out $out" > "$folder/command.txt"
 status=0
-signoff sim signoff/wrasse_lock.toml "$bench" "$@" --out "$out" > "$folder/output.txt" 2>&1 || status=$?
+signoff sim "$config" "$bench" "$@" --out "$out" > "$folder/output.txt" 2>&1 || status=$?
 echo "exit status $status" >> "$folder/command.txt"
 for file in table.md values.csv; do
   cp "$out/spec/$file" "$folder/$file" 2>/dev/null || echo "no $file written" >> "$folder/command.txt"

@@ -1,0 +1,29 @@
+wrasse-lock code changes: code 31, then code 0 at 80 ns, then code 31 again at 480 ns
+.include ../cells/wrasse_lock.spice
+.include fixture.spice
+* The figure is a difference of two frequencies in one run, so 10 ps steps serve
+.param vdd=1.8 tstep=10p
+
+* CODE
+* Each change flips every unit, which moves the most charge onto the bank levels
+vcode code 0 pwl(0 {vdd} 80n {vdd} 80.1n 0 480n 0 480.1n {vdd})
+xbuf4 code 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
+xbuf3 code 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+xbuf2 code 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+xbuf1 code 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+xbuf0 code 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+
+* DIV4 LOAD
+xlogic div4 0 0 vdd vdd div4b sky130_fd_sc_hd__inv_1
+cdiv4b div4b 0 2f
+
+.tran {tstep} 880n 0 {tstep}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(tankp) v(tankn)
+run
+wrdata codestep.dat v(tankp) v(tankn)
+.endc
+.end
