@@ -1,0 +1,269 @@
+import argparse
+import pathlib
+
+import klayout.db as db
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+RPM = (86, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# RULES
+# Every length is in nm, on the 5 nm grid.
+CONTACT = 170
+GRID = 5
+SD = 290            # diffusion between two gates: licon and 60 nm to poly on each side
+ENDCAP = 130
+BAR_GAP = 350       # clears the 130 nm end cap of a finger contacted on the other side by 220
+BAR = 330
+VIAS = {            # cut, space, lower enclosure, upper enclosure
+    VIA1: (150, 170, 55, 55),
+    VIA2: (200, 200, 40, 65),
+    VIA3: (200, 200, 60, 65),
+}
+METAL_BELOW = {VIA1: MET1, VIA2: MET2, VIA3: MET3}
+METAL_ABOVE = {VIA1: MET2, VIA2: MET3, VIA3: MET4}
+STACK = [MET1, MET2, MET3, MET4]
+CUT_BETWEEN = {(MET1, MET2): VIA1, (MET2, MET3): VIA2, (MET3, MET4): VIA3}
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(x1, y1, x2, y2))
+        return (x1, y1, x2, y2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(snap(x), snap(y))))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """Fill a box with as many cuts as fit, centred; at least one."""
+        pitch = size + space
+        columns = max(1, (x2 - x1 + space) // pitch)
+        rows = max(1, (y2 - y1 + space) // pitch)
+        left = snap((x1 + x2 - columns * pitch + space) / 2)
+        bottom = snap((y1 + y2 - rows * pitch + space) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.box(layer, x, y, x + size, y + size)
+        return (left, bottom, left + columns * pitch - space, bottom + rows * pitch - space)
+
+    def via(self, lower, upper, x1, y1, x2, y2):
+        """Cuts from metal lower up to metal upper inside a box, with both metals drawn over it."""
+        for low, high in zip(STACK[STACK.index(lower):STACK.index(upper)], STACK[STACK.index(lower) + 1:STACK.index(upper) + 1]):
+            cut = CUT_BETWEEN[(low, high)]
+            size, space, below, above = VIAS[cut]
+            margin = max(below, above) + 30
+            area = self.cuts(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space)
+            for metal, enclosure in ((low, below + 30), (high, above + 30)):
+                self.box(metal, min(x1, area[0] - enclosure), min(y1, area[1] - enclosure),
+                         max(x2, area[2] + enclosure), max(y2, area[3] + enclosure))
+
+    def stripe(self, layer, x1, y1, x2, y2, width):
+        """A straight wire from one point to another, horizontal or vertical."""
+        half = width // 2
+        if y1 == y2:
+            return self.box(layer, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+        return self.box(layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+
+
+# DEVICES
+def contact_column(canvas, x, y1, y2, met1_width=260):
+    """Licon, li, mcon and met1 over a strip of diffusion or tap centred at x."""
+    canvas.cuts(LICON, x - CONTACT // 2, y1 + 60, x + CONTACT // 2, y2 - 60, CONTACT, CONTACT)
+    li = canvas.box(LI, x - CONTACT // 2, y1 + 60 - 80 + (0 if y2 - y1 >= 460 else 0), x + CONTACT // 2, y2 - 60 + 80)
+    mcons = canvas.cuts(MCON, x - CONTACT // 2, li[1], x + CONTACT // 2, li[3], CONTACT, 190)
+    return canvas.box(MET1, x - met1_width // 2, min(y1, mcons[1] - 60), x + met1_width // 2, max(y2, mcons[3] + 60))
+
+
+def mos(canvas, x0, y0, kind, w, l, sides):
+    """One diffusion island of len(sides) fingers; sides[i] is 't' or 'b', where finger i's gate is contacted.
+
+    Returns the x of each source or drain column, the island's box and each gate bar as (side, x1, x2, y).
+    """
+    fingers = len(sides)
+    pitch = l + SD
+    right = x0 + 2 * SD + fingers * l + (fingers - 1) * SD
+    canvas.box(DIFF, x0, y0, right, y0 + w)
+    implant = NSDM if kind == "n" else PSDM
+    canvas.box(implant, x0 - 125, y0 - 125, right + 125, y0 + w + 125)
+    if kind == "p":
+        canvas.box(NWELL, x0 - 180, y0 - 180, right + 180, y0 + w + 180)
+    columns = [x0 + SD // 2 + index * pitch for index in range(fingers + 1)]
+    for x in columns:
+        contact_column(canvas, x, y0, y0 + w)
+
+    # GATES
+    bars = []
+    start = 0
+    for index in range(fingers + 1):
+        if index < fingers and sides[index] == sides[start]:
+            continue
+        side = sides[start]
+        first = x0 + SD + start * pitch
+        last = x0 + SD + (index - 1) * pitch + l
+        if last - first < BAR:
+            middle = (first + last) // 2
+            first, last = middle - BAR // 2, middle + BAR // 2
+        bar_y = y0 + w + BAR_GAP if side == "t" else y0 - BAR_GAP - BAR
+        canvas.box(POLY, first, bar_y, last, bar_y + BAR)
+        centre = bar_y + BAR // 2
+        licons = canvas.cuts(LICON, first + 50, centre - CONTACT // 2, last - 50, centre + CONTACT // 2, CONTACT, CONTACT)
+        canvas.box(NPC, licons[0] - 100, licons[1] - 100, licons[2] + 100, licons[3] + 100)
+        li = canvas.box(LI, licons[0] - 85, licons[1], licons[2] + 85, licons[3])
+        canvas.cuts(MCON, max(li[0], first + 60), li[1], min(li[2], last - 60), li[3], CONTACT, 190)
+        canvas.box(MET1, first, centre - 130, last, centre + 130)
+        bars.append((side, first, last, centre))
+        start = index
+    for index, side in enumerate(sides):
+        x = x0 + SD + index * pitch
+        top = y0 + w + BAR_GAP + BAR if side == "t" else y0 + w + ENDCAP
+        bottom = y0 - BAR_GAP - BAR if side == "b" else y0 - ENDCAP
+        canvas.box(POLY, x, bottom, x + l, top)
+    return columns, (x0, y0, right, y0 + w), bars
+
+
+def tap(canvas, kind, x1, y1, x2, y2):
+    """A substrate (p) or well (n) tap strip, contacted along its length, with met1 over it."""
+    canvas.box(TAP, x1, y1, x2, y2)
+    canvas.box(PSDM if kind == "p" else NSDM, x1 - 125, y1 - 125, x2 + 125, y2 + 125)
+    if x2 - x1 >= y2 - y1:
+        middle = (y1 + y2) // 2
+        licons = canvas.cuts(LICON, x1 + 60, middle - CONTACT // 2, x2 - 60, middle + CONTACT // 2, CONTACT, CONTACT)
+        li = canvas.box(LI, licons[0] - 85, middle - CONTACT // 2 - 40, licons[2] + 85, middle + CONTACT // 2 + 40)
+        mcons = canvas.cuts(MCON, x1 + 60, li[1], x2 - 60, li[3], CONTACT, 190)
+        return canvas.box(MET1, x1, middle - 130, x2, middle + 130)
+    middle = (x1 + x2) // 2
+    licons = canvas.cuts(LICON, middle - CONTACT // 2, y1 + 60, middle + CONTACT // 2, y2 - 60, CONTACT, CONTACT)
+    li = canvas.box(LI, middle - CONTACT // 2 - 40, licons[1] - 85, middle + CONTACT // 2 + 40, licons[3] + 85)
+    canvas.cuts(MCON, li[0], y1 + 60, li[2], y2 - 60, CONTACT, 190)
+    return canvas.box(MET1, middle - 130, y1, middle + 130, y2)
+
+
+def mim(canvas, x0, y0, w, l):
+    """cap_mim_m3_1 with its capm at (x0, y0) of w by l: the top plate on met4, the bottom plate on met3 around it."""
+    canvas.box(CAPM, x0, y0, x0 + w, y0 + l)
+    canvas.box(MET3, x0 - 200, y0 - 200, x0 + w + 200, y0 + l + 200)
+    canvas.cuts(VIA3, x0 + 300, y0 + 300, x0 + w - 300, y0 + l - 300, 200, 200)
+    return canvas.box(MET4, x0 + 195, y0 + 195, x0 + w - 195, y0 + l - 195)
+
+
+HEAD = 2080          # poly beyond the resistor body at each end, for the 2 um slot contact
+
+
+def res(canvas, x0, y0, l, w=350):
+    """res_high_po of width w, its body running up from (x0, y0); returns the met1 of its lower and upper heads."""
+    bottom, top = y0 - HEAD, y0 + l + HEAD
+    canvas.box(POLY, x0, bottom, x0 + w, top)
+    canvas.box(POLYRES, x0, y0, x0 + w, y0 + l)
+    canvas.box(RPM, x0 - 460, bottom - 200, x0 + w + 460, top + 200)
+    canvas.box(PSDM, x0 - 460, bottom - 200, x0 + w + 460, top + 200)
+    canvas.box(NPC, x0 - 95, bottom - 95, x0 + w + 95, top + 95)
+    heads = []
+    for start, sign in ((y0, -1), (y0 + l, 1)):
+        middle = x0 + w // 2
+        canvas.box(LICON, middle - 95, start + sign * 0, middle + 95, start + sign * 2000)
+        canvas.box(LI, x0, start - sign * 80, x0 + w, start + sign * 2080)
+        canvas.cuts(MCON, middle - CONTACT // 2, min(start, start + sign * 2000), middle + CONTACT // 2,
+                    max(start, start + sign * 2000), CONTACT, 190)
+        heads.append(canvas.box(MET1, middle - 125, start - sign * 55, middle + 125, start + sign * 2050))
+    return heads
+
+
+# DEVICE CHECKS
+def device_cells(layout):
+    """One cell for each device kind, to be matched alone against a one-device schematic."""
+    cell = layout.create_cell("dev_nfet")
+    canvas = Canvas(layout, cell)
+    columns, island, bars = mos(canvas, 0, 0, "n", 2000, 500, "tt")
+    canvas.box(MET2, columns[0] - 130, 300, columns[-1] + 130, 560)
+    for x in (columns[0], columns[2]):
+        canvas.via(MET1, MET2, x - 130, 300, x + 130, 560)
+    canvas.box(MET2, columns[1] - 130, 1300, columns[1] + 130, 1700)
+    canvas.via(MET1, MET2, columns[1] - 130, 1300, columns[1] + 130, 1700)
+    strap = tap(canvas, "p", island[0], -1200, island[2], -790)
+    canvas.label(MET1, "vss", (strap[0] + strap[2]) // 2, (strap[1] + strap[3]) // 2)
+    canvas.label(MET2, "s", columns[0], 430)
+    canvas.label(MET2, "d", columns[1], 1500)
+    canvas.label(MET1, "g", (bars[0][1] + bars[0][2]) // 2, bars[0][3])
+
+    cell = layout.create_cell("dev_pfet")
+    canvas = Canvas(layout, cell)
+    columns, island, bars = mos(canvas, 0, 0, "p", 5000, 150, "ttbb")
+    canvas.box(NWELL, island[0] - 180, island[1] - 1700, island[2] + 180, island[3] + 180)
+    canvas.box(MET2, columns[0] - 130, 300, columns[-1] + 130, 560)
+    for x in columns[0::2]:
+        canvas.via(MET1, MET2, x - 130, 300, x + 130, 560)
+    canvas.box(MET2, columns[1] - 130, 4000, columns[-2] + 130, 4260)
+    for x in columns[1::2]:
+        canvas.via(MET1, MET2, x - 130, 4000, x + 130, 4260)
+    strap = tap(canvas, "n", island[0], -1500, island[2], -1090)
+    canvas.label(MET1, "b", (strap[0] + strap[2]) // 2, (strap[1] + strap[3]) // 2)
+    canvas.label(MET2, "s", columns[0], 430)
+    canvas.label(MET2, "d", columns[1], 4130)
+    for side, first, last, y in bars:
+        canvas.label(MET1, "g" + side, (first + last) // 2, y)
+    strap = tap(canvas, "p", island[0], -3000, island[2], -2590)
+    canvas.label(MET1, "vss", (strap[0] + strap[2]) // 2, (strap[1] + strap[3]) // 2)
+
+    cell = layout.create_cell("dev_mim")
+    canvas = Canvas(layout, cell)
+    plate = mim(canvas, 0, 0, 5880, 5880)
+    canvas.label(MET4, "top", 2940, 2940)
+    canvas.label(MET3, "bot", -100, 2940)
+    strap = tap(canvas, "p", 0, -3000, 2000, -2590)
+    canvas.label(MET1, "vss", 1000, -2795)
+
+    cell = layout.create_cell("dev_res")
+    canvas = Canvas(layout, cell)
+    low, high = res(canvas, 0, 0, 3400)
+    canvas.label(MET1, "a", (low[0] + low[2]) // 2, (low[1] + low[3]) // 2)
+    canvas.label(MET1, "b", (high[0] + high[2]) // 2, (high[1] + high[3]) // 2)
+    strap = tap(canvas, "p", 2000, 0, 2410, 3400)
+    canvas.label(MET1, "vss", 2205, 1700)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--devices", action="store_true", help="write the one-device check cells instead")
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    folder = pathlib.Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    if args.devices:
+        device_cells(layout)
+        layout.write(str(folder / "wl_devices.gds"))
+
+
+if __name__ == "__main__":
+    main()
