@@ -2,8 +2,8 @@
 .subckt wl_core vdd vss tankp tankn ibias en
 
 * REFERENCE DIODE
-* 100 uA from the pin, 25 uA a finger; every tail in the macro mirrors these fingers
-xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 100 uA from the pin in one 8 um finger, the width of the tail's fingers
+xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * BIAS FILTER
 * tau = 4k * (0.4p + 1.2p of tail gate) = 6.5 ns; the filter stays settled while en is low
@@ -11,12 +11,12 @@ xrfilt ibias tailgate vss sky130_fd_pr__res_high_po w=0.35 l=3.4
 xcfilt tailgate vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ about 0.4 pF
 
 * TAIL
-* 140 fingers of the reference, 3.5 mA, sized for 0.4 V peak swing at code 31, slow and cold
-xmtail taild tailgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=140 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 35 fingers of the reference, 3.5 mA, sized for 0.4 V peak swing at code 31, slow and cold
+xmtail taild tailgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ENABLE
 * in the drain path, so the gate keeps full drive and the mirror sees no degeneration
-xmen tail en taild vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 60 um, about 40 mV at 3.5 mA
+xmen tail en taild vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 60 um, about 40 mV at 3.5 mA
 
 * CROSS-COUPLED PAIR
 * 40 um a side, gm about 12 mS at 1.75 mA, twice the 2/Rp needed at code 31
