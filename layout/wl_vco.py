@@ -34,13 +34,11 @@ SD = 290            # diffusion between two gates: licon and 60 nm to poly on ea
 ENDCAP = 130
 BAR_GAP = 350       # clears the 130 nm end cap of a finger contacted on the other side by 220
 BAR = 330
-VIAS = {            # cut, space, lower enclosure, upper enclosure
-    VIA1: (150, 170, 55, 55),
-    VIA2: (200, 200, 40, 65),
-    VIA3: (200, 200, 60, 65),
+VIAS = {            # cut, space, least enclosure on the short sides and on the long ones
+    VIA1: (150, 170, 55, 85),
+    VIA2: (200, 200, 65, 85),
+    VIA3: (200, 200, 65, 90),
 }
-METAL_BELOW = {VIA1: MET1, VIA2: MET2, VIA3: MET3}
-METAL_ABOVE = {VIA1: MET2, VIA2: MET3, VIA3: MET4}
 STACK = [MET1, MET2, MET3, MET4]
 CUT_BETWEEN = {(MET1, MET2): VIA1, (MET2, MET3): VIA2, (MET3, MET4): VIA3}
 
@@ -77,15 +75,23 @@ class Canvas:
         return (left, bottom, left + columns * pitch - space, bottom + rows * pitch - space)
 
     def via(self, lower, upper, x1, y1, x2, y2):
-        """Cuts from metal lower up to metal upper inside a box, with both metals drawn over it."""
+        """Cuts from metal lower up to metal upper filling a box, with every metal between drawn over the box."""
+        x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
         for low, high in zip(STACK[STACK.index(lower):STACK.index(upper)], STACK[STACK.index(lower) + 1:STACK.index(upper) + 1]):
             cut = CUT_BETWEEN[(low, high)]
-            size, space, below, above = VIAS[cut]
-            margin = max(below, above) + 30
-            area = self.cuts(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space)
-            for metal, enclosure in ((low, below + 30), (high, above + 30)):
-                self.box(metal, min(x1, area[0] - enclosure), min(y1, area[1] - enclosure),
-                         max(x2, area[2] + enclosure), max(y2, area[3] + enclosure))
+            size, space, short, long = VIAS[cut]
+            inset_x, inset_y = (long, short) if x2 - x1 >= y2 - y1 else (short, long)
+            if min(x2 - x1 - 2 * inset_x, y2 - y1 - 2 * inset_y) < size:
+                raise ValueError(f"no room for a cut between {low} and {high} at {x1}, {y1}")
+            self.cuts(cut, x1 + inset_x, y1 + inset_y, x2 - inset_x, y2 - inset_y, size, space)
+            self.box(low, x1, y1, x2, y2)
+            self.box(high, x1, y1, x2, y2)
+        if MET3 in STACK[STACK.index(lower):STACK.index(upper) + 1] and (x2 - x1) * (y2 - y1) < 250000:
+            middle_x, middle_y = (x1 + x2) // 2, (y1 + y2) // 2
+            self.box(MET3, min(x1, middle_x - 250), min(y1, middle_y - 250), max(x2, middle_x + 250), max(y2, middle_y + 250))
+
+    def pad(self, lower, upper, x, y, width=400, height=400):
+        self.via(lower, upper, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
 
     def stripe(self, layer, x1, y1, x2, y2, width):
         """A straight wire from one point to another, horizontal or vertical."""
@@ -159,12 +165,12 @@ def tap(canvas, kind, x1, y1, x2, y2):
         middle = (y1 + y2) // 2
         licons = canvas.cuts(LICON, x1 + 60, middle - CONTACT // 2, x2 - 60, middle + CONTACT // 2, CONTACT, CONTACT)
         li = canvas.box(LI, licons[0] - 85, middle - CONTACT // 2 - 40, licons[2] + 85, middle + CONTACT // 2 + 40)
-        mcons = canvas.cuts(MCON, x1 + 60, li[1], x2 - 60, li[3], CONTACT, 190)
+        canvas.cuts(MCON, li[0], li[1], li[2], li[3], CONTACT, 190)
         return canvas.box(MET1, x1, middle - 130, x2, middle + 130)
     middle = (x1 + x2) // 2
     licons = canvas.cuts(LICON, middle - CONTACT // 2, y1 + 60, middle + CONTACT // 2, y2 - 60, CONTACT, CONTACT)
     li = canvas.box(LI, middle - CONTACT // 2 - 40, licons[1] - 85, middle + CONTACT // 2 + 40, licons[3] + 85)
-    canvas.cuts(MCON, li[0], y1 + 60, li[2], y2 - 60, CONTACT, 190)
+    canvas.cuts(MCON, li[0], li[1], li[2], li[3], CONTACT, 190)
     return canvas.box(MET1, middle - 130, y1, middle + 130, y2)
 
 
@@ -194,8 +200,151 @@ def res(canvas, x0, y0, l, w=350):
         canvas.box(LI, x0, start - sign * 80, x0 + w, start + sign * 2080)
         canvas.cuts(MCON, middle - CONTACT // 2, min(start, start + sign * 2000), middle + CONTACT // 2,
                     max(start, start + sign * 2000), CONTACT, 190)
-        heads.append(canvas.box(MET1, middle - 125, start - sign * 55, middle + 125, start + sign * 2050))
+        heads.append(canvas.box(MET1, middle - 130, start - sign * 55, middle + 130, start + sign * 2050))
     return heads
+
+
+# CORE
+def column_pad(canvas, x, y, upper=MET2, height=370):
+    """A via stack from a source or drain column's met1 at x up to upper, centred at y."""
+    canvas.via(MET1, upper, x - 130 if upper == MET2 else x - 185, y - height // 2, x + 130 if upper == MET2 else x + 185, y + height // 2)
+
+
+def core(layout):
+    cell = layout.create_cell("wl_core")
+    canvas = Canvas(layout, cell)
+    pins = {}
+
+    # TAIL AND REFERENCE
+    # The reference is the last finger of the left island, at the middle of the 35 tail fingers.
+    tail_w, tail_l = 8000, 500
+    left, left_box, left_bars = mos(canvas, 0, 0, "n", tail_w, tail_l, "t" * 18 + "b")
+    right, right_box, right_bars = mos(canvas, left_box[2] + 1000, 0, "n", tail_w, tail_l, "t" * 17)
+    ground = tap(canvas, "p", -5000, -1500, 40000, -1090)
+    sources = left[0:18:2] + right[0::2]
+    for x in sources:
+        canvas.box(MET1, x - 130, ground[1], x + 130, 0)
+    drains = left[1:18:2] + right[1::2]
+    canvas.box(MET2, drains[0] - 185, 6000, right[-1] + 185, 7500)
+    for x in drains:
+        column_pad(canvas, x, 6750, height=1500)
+
+    # the source shared by the reference and its neighbour
+    canvas.box(MET2, left[16] - 130, 3000, left[18] + 130, 3370)
+    for x in (left[16], left[18]):
+        column_pad(canvas, x, 3185)
+
+    # reference gate and drain on ibias
+    reference = left[19]
+    _, first, last, y = left_bars[1]
+    canvas.box(MET1, first, y - 130, reference + 130, y + 130)
+    canvas.box(MET1, reference - 130, y - 130, reference + 130, 0)
+
+    # tail gates on one met1 strip
+    y = left_bars[0][3]
+    canvas.box(MET1, -3085, y - 130, right_bars[0][2], y + 130)
+    tailgate_y = y
+
+    # ENABLE SWITCH
+    en_x = right_box[2] + 1500
+    switch, switch_box, switch_bars = mos(canvas, en_x, 0, "n", 10000, 150, "t" * 6)
+    canvas.box(MET2, drains[0] - 185, 6000, switch[-1] + 185, 7500)
+    for x in switch[0::2]:
+        column_pad(canvas, x, 6750, height=1500)
+    canvas.box(MET2, switch[1] - 185, 1000, switch[-2] + 185, 2500)
+    for x in switch[1::2]:
+        column_pad(canvas, x, 1750, height=1500)
+    _, first, last, y = switch_bars[0]
+    pins["en"] = (MET1, (first + last) // 2, y)
+
+    # BIAS FILTER
+    low, high = res(canvas, -3130, 2000, 3400)
+    canvas.box(MET1, high[0], high[3] - 200, high[2], tailgate_y + 130)
+    canvas.box(MET2, low[0], 1000, reference + 185, 1400)
+    canvas.via(MET1, MET2, low[0], 1000, low[2], 1400)
+    canvas.via(MET1, MET2, reference - 130, 1000, reference + 130, 1400)
+    pins["ibias"] = (MET2, low[0] + 125, 1200)
+
+    # CROSS-COUPLED PAIR
+    # Pairs of fingers share a drain and sit in the order ABBAABBAAB (A is tankp's device), with a
+    # dummy finger at each end whose gate, source and drain all sit on tail.
+    pair_x, pair_y, pair_w = 10000, 11500, 4000
+    order = "ABBAABBAAB"
+    sides = "b" + "".join("tt" if device == "A" else "bb" for device in order) + "t"
+    pair, pair_box, pair_bars = mos(canvas, pair_x, pair_y, "n", pair_w, 150, sides)
+    tail_columns = [pair[0]] + pair[1::2] + [pair[-1]]
+    tankp_columns = [pair[2 + 2 * index] for index, device in enumerate(order) if device == "A"]
+    tankn_columns = [pair[2 + 2 * index] for index, device in enumerate(order) if device == "B"]
+    buses = {"tankp": (pair_y + 200, pair_y + 1100), "tail": (pair_y + 1500, pair_y + 2500),
+             "tankn": (pair_y + 2900, pair_y + 3800)}
+    for net, columns in (("tankp", tankp_columns), ("tail", tail_columns), ("tankn", tankn_columns)):
+        bottom, top = buses[net]
+        for x in columns:
+            column_pad(canvas, x, (bottom + top) // 2, height=top - bottom)
+    canvas.box(MET2, pair_x - 2500, buses["tankp"][0], pair_box[2], buses["tankp"][1])
+    canvas.box(MET2, pair_box[0], buses["tail"][0], pair_box[2] + 1500, buses["tail"][1])
+    canvas.box(MET2, pair_box[0], buses["tankn"][0], pair_box[2] + 2500, buses["tankn"][1])
+
+    # dummy gates on their outer columns
+    _, first, last, y = pair_bars[0]
+    canvas.box(MET1, pair[0] - 130, y - 130, pair[0] + 130, pair_y)
+    _, first, last, y = pair_bars[-1]
+    canvas.box(MET1, pair[-1] - 130, pair_y + pair_w, pair[-1] + 130, y + 130)
+
+    # gates cross to the other side's drains
+    top_runs = [bar for bar in pair_bars[:-1] if bar[0] == "t"]
+    bottom_runs = [bar for bar in pair_bars[1:] if bar[0] == "b"]
+    y = top_runs[0][3]
+    canvas.box(MET1, top_runs[0][1], y - 130, top_runs[-1][2], y + 130)
+    canvas.box(MET2, top_runs[0][1], buses["tankn"][0], top_runs[0][1] + 370, y + 185)
+    canvas.via(MET1, MET2, top_runs[0][1], y - 185, top_runs[0][1] + 370, y + 185)
+    y = bottom_runs[0][3]
+    canvas.box(MET1, bottom_runs[0][1], y - 130, bottom_runs[-1][2], y + 130)
+    canvas.box(MET2, bottom_runs[-1][2] - 370, y - 185, bottom_runs[-1][2], buses["tankp"][1])
+    canvas.via(MET1, MET2, bottom_runs[-1][2] - 370, y - 185, bottom_runs[-1][2], y + 185)
+
+    # tail down to the enable switch
+    tail_x = pair_box[2] + 1000
+    canvas.pad(MET2, MET3, tail_x, sum(buses["tail"]) // 2)
+    canvas.box(MET3, tail_x - 185, sum(buses["tail"]) // 2, tail_x + 185, 2500)
+    canvas.box(MET3, tail_x - 185, 1000, switch[-2] + 185, 2500)
+    canvas.via(MET2, MET3, switch[1] - 185, 1000, switch[-2] + 185, 2500)
+
+    # tank nodes up to the tank on met3
+    tankp_x, tankn_x = pair_x - 2000, pair_box[2] + 2000
+    canvas.pad(MET2, MET3, tankp_x, sum(buses["tankp"]) // 2, height=900)
+    canvas.pad(MET2, MET3, tankn_x, sum(buses["tankn"]) // 2, height=900)
+    top = pair_y + pair_w + 6000
+    canvas.box(MET3, tankp_x - 185, buses["tankp"][0], tankp_x + 185, top)
+    canvas.box(MET3, tankn_x - 185, buses["tankn"][0], tankn_x + 185, top)
+    pins["tankp"] = (MET3, tankp_x, top - 300)
+    pins["tankn"] = (MET3, tankn_x, top - 300)
+
+    # substrate ties above the pair, joined to the lower ones at the left
+    upper = tap(canvas, "p", -5000, pair_y + pair_w + 1100, 30000, pair_y + pair_w + 1510)
+    canvas.box(MET1, -4925, ground[1], -4665, upper[3])
+    pins["vss"] = (MET1, -4795, 5000)
+
+    # FILTER CAPACITOR
+    # The via stack of the top plate keeps the 1.34 um that capm needs from any other met3.
+    mim_x = 37000
+    plate = mim(canvas, mim_x, 0, 14000, 14000)
+    canvas.pad(MET1, MET2, right_bars[0][2] - 185, tailgate_y)
+    canvas.box(MET2, right_bars[0][2] - 385, tailgate_y - 200, 35200, tailgate_y + 200)
+    canvas.pad(MET2, MET4, 35000, tailgate_y)
+    canvas.box(MET4, 34800, tailgate_y - 200, plate[0] + 400, tailgate_y + 200)
+    canvas.box(MET1, ground[2] - 400, ground[1], 52000, ground[3])
+    canvas.box(MET3, mim_x - 200, ground[1] - 110, mim_x + 2000, 0)
+    canvas.via(MET1, MET3, mim_x - 200, ground[1] - 110, mim_x + 2000, ground[3] + 110)
+    canvas.box(TAP, ground[2], ground[1], 52000, ground[3])
+    canvas.box(PSDM, ground[2], ground[1] - 125, 52125, ground[3] + 125)
+
+    # SUPPLY
+    # wl_core draws no current from vdd; the rail only passes over it to the tank.
+    canvas.box(MET4, -5000, top - 2000, 52000, top - 1000)
+    pins["vdd"] = (MET4, 0, top - 1500)
+
+    return cell, pins
 
 
 # DEVICE CHECKS
@@ -204,9 +353,9 @@ def device_cells(layout):
     cell = layout.create_cell("dev_nfet")
     canvas = Canvas(layout, cell)
     columns, island, bars = mos(canvas, 0, 0, "n", 2000, 500, "tt")
-    canvas.box(MET2, columns[0] - 130, 300, columns[-1] + 130, 560)
+    canvas.box(MET2, columns[0] - 130, 250, columns[-1] + 130, 620)
     for x in (columns[0], columns[2]):
-        canvas.via(MET1, MET2, x - 130, 300, x + 130, 560)
+        canvas.via(MET1, MET2, x - 130, 250, x + 130, 620)
     canvas.box(MET2, columns[1] - 130, 1300, columns[1] + 130, 1700)
     canvas.via(MET1, MET2, columns[1] - 130, 1300, columns[1] + 130, 1700)
     strap = tap(canvas, "p", island[0], -1200, island[2], -790)
@@ -219,12 +368,12 @@ def device_cells(layout):
     canvas = Canvas(layout, cell)
     columns, island, bars = mos(canvas, 0, 0, "p", 5000, 150, "ttbb")
     canvas.box(NWELL, island[0] - 180, island[1] - 1700, island[2] + 180, island[3] + 180)
-    canvas.box(MET2, columns[0] - 130, 300, columns[-1] + 130, 560)
+    canvas.box(MET2, columns[0] - 130, 250, columns[-1] + 130, 620)
     for x in columns[0::2]:
-        canvas.via(MET1, MET2, x - 130, 300, x + 130, 560)
-    canvas.box(MET2, columns[1] - 130, 4000, columns[-2] + 130, 4260)
+        canvas.via(MET1, MET2, x - 130, 250, x + 130, 620)
+    canvas.box(MET2, columns[1] - 130, 3950, columns[-2] + 130, 4320)
     for x in columns[1::2]:
-        canvas.via(MET1, MET2, x - 130, 4000, x + 130, 4260)
+        canvas.via(MET1, MET2, x - 130, 3950, x + 130, 4320)
     strap = tap(canvas, "n", island[0], -1500, island[2], -1090)
     canvas.label(MET1, "b", (strap[0] + strap[2]) // 2, (strap[1] + strap[3]) // 2)
     canvas.label(MET2, "s", columns[0], 430)
@@ -263,6 +412,12 @@ def main():
     if args.devices:
         device_cells(layout)
         layout.write(str(folder / "wl_devices.gds"))
+        return
+    cell, pins = core(layout)
+    canvas = Canvas(layout, cell)
+    for name, (layer, x, y) in pins.items():
+        canvas.label(layer, name, x, y)
+    layout.write(str(folder / "wl_vco.gds"))
 
 
 if __name__ == "__main__":
