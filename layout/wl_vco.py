@@ -111,7 +111,7 @@ def contact_column(canvas, x, y1, y2, met1_width=260):
 
 
 def mos(canvas, x0, y0, kind, w, l, sides):
-    """One diffusion island of len(sides) fingers; sides[i] is 't' or 'b', where finger i's gate is contacted.
+    """One diffusion island of len(sides) fingers; sides[i] is 't', 'b' or 'a' (both), where finger i's gate is contacted.
 
     Returns the x of each source or drain column, the island's box and each gate bar as (side, x1, x2, y).
     """
@@ -139,20 +139,21 @@ def mos(canvas, x0, y0, kind, w, l, sides):
         if last - first < BAR:
             middle = (first + last) // 2
             first, last = middle - BAR // 2, middle + BAR // 2
-        bar_y = y0 + w + BAR_GAP if side == "t" else y0 - BAR_GAP - BAR
-        canvas.box(POLY, first, bar_y, last, bar_y + BAR)
-        centre = bar_y + BAR // 2
-        licons = canvas.cuts(LICON, first + 50, centre - CONTACT // 2, last - 50, centre + CONTACT // 2, CONTACT, CONTACT)
-        canvas.box(NPC, licons[0] - 100, licons[1] - 100, licons[2] + 100, licons[3] + 100)
-        li = canvas.box(LI, licons[0] - 85, licons[1], licons[2] + 85, licons[3])
-        canvas.cuts(MCON, max(li[0], first + 60), li[1], min(li[2], last - 60), li[3], CONTACT, 190)
-        canvas.box(MET1, first, centre - 130, last, centre + 130)
-        bars.append((side, first, last, centre))
+        for bar_side in ("t", "b") if side == "a" else side:
+            bar_y = y0 + w + BAR_GAP if bar_side == "t" else y0 - BAR_GAP - BAR
+            canvas.box(POLY, first, bar_y, last, bar_y + BAR)
+            centre = bar_y + BAR // 2
+            licons = canvas.cuts(LICON, first + 50, centre - CONTACT // 2, last - 50, centre + CONTACT // 2, CONTACT, CONTACT)
+            canvas.box(NPC, licons[0] - 100, licons[1] - 100, licons[2] + 100, licons[3] + 100)
+            li = canvas.box(LI, licons[0] - 85, licons[1], licons[2] + 85, licons[3])
+            canvas.cuts(MCON, max(li[0], first + 60), li[1], min(li[2], last - 60), li[3], CONTACT, 190)
+            canvas.box(MET1, first, centre - 130, last, centre + 130)
+            bars.append((bar_side, first, last, centre))
         start = index
     for index, side in enumerate(sides):
         x = x0 + SD + index * pitch
-        top = y0 + w + BAR_GAP + BAR if side == "t" else y0 + w + ENDCAP
-        bottom = y0 - BAR_GAP - BAR if side == "b" else y0 - ENDCAP
+        top = y0 + w + BAR_GAP + BAR if side in "ta" else y0 + w + ENDCAP
+        bottom = y0 - BAR_GAP - BAR if side in "ba" else y0 - ENDCAP
         canvas.box(POLY, x, bottom, x + l, top)
     return columns, (x0, y0, right, y0 + w), bars
 
@@ -347,6 +348,117 @@ def core(layout):
     return cell, pins
 
 
+# BANK
+UNIT_PITCH = 8200
+BITS = 5
+BANK_COLUMNS = 2 ** BITS + 1    # 31 units and a dummy at each end
+SWITCH_Y = -2500
+MIM_Y = 4500                    # capm of the tankp row starts here; the tankn row is its mirror image
+UNIT_MIM = 5880
+RISER = 6470                    # x of the a and b risers in a column
+BIAS_L = 115000
+GATE_BUS_Y = -3800
+BUS_PITCH = 800
+
+
+def bit_of(column):
+    """Bits sit symmetrically about the middle column, the LSB at the middle and the MSB at the ends."""
+    offset = abs(column - BANK_COLUMNS // 2)
+    return 0 if offset == 0 else offset.bit_length()
+
+
+def mirrored(y1, y2, sign):
+    return (y1, y2) if sign > 0 else (-y2, -y1)
+
+
+def bank(layout):
+    cell = layout.create_cell("wl_bank")
+    canvas = Canvas(layout, cell)
+    pins = {}
+    width = BANK_COLUMNS * UNIT_PITCH
+    resistor_y = MIM_Y + UNIT_MIM + 200 + 300 + 2080
+    sb_y = resistor_y + BIAS_L + 2080 + 600
+
+    # SUBSTRATE TIE ALONG THE SWITCHES
+    ground = tap(canvas, "p", -1000, 2900, width, 3310)
+
+    for column in range(BANK_COLUMNS):
+        x = column * UNIT_PITCH
+        dummy = column in (0, BANK_COLUMNS - 1)
+        for sign in (1, -1):
+            low, high = mirrored(MIM_Y, MIM_Y + UNIT_MIM, sign)
+            mim(canvas, x, low, UNIT_MIM, UNIT_MIM)
+            if dummy:
+                canvas.via(MET3, MET4, x + 6080, low + 1000, x + 6860, low + 1780)
+                canvas.box(MET4, x + 5685, low + 1000, x + 6860, low + 1780)
+                continue
+            canvas.box(MET3, x + 6080, low - 200, x + 6860, high + 200)
+        if dummy:
+            # both plates of both dummies on vss
+            canvas.box(MET3, x + 6080, -MIM_Y - UNIT_MIM - 200, x + 6860, MIM_Y + UNIT_MIM + 200)
+            canvas.via(MET1, MET3, x + 6080, ground[1] - 100, x + 6860, ground[3] + 100)
+            continue
+        bit = bit_of(column)
+
+        # SWITCH
+        # The drain (a) is the middle column, both sources (b) are the outer ones.
+        switch, island, bars = mos(canvas, x + RISER - SD // 2 - 440, SWITCH_Y, "n", 5000, 150, "bb")
+        canvas.via(MET1, MET2, switch[1] - 130, SWITCH_Y + 4000, switch[1] + 130, SWITCH_Y + 4800)
+        canvas.box(MET2, switch[0] - 130, SWITCH_Y + 200, switch[2] + 130, SWITCH_Y + 800)
+        for column_x in (switch[0], switch[2]):
+            canvas.via(MET1, MET2, column_x - 130, SWITCH_Y + 200, column_x + 130, SWITCH_Y + 800)
+
+        # RISERS TO THE PLATES AND THE BIAS RESISTORS
+        # The risers stay on met2, because capm needs 1.34 um from any met3 that is not its own plate.
+        for sign in (1, -1):
+            start = SWITCH_Y + 4400 if sign > 0 else SWITCH_Y + 500
+            end = sign * (resistor_y - 1500)
+            lower, upper = sorted((start, end))
+            canvas.box(MET2, x + RISER - 185, lower, x + RISER + 185, upper)
+            plate = sign * (MIM_Y + UNIT_MIM // 2)
+            canvas.via(MET2, MET3, x + RISER - 185, plate - 350, x + RISER + 185, plate + 350)
+            heads = res(canvas, x + RISER - 175, resistor_y if sign > 0 else -resistor_y - BIAS_L, BIAS_L)
+            near, far = (heads[0], heads[1]) if sign > 0 else (heads[1], heads[0])
+            canvas.via(MET1, MET2, x + RISER - 130, end - 200, x + RISER + 130, end + 200)
+            bus = sign * (sb_y + bit * BUS_PITCH)
+            lower, upper = sorted(((far[1] + far[3]) // 2, bus))
+            canvas.box(MET1, far[0], lower, far[2], upper)
+            canvas.via(MET1, MET2, far[0] - 55, bus - 200, far[2] + 55, bus + 200)
+
+        # gate down to its bit's bus, clear of the b riser
+        _, first, last, y = bars[0]
+        bus = GATE_BUS_Y - bit * BUS_PITCH
+        stub = x + RISER - 470
+        canvas.box(MET1, stub - 130, y - 130, first, y + 130)
+        canvas.via(MET1, MET2, stub - 130, y - 200, stub + 130, y + 200)
+        canvas.box(MET2, stub - 130, bus, stub + 130, y)
+        canvas.via(MET1, MET2, stub - 130, bus - 200, stub + 130, bus + 200)
+
+    # BUSES
+    for bit in range(BITS):
+        y = GATE_BUS_Y - bit * BUS_PITCH
+        canvas.box(MET1, UNIT_PITCH, y - 200, width, y + 200)
+        pins[f"g{bit}"] = (MET1, width - 200, y)
+        for sign in (1, -1):
+            y = sign * (sb_y + bit * BUS_PITCH)
+            canvas.box(MET2, UNIT_PITCH, y - 200, width, y + 200)
+        pins[f"sb{bit}"] = (MET2, width - 200, sb_y + bit * BUS_PITCH)
+        x = width + 500 + bit * BUS_PITCH
+        canvas.box(MET3, x - 200, -sb_y - bit * BUS_PITCH - 200, x + 200, sb_y + bit * BUS_PITCH + 200)
+        for sign in (1, -1):
+            y = sign * (sb_y + bit * BUS_PITCH)
+            canvas.box(MET2, width - 400, y - 200, x + 200, y + 200)
+            canvas.via(MET2, MET3, x - 200, y - 200, x + 200, y + 200)
+
+    # TANK PLATES
+    for sign, net in ((1, "tankp"), (-1, "tankn")):
+        low, high = mirrored(MIM_Y + 3500, MIM_Y + UNIT_MIM - 195, sign)
+        canvas.box(MET4, UNIT_PITCH + 195, low, width - 2 * UNIT_PITCH + UNIT_MIM - 195, high)
+        pins[net] = (MET4, UNIT_PITCH + 1000, (low + high) // 2)
+    pins["vss"] = (MET1, 0, (ground[1] + ground[3]) // 2)
+    return cell, pins
+
+
 # DEVICE CHECKS
 def device_cells(layout):
     """One cell for each device kind, to be matched alone against a one-device schematic."""
@@ -413,10 +525,11 @@ def main():
         device_cells(layout)
         layout.write(str(folder / "wl_devices.gds"))
         return
-    cell, pins = core(layout)
-    canvas = Canvas(layout, cell)
-    for name, (layer, x, y) in pins.items():
-        canvas.label(layer, name, x, y)
+    for draw in (core, bank):
+        cell, pins = draw(layout)
+        canvas = Canvas(layout, cell)
+        for name, (layer, x, y) in pins.items():
+            canvas.label(layer, name, x, y)
     layout.write(str(folder / "wl_vco.gds"))
 
 
