@@ -48,18 +48,22 @@ def snap(value):
 
 
 class Canvas:
-    def __init__(self, layout, cell):
+    """Draws boxes into a cell; a flipped canvas draws the mirror image about y = 0 of what it is given."""
+
+    def __init__(self, layout, cell, flip=False):
         self.layout = layout
         self.cell = cell
+        self.sign = -1 if flip else 1
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((snap(x1), snap(x2)))
         y1, y2 = sorted((snap(y1), snap(y2)))
-        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(x1, y1, x2, y2))
+        low, high = sorted((self.sign * y1, self.sign * y2))
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(x1, low, x2, high))
         return (x1, y1, x2, y2)
 
     def label(self, layer, text, x, y):
-        self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(snap(x), snap(y))))
+        self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(snap(x), self.sign * snap(y))))
 
     def cuts(self, layer, x1, y1, x2, y2, size, space):
         """Fill a box with as many cuts as fit, centred; at least one."""
@@ -459,6 +463,196 @@ def bank(layout):
     return cell, pins
 
 
+# FIXED CAPACITANCE
+RAIL = (11000, 13000)           # met4 rail of tankp; tankn's is its mirror image
+FIXED_Y = 1000
+FIXED_ROWS = 5
+FIXED_FINGERS = 35
+FIXED_W, FIXED_L = 5000, 500
+
+
+def fixed_half(layout):
+    """One tank side's accumulation capacitors, every finger contacted at both ends, in rows that share their gate bars.
+
+    Drawn for tankp and placed mirrored for tankn. Returns the cell, the met4 strip of the gate and the well tie's met1.
+    """
+    cell = layout.create_cell("wl_fixed_half")
+    canvas = Canvas(layout, cell)
+    pitch = FIXED_W + 2 * BAR_GAP + BAR  # the top bar of a row is the bottom bar of the next
+    x0 = 1500
+    rows = []
+    for row in range(FIXED_ROWS):
+        y0 = BAR_GAP + BAR + row * pitch
+        rows.append((y0, *mos(canvas, x0, y0, "p", FIXED_W, FIXED_L, "a" * FIXED_FINGERS)))
+    right = rows[0][2][2]
+    top = rows[-1][0] + FIXED_W + BAR_GAP + BAR
+
+    # WELL AND ITS TIES, ALL ON VACC
+    canvas.box(NWELL, 0, rows[0][0] - 600, right + 1500, rows[-1][0] + FIXED_W + 600)
+    ties = [tap(canvas, "n", 300, rows[0][0], 710, rows[-1][0] + FIXED_W),
+            tap(canvas, "n", right + 790, rows[0][0], right + 1200, rows[-1][0] + FIXED_W)]
+    for y0, columns, island, bars in rows:
+        canvas.box(MET2, 300, y0 + 1500, right + 1200, y0 + 3500)
+        for x in columns:
+            canvas.via(MET1, MET2, x - 130, y0 + 1500, x + 130, y0 + 3500)
+        for tie in ties:
+            canvas.via(MET1, MET2, tie[0] - 55, y0 + 1500, tie[2] + 55, y0 + 3500)
+
+    # GATES ON MET3 STRIPS AND A MET4 STRIP
+    bar_ys = sorted({bar[3] for y0, columns, island, bars in rows for bar in bars})
+    strips = [x0 + SD + finger * (FIXED_L + SD) + FIXED_L // 2 for finger in range(2, FIXED_FINGERS, 8)]
+    for x in strips:
+        for y in bar_ys:
+            canvas.via(MET1, MET2, x - 200, y - 130, x + 200, y + 130)
+            canvas.via(MET2, MET3, x - 200, y - 200, x + 200, y + 200)
+        canvas.box(MET3, x - 250, bar_ys[0] - 250, x + 250, bar_ys[-1] + 250)
+        canvas.via(MET3, MET4, x - 250, RAIL[0] - FIXED_Y, x + 250, RAIL[1] - FIXED_Y)
+    gate = canvas.box(MET4, strips[0] - 250, RAIL[0] - FIXED_Y, right + 1500, RAIL[1] - FIXED_Y)
+    return cell, gate, ties[0]
+
+
+# VARACTORS
+def varactor_island(canvas, x0, y0, w, fingers):
+    """A pfet varactor in its own well, gates contacted at both ends and joined by met3 strips; well, source and
+    drain on a met2 bus. Returns the island's box, the bus and the x of the gate strips."""
+    columns, island, bars = mos(canvas, x0, y0, "p", w, FIXED_L, "a" * fingers)
+    right = island[2]
+    canvas.box(NWELL, x0 - 1500, y0 - 600, right + 1500, y0 + w + 600)
+    ties = [tap(canvas, "n", x0 - 1200, y0, x0 - 790, y0 + w), tap(canvas, "n", right + 790, y0, right + 1200, y0 + w)]
+    bus = canvas.box(MET2, x0 - 1200, y0 + 1000, right + 1200, y0 + w - 1000)
+    for x in columns:
+        canvas.via(MET1, MET2, x - 130, bus[1], x + 130, bus[3])
+    for tie in ties:
+        canvas.via(MET1, MET2, tie[0] - 55, bus[1], tie[2] + 55, bus[3])
+    bottom, top = min(bar[3] for bar in bars), max(bar[3] for bar in bars)
+    strips = [x0 + SD + finger * (FIXED_L + SD) + FIXED_L // 2 for finger in range(1, fingers, 5)]
+    for x in strips:
+        for y in (bottom, top):
+            canvas.via(MET1, MET2, x - 200, y - 130, x + 200, y + 130)
+            canvas.via(MET2, MET3, x - 200, y - 200, x + 200, y + 200)
+        canvas.box(MET3, x - 250, bottom - 250, x + 250, top + 250)
+    return island, bus, strips, bottom, top
+
+
+def varactor_side(canvas, base, modulation_on_gate):
+    """The fine and modulation varactors of one tank side with their coupling capacitors and bias resistors.
+
+    On the tankp side the modulation varactor's gate faces the tank; on the tankn side its well does.
+    Returns the x of the vmid line and the met4 of the modulation pin and of vfine.
+    """
+    rail = canvas.box(MET4, base - 2000, RAIL[0], base + 1000, RAIL[1])
+
+    # COUPLING CAPACITORS
+    fine_plate = mim(canvas, base, 2000, 22000, 22000)
+    mod_plate = mim(canvas, base, 26000, 15000, 15000)
+    canvas.box(MET4, base + 195, fine_plate[3], base + 14805, mod_plate[1])
+
+    # FINE VARACTOR
+    fine_x = base + 26000
+    island, bus, strips, bottom, top = varactor_island(canvas, fine_x, 6000, FIXED_W, 20)
+    canvas.box(MET3, base + 22000, bottom - 250, strips[-1] + 250, bottom + 250)
+    resistor_x = island[2] + 3500
+    fine_heads = res(canvas, resistor_x - 175, 6000, 23000)
+    canvas.box(MET3, strips[-1], bottom - 250, resistor_x + 250, bottom + 250)
+    canvas.via(MET1, MET3, resistor_x - 250, bottom - 250, resistor_x + 250, bottom + 250)
+    fine_bus = bus
+
+    # MODULATION VARACTOR
+    island, bus, strips, bottom, top = varactor_island(canvas, fine_x, 30000, 4500, 6)
+    mod_x = resistor_x + 2500
+    mod_heads = res(canvas, mod_x - 175, 33000, 23000)
+    if modulation_on_gate:
+        canvas.box(MET3, base + 15000, bottom - 250, mod_x + 250, bottom + 250)
+        canvas.box(MET3, mod_x - 250, bottom - 250, mod_x + 250, 32000 + 250)
+        canvas.via(MET1, MET3, mod_x - 250, 32000 - 250, mod_x + 250, 32000 + 250)
+        canvas.via(MET2, MET4, bus[2] - 400, bus[1], bus[2], bus[3])
+        pin = canvas.box(MET4, bus[2] - 400, bus[1], base + MOD_DECAP_X + 2000, bus[3])
+    else:
+        canvas.box(MET3, base + 15000, bus[1] + 500, island[0] - 800, bus[3] - 500)
+        canvas.via(MET2, MET3, island[0] - 1200, bus[1] + 500, island[0] - 800, bus[3] - 500)
+        canvas.box(MET2, bus[2], bus[1], mod_x + 130, bus[3])
+        canvas.via(MET1, MET2, mod_x - 130, 31300, mod_x + 130, 32500)
+        for x in strips:
+            canvas.via(MET3, MET4, x - 250, top - 250, x + 250, top + 250)
+        pin = canvas.box(MET4, strips[0] - 250, top - 250, base + MOD_DECAP_X + 2000, top + 250)
+
+    # VMID LINE
+    vmid_x = mod_x + 1500
+    for heads, y in ((fine_heads, 30000), (mod_heads, 57000)):
+        canvas.box(MET2, heads[1][0], y - 200, vmid_x + 200, y + 200)
+        canvas.via(MET1, MET2, heads[1][0] - 55, y - 200, heads[1][2] + 55, y + 200)
+
+    # VFINE TOWARD ITS DECOUPLING CAPACITOR
+    canvas.via(MET2, MET4, fine_bus[2] - 400, fine_bus[1], fine_bus[2], fine_bus[3])
+    canvas.box(MET4, fine_bus[2] - 400, fine_bus[1], base + FINE_DECAP_X + 2000, fine_bus[3])
+
+    # MODULATION DECOUPLING
+    plate = mim(canvas, base + MOD_DECAP_X, 17000, 30000, 30000)
+    canvas.box(MET3, base + MOD_DECAP_X + 1000, 2800, base + MOD_DECAP_X + 3000, 17000)
+    canvas.via(MET1, MET3, base + MOD_DECAP_X + 1000, 2800, base + MOD_DECAP_X + 3000, 3400)
+    return vmid_x, pin, rail
+
+
+FINE_DECAP_X = 66000            # from the side's base
+MOD_DECAP_X = FINE_DECAP_X + 34000
+
+
+# TANK
+VARACTOR_X = BANK_COLUMNS * UNIT_PITCH + 30000
+
+
+def tank(layout):
+    cell = layout.create_cell("wl_tank")
+    canvas = Canvas(layout, cell)
+    pins = {}
+    width = BANK_COLUMNS * UNIT_PITCH
+    bank_cell, bank_pins = bank(layout)
+    cell.insert(db.CellInstArray(bank_cell.cell_index(), db.Trans()))
+    fixed_cell, gate, tie = fixed_half(layout)
+    fixed_x = -(fixed_cell.bbox().right + 4000)
+    cell.insert(db.CellInstArray(fixed_cell.cell_index(), db.Trans(fixed_x, FIXED_Y)))
+    cell.insert(db.CellInstArray(fixed_cell.cell_index(), db.Trans(db.Trans.M0, fixed_x, -FIXED_Y)))
+
+    for flip, net in ((False, "tankp"), (True, "tankn")):
+        side = Canvas(layout, cell, flip)
+
+        # TANK RAIL
+        # joins the fixed capacitors, the bank's plates and the coupling capacitors
+        side.box(MET4, fixed_x + gate[0], RAIL[0], VARACTOR_X, RAIL[1])
+        side.box(MET4, UNIT_PITCH + 195, MIM_Y + 3500, width - 2 * UNIT_PITCH + UNIT_MIM - 195, RAIL[0])
+        vmid_x, pin, rail = varactor_side(side, VARACTOR_X, not flip)
+        sign = -1 if flip else 1
+        pins["vmodn" if flip else "vmodp"] = (MET4, (pin[0] + pin[2]) // 2, sign * (pin[1] + pin[3]) // 2)
+        pins[net] = (MET4, fixed_x + gate[0] + 500, sign * (RAIL[0] + RAIL[1]) // 2)
+
+    # VFINE DECOUPLING ON THE AXIS
+    fine = mim(canvas, VARACTOR_X + FINE_DECAP_X, -15000, 30000, 30000)
+    pins["vfine"] = (MET4, VARACTOR_X + FINE_DECAP_X + 15000, 0)
+
+    # VMID LINE
+    canvas.box(MET2, vmid_x - 200, -57200, vmid_x + 200, 57200)
+    pins["vmid"] = (MET2, vmid_x, 0)
+
+    # SUBSTRATE RAILS
+    # The vfine capacitor's tab leaves its plate square on, because capm needs 1.34 um from any met3 running
+    # beside it that is not its own plate.
+    end = VARACTOR_X + MOD_DECAP_X + 30000
+    for sign in (1, -1):
+        canvas.box(MET1, width - 1000, sign * 2975, end, sign * 3235)
+    canvas.box(MET1, end - 260, -3235, end, 3235)
+    fine_x = VARACTOR_X + FINE_DECAP_X
+    canvas.box(MET3, fine_x - 3000, -1000, fine_x, 1000)
+    canvas.box(MET3, fine_x - 3000, -1000, fine_x - 2000, 3400)
+    canvas.via(MET1, MET3, fine_x - 3000, 2800, fine_x - 2000, 3400)
+    pins["vss"] = bank_pins["vss"]
+    canvas.box(MET1, fixed_x + tie[0], -FIXED_Y - tie[3], fixed_x + tie[2], FIXED_Y + tie[3])
+    pins["vacc"] = (MET1, fixed_x + (tie[0] + tie[2]) // 2, 0)
+    for name in bank_pins:
+        if name[0] in "gs":
+            pins[name] = bank_pins[name]
+    return cell, pins
+
+
 # DEVICE CHECKS
 def device_cells(layout):
     """One cell for each device kind, to be matched alone against a one-device schematic."""
@@ -525,7 +719,7 @@ def main():
         device_cells(layout)
         layout.write(str(folder / "wl_devices.gds"))
         return
-    for draw in (core, bank):
+    for draw in (core, tank):
         cell, pins = draw(layout)
         canvas = Canvas(layout, cell)
         for name, (layer, x, y) in pins.items():
