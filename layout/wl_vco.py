@@ -597,8 +597,133 @@ FINE_DECAP_X = 66000            # from the side's base
 MOD_DECAP_X = FINE_DECAP_X + 34000
 
 
+# BANK DRIVERS AND BIAS LADDER
+def driver_slice(canvas, x, bit):
+    """Inverter to bb, inverter to the switch gate g, and the pair that sets sb to vmid or vlow, for one bit.
+
+    Returns the met4 of the bit's input."""
+    invert_x, gate_x, level_x = x, x + 1500, x + 3000
+    for x0 in (invert_x, gate_x, level_x):
+        mos(canvas, x0, -15000, "n", 1000, 150, "b")
+    invert = [invert_x + 145, invert_x + 585]
+    gate = [gate_x + 145, gate_x + 585]
+    level = [level_x + 145, level_x + 585]
+    for x0, w in ((invert_x, 2000), (gate_x, 2000), (level_x, 1000)):
+        mos(canvas, x0, -16030 - w, "p", w, 150, "t")
+
+    # supplies of the two inverters
+    for column in (invert[0], gate[0]):
+        canvas.box(MET1, column - 130, -14100, column + 130, -13295)
+        canvas.box(MET1, column - 130, -18795, column + 130, -17900)
+
+    # bb to the second inverter's gate
+    canvas.via(MET1, MET2, invert[1] - 130, -14700, invert[1] + 130, -14300)
+    canvas.via(MET1, MET2, invert[1] - 130, -17230, invert[1] + 130, -16830)
+    canvas.box(MET2, invert[1] - 130, -17230, invert[1] + 130, -14300)
+    canvas.box(MET1, gate_x - 400, -15645, gate_x + 200, -15385)
+    canvas.via(MET1, MET2, gate_x - 400, -15715, gate_x, -15315)
+    canvas.box(MET2, invert[1] - 130, -15715, gate_x, -15315)
+
+    # g up to its bus, sb up to its line, both on met3
+    for column, bottom, top in ((gate[1], -17230, GATE_BUS_Y - bit * BUS_PITCH), (level[0], -16730, SB_LINE_Y - bit * BUS_PITCH)):
+        canvas.via(MET1, MET2, column - 130, -14700, column + 130, -14300)
+        canvas.via(MET1, MET2, column - 130, bottom, column + 130, bottom + 400)
+        canvas.box(MET2, column - 130, bottom, column + 130, -12500)
+        canvas.via(MET2, MET3, column - 250, -12750, column + 250, -12250)
+        canvas.box(MET3, column - 250, -12500, column + 250, top)
+    canvas.via(MET1, MET3, gate[1] - 250, GATE_BUS_Y - bit * BUS_PITCH - 250, gate[1] + 250, GATE_BUS_Y - bit * BUS_PITCH + 250)
+    line = SB_LINE_Y - bit * BUS_PITCH
+    canvas.via(MET2, MET3, level[0] - 250, line - 250, level[0] + 250, line + 250)
+
+    # sources of the level pair: vmid and vlow lines on met4
+    canvas.via(MET1, MET4, level[1] - 130, -16800, level[1] + 400, -16260)
+    canvas.via(MET1, MET4, level[1] - 130, -14770, level[1] + 400, -14230)
+
+    # input b to the first inverter and the level pair
+    # The level pair's pad sits halfway between the g and sb risers, 140 nm clear of each.
+    for left, right in ((invert_x - 500, invert_x), (level_x - 640, level_x - 125)):
+        canvas.box(MET1, left, -15645, right + 325, -15385)
+        canvas.via(MET1, MET4, left, -15765, right, -15265)
+    return canvas.box(MET4, invert_x - 500, -15765, level_x - 125, -15265)
+
+
+def bias(canvas, fine_vmid_x, vacc_x):
+    """Bank drivers and the bias ladder; the ladder's vacc leaves on a met4 line along the axis to vacc_x."""
+    pins = {}
+    width = BANK_COLUMNS * UNIT_PITCH
+    for slot in range(BITS):
+        bit = BITS - 1 - slot
+        line = driver_slice(canvas, DRIVER_X + slot * SLICE, bit)
+        pins[f"b{bit}"] = (MET4, (line[0] + line[2]) // 2, -15515)
+
+    # RAILS OF THE DRIVERS
+    canvas.box(NWELL, DRIVER_X - 1000, -19180, DRIVER_END, -15850)
+    vdd = tap(canvas, "n", DRIVER_X - 800, -19000, DRIVER_END - 200, -18590)
+    ground = tap(canvas, "p", DRIVER_X - 800, -13500, DRIVER_END - 200, -13090)
+    canvas.box(MET1, DRIVER_X - 1500, ground[1], LADDER_X + 13130, ground[3])
+    canvas.via(MET1, MET3, DRIVER_X - 1450, -3355, DRIVER_X - 950, -2855)
+    canvas.via(MET1, MET3, DRIVER_X - 1450, -13545, DRIVER_X - 950, -13045)
+    canvas.box(MET3, DRIVER_X - 1450, -13545, DRIVER_X - 950, -2855)
+    canvas.box(MET4, DRIVER_X - 500, -16800, LADDER_X + 3750 + 250, -16260)
+    canvas.box(MET4, DRIVER_X - 500, -14770, LADDER_X + 8750 + 250, -14230)
+    pins["vdd"] = (MET1, DRIVER_X, (vdd[1] + vdd[3]) // 2)
+    for bit in range(BITS):
+        y = GATE_BUS_Y - bit * BUS_PITCH
+        canvas.box(MET1, width - 400, y - 200, DRIVER_END, y + 200)
+        y = SB_LINE_Y - bit * BUS_PITCH
+        strip = width + 500 + bit * BUS_PITCH
+        canvas.box(MET2, strip - 200, y - 200, DRIVER_END, y + 200)
+        canvas.via(MET2, MET3, strip - 200, y - 200, strip + 200, y + 200)
+
+    # LADDER
+    centres = [LADDER_X + index * 2500 for index in range(len(LADDER))]
+    heads = [res(canvas, x - 175, -17000 - length, length) for x, length in zip(centres, LADDER)]
+    canvas.box(MET1, vdd[2], vdd[1], LADDER_X - 1000, vdd[3])
+    canvas.via(MET1, MET2, LADDER_X - 1260, vdd[1] - 55, LADDER_X - 1000, vdd[3] + 55)
+    canvas.box(MET2, LADDER_X - 1260, vdd[1] - 55, LADDER_X - 1000, -15800)
+    canvas.box(MET2, LADDER_X - 1260, -16200, centres[0] + 130, -15800)
+    canvas.via(MET1, MET2, centres[0] - 130, -16200, centres[0] + 130, -15800)
+    canvas.box(MET1, centres[0] - 130, -43130, centres[1] + 130, -42870)            # l3
+    canvas.box(MET1, centres[1] - 130, -15630, centres[2] + 130, -15370)            # vmid
+    canvas.box(MET1, centres[2] - 130, -43130, LADDER_X + 12250, -42870)            # vacc
+    canvas.box(MET1, centres[3] - 130, -43130, centres[3] + 130, -40000)
+    canvas.box(MET1, centres[3] - 130, -15630, centres[4] + 130, -15370)            # vlow
+    canvas.box(MET1, centres[4] - 130, -21130, LADDER_X + 13130, -20870)            # vss
+    canvas.box(MET1, LADDER_X + 12870, -50000, LADDER_X + 13130, ground[3])
+
+    # vmid and vlow down from the met4 lines
+    canvas.via(MET1, MET4, LADDER_X + 3500, -15770, LADDER_X + 4000, -15230)
+    canvas.box(MET4, LADDER_X + 3500, -60250, LADDER_X + 4000, -15230)
+    canvas.via(MET2, MET4, LADDER_X + 3500, -60250, LADDER_X + 4000, -59750)
+    canvas.box(MET2, LADDER_X + 3500, -60200, fine_vmid_x + 200, -59800)
+    canvas.box(MET2, fine_vmid_x - 200, -60200, fine_vmid_x + 200, -57000)
+    canvas.via(MET1, MET4, LADDER_X + 8500, -15770, LADDER_X + 9000, -15230)
+    canvas.box(MET4, LADDER_X + 8500, -15770, LADDER_X + 9000, -14230)
+
+    # vacc up to the axis and along it
+    canvas.via(MET1, MET4, LADDER_X + 11750, -43250, LADDER_X + 12250, -42750)
+    canvas.box(MET3, LADDER_X + 11750, -43250, LADDER_X + 12250, 250)
+    canvas.via(MET3, MET4, LADDER_X + 11750, -250, LADDER_X + 12250, 250)
+    canvas.box(MET4, vacc_x - 250, -250, LADDER_X + 12250, 250)
+
+    # FILTER CAPACITORS
+    for y, top_x in ((-34000, LADDER_X + 3750), (-48000, LADDER_X + 12000)):
+        plate = mim(canvas, LADDER_X + 15000, y, 10000, 10000)
+        middle = y + 5000
+        canvas.box(MET4, top_x, middle - 300, plate[0] + 500, middle + 300)
+        canvas.box(MET3, LADDER_X + 12750, middle + 1000, LADDER_X + 15000, middle + 1600)
+        canvas.via(MET1, MET3, LADDER_X + 12750, middle + 1000, LADDER_X + 13250, middle + 1600)
+    return pins
+
+
 # TANK
-VARACTOR_X = BANK_COLUMNS * UNIT_PITCH + 30000
+VARACTOR_X = BANK_COLUMNS * UNIT_PITCH + 66000
+DRIVER_X = BANK_COLUMNS * UNIT_PITCH + 6000
+SLICE = 5500
+DRIVER_END = DRIVER_X + BITS * SLICE
+LADDER_X = DRIVER_END + 3000
+LADDER = [25000, 25000, 25000, 22000, 3000]     # vdd, l3, vmid, vacc, vlow, vss from top to bottom of the chain
+SB_LINE_Y = -7800
 
 
 def tank(layout):
@@ -631,7 +756,6 @@ def tank(layout):
 
     # VMID LINE
     canvas.box(MET2, vmid_x - 200, -57200, vmid_x + 200, 57200)
-    pins["vmid"] = (MET2, vmid_x, 0)
 
     # SUBSTRATE RAILS
     # The vfine capacitor's tab leaves its plate square on, because capm needs 1.34 um from any met3 running
@@ -646,10 +770,9 @@ def tank(layout):
     canvas.via(MET1, MET3, fine_x - 3000, 2800, fine_x - 2000, 3400)
     pins["vss"] = bank_pins["vss"]
     canvas.box(MET1, fixed_x + tie[0], -FIXED_Y - tie[3], fixed_x + tie[2], FIXED_Y + tie[3])
-    pins["vacc"] = (MET1, fixed_x + (tie[0] + tie[2]) // 2, 0)
-    for name in bank_pins:
-        if name[0] in "gs":
-            pins[name] = bank_pins[name]
+    tie_x = fixed_x + (tie[0] + tie[2]) // 2
+    canvas.via(MET1, MET4, tie_x - 250, -250, tie_x + 250, 250)
+    pins.update(bias(canvas, vmid_x, tie_x))
     return cell, pins
 
 
