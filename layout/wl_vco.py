@@ -210,6 +210,9 @@ def res(canvas, x0, y0, l, w=350):
 
 
 # CORE
+CORE_TANK_X = 12000             # tankp and tankn leave the core this far either side of the pair's middle
+
+
 def column_pad(canvas, x, y, upper=MET2, height=370):
     """A via stack from a source or drain column's met1 at x up to upper, centred at y."""
     canvas.via(MET1, upper, x - 130 if upper == MET2 else x - 185, y - height // 2, x + 130 if upper == MET2 else x + 185, y + height // 2)
@@ -286,9 +289,11 @@ def core(layout):
         bottom, top = buses[net]
         for x in columns:
             column_pad(canvas, x, (bottom + top) // 2, height=top - bottom)
-    canvas.box(MET2, pair_x - 2500, buses["tankp"][0], pair_box[2], buses["tankp"][1])
+    middle = (pair_box[0] + pair_box[2]) // 2
+    tankp_x, tankn_x = middle - CORE_TANK_X, middle + CORE_TANK_X
+    canvas.box(MET2, tankp_x - 250, buses["tankp"][0], pair_box[2], buses["tankp"][1])
     canvas.box(MET2, pair_box[0], buses["tail"][0], pair_box[2] + 1500, buses["tail"][1])
-    canvas.box(MET2, pair_box[0], buses["tankn"][0], pair_box[2] + 2500, buses["tankn"][1])
+    canvas.box(MET2, pair_box[0], buses["tankn"][0], tankn_x + 250, buses["tankn"][1])
 
     # dummy gates on their outer columns
     _, first, last, y = pair_bars[0]
@@ -316,7 +321,6 @@ def core(layout):
     canvas.via(MET2, MET3, switch[1] - 185, 1000, switch[-2] + 185, 2500)
 
     # tank nodes up to the tank on met3
-    tankp_x, tankn_x = pair_x - 2000, pair_box[2] + 2000
     canvas.pad(MET2, MET3, tankp_x, sum(buses["tankp"]) // 2, height=900)
     canvas.pad(MET2, MET3, tankn_x, sum(buses["tankn"]) // 2, height=900)
     top = pair_y + pair_w + 6000
@@ -327,6 +331,7 @@ def core(layout):
 
     # substrate ties above the pair, joined to the lower ones at the left
     upper = tap(canvas, "p", -5000, pair_y + pair_w + 1100, 30000, pair_y + pair_w + 1510)
+    pins["vss_top"] = (None, 0, (upper[1] + upper[3]) // 2)
     canvas.box(MET1, -4925, ground[1], -4665, upper[3])
     pins["vss"] = (MET1, -4795, 5000)
 
@@ -349,6 +354,7 @@ def core(layout):
     canvas.box(MET4, -5000, top - 2000, 52000, top - 1000)
     pins["vdd"] = (MET4, 0, top - 1500)
 
+    pins["middle"] = (None, middle, top)
     return cell, pins
 
 
@@ -776,6 +782,58 @@ def tank(layout):
     return cell, pins
 
 
+# VCO
+def vco(layout):
+    cell = layout.create_cell("wl_vco")
+    canvas = Canvas(layout, cell)
+    core_cell, core_pins = core(layout)
+    tank_cell, tank_pins = tank(layout)
+    for own, pins in ((core_cell, core_pins), (tank_cell, tank_pins)):
+        for name, (layer, x, y) in pins.items():
+            if layer:
+                Canvas(layout, own).label(layer, name, x, y)
+
+    # PLACEMENT
+    # The tank is turned so that its axis runs up from the middle of the core's pair.
+    cell.insert(db.CellInstArray(tank_cell.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+    tank_bottom = tank_cell.bbox().left
+    _, middle, top = core_pins["middle"]
+    core_x, core_y = -middle, tank_bottom - 3000 - top
+    cell.insert(db.CellInstArray(core_cell.cell_index(), db.Trans(core_x, core_y)))
+    pins = {name: (layer, x + core_x, y + core_y) for name, (layer, x, y) in core_pins.items() if name in ("ibias", "en")}
+    pins.update({name: (layer, -y, x) for name, (layer, x, y) in tank_pins.items()
+                 if name in ("vmodp", "vmodn", "vfine") or name[0] == "b"})
+
+    # TANK NODES
+    # The core's met3 ends on the first met3 strip of the fixed capacitors, which already has its via3 to the rail.
+    rail_start = tank_pins["tankp"][1] - 500
+    for sign, net in ((-1, "tankp"), (1, "tankn")):
+        x = sign * CORE_TANK_X
+        canvas.box(MET3, x - 185, core_y + top - 500, x + 185, rail_start + 500)
+        pins[net] = (MET4, sign * (RAIL[0] + RAIL[1]) // 2, rail_start + 1500)
+
+    # SUBSTRATE
+    # up the gap on the axis between the two fixed capacitor blocks, clear of the vacc stack
+    ground_y = core_y + core_pins["vss_top"][2]
+    canvas.via(MET1, MET2, 400, ground_y - 200, 800, ground_y + 200)
+    canvas.box(MET2, 400, ground_y - 200, 800, -2300)
+    canvas.box(MET2, -3305, -2700, 800, -2300)
+    canvas.box(MET2, -3305, -2700, -2905, -300)
+    canvas.via(MET1, MET2, -3235, -700, -2975, -300)
+    pins["vss"] = (MET2, 600, ground_y + 2000)
+
+    # SUPPLY
+    # the core's rail joins the drivers' well tie on a met4 spine
+    supply_y = core_y + core_pins["vdd"][2]
+    canvas.box(MET4, 18545, supply_y - 500, 19045, DRIVER_X + 650)
+    canvas.via(MET1, MET4, 18545, DRIVER_X + 150, 19045, DRIVER_X + 650)
+    pins["vdd"] = (MET4, 18795, supply_y + 2000)
+
+    for name, (layer, x, y) in pins.items():
+        canvas.label(layer, name, x, y)
+    return cell
+
+
 # DEVICE CHECKS
 def device_cells(layout):
     """One cell for each device kind, to be matched alone against a one-device schematic."""
@@ -842,11 +900,7 @@ def main():
         device_cells(layout)
         layout.write(str(folder / "wl_devices.gds"))
         return
-    for draw in (core, tank):
-        cell, pins = draw(layout)
-        canvas = Canvas(layout, cell)
-        for name, (layer, x, y) in pins.items():
-            canvas.label(layer, name, x, y)
+    vco(layout)
     layout.write(str(folder / "wl_vco.gds"))
 
 
