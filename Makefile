@@ -4,6 +4,8 @@ TARGET ?= 1.80e9
 SEEDS ?= 20
 VDD ?= 1.62
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+VCO_CONFIG := signoff/wl_vco.toml
 
 # a failed sim must fail make, though its output goes through tee
 SHELL := /bin/bash
@@ -43,6 +45,17 @@ unit: cosim
 test: unit
 	signoff run $(CONFIG)
 
+# DRAWN CORE
+# layout writes build/gds/wl_vco.gds and renders doc/wl_vco.png
+layout:
+	$(KLAYOUT_PYTHON) layout/wl_vco.py --png doc/wl_vco.png
+
+lvs: layout
+	signoff run $(VCO_CONFIG) --only drc,lvs
+
+pex: layout
+	signoff run $(VCO_CONFIG) --only pex
+
 # NOT BUILT YET
-layout lvs pex model-check:
-	@echo "make $@: the drawn core and the model are not built yet (signoff/pending)"; exit 1
+model-check:
+	@echo "make $@: the model is not built yet (signoff/pending)"; exit 1

@@ -238,7 +238,16 @@ def noise(folder, vdd):
     print(f"pn_400k_dbc = {phase_noise_dbc(density, carrier, amplitude):.3f}")
 
 
-BENCHES = {"startup": startup, "codes": codes, "cal": calibration, "noise": noise}
+def vco(folder, vdd):
+    """Swing of the drawn core alone at code 31 and at code 0, in the windows of the startup bench."""
+    time, diff = tank(wm.read_wrdata(folder / "vco.dat"))
+    swing = {code: wm.peak_swing(time, diff, *window) for code, window in STARTUP_WINDOWS.items()}
+    for code, value in swing.items():
+        print(f"swing_v_code{code} = {value:.6f}")
+    print(f"min_swing_v = {min(swing.values()):.6f}")
+
+
+BENCHES = {"vco": vco, "startup": startup, "codes": codes, "cal": calibration, "noise": noise}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -1,4 +1,5 @@
 import argparse
+import os
 import pathlib
 
 import klayout.db as db
@@ -891,6 +892,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--devices", action="store_true", help="write the one-device check cells instead")
     parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--png", help="also render wl_vco into this PNG")
     args = parser.parse_args()
     layout = db.Layout()
     layout.dbu = 0.001
@@ -902,6 +904,19 @@ def main():
         return
     vco(layout)
     layout.write(str(folder / "wl_vco.gds"))
+    if args.png:
+        render(folder / "wl_vco.gds", args.png)
+
+
+def render(gds, png, size=800):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), size, size)
 
 
 if __name__ == "__main__":

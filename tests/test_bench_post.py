@@ -137,6 +137,16 @@ def test_startup_prints_the_figures(tmp_path, capsys):
     assert printed["hold_margin_ns"] == pytest.approx(HAND_HOLD_NS - HAND_START_NS, abs=0.003)
 
 
+def test_vco_prints_the_lower_swing(tmp_path, capsys):
+    time, columns = startup_waveforms()
+    write_wrdata(tmp_path / "vco.dat", time, {name: columns[name] for name in ("v(tankp)", "v(tankn)")})
+    post.vco(tmp_path, VDD)
+    printed = figures(capsys.readouterr().out)
+    assert printed["swing_v_code31"] == pytest.approx(SWING_31, abs=1e-5)
+    assert printed["swing_v_code0"] == pytest.approx(SWING_0, abs=1e-5)
+    assert printed["min_swing_v"] == pytest.approx(min(SWING_31, SWING_0), abs=1e-5)
+
+
 @pytest.mark.parametrize("ratio_31, ratio_0, worst", [
     pytest.param(5.0, 4.0, 5.0, id="fifth-at-code31"),
     pytest.param(4.0, 5.0, 5.0, id="fifth-at-code0"),
@@ -393,6 +403,7 @@ def seconds(text):
 
 @pytest.mark.parametrize("deck, columns", [
     ("startup.sp", STARTUP_COLUMNS),
+    ("vco.sp", ["v(tankp)", "v(tankn)"]),
     ("codes.sp", CODES_COLUMNS),
     ("cal.sp", CAL_COLUMNS),
 ])
@@ -404,6 +415,7 @@ def test_deck_writes_the_columns(deck, columns):
 
 @pytest.mark.parametrize("deck, stop", [
     ("startup.sp", 138 * NS),
+    ("vco.sp", 138 * NS),
     ("codes.sp", max(post.SLOT_END.values())),
 ])
 def test_deck_runs_to_the_last_window(deck, stop):

@@ -55,7 +55,7 @@ The modulation gain misses its window at two of the nine points. Its C-V slope m
 
 ## Using it
 
-The project needs the `signoff` command installed on this machine, which is its sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. It also needs ngspice 45, Verilator, Icarus Verilog, the sky130A PDK under PDK_ROOT, Python 3 with numpy and pytest, and GNU make.
+The project needs the `signoff` command installed on this machine, which is its sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. It also needs ngspice 45, Verilator, Icarus Verilog, the sky130A PDK under PDK_ROOT, Python 3 with numpy and pytest, a Python with the klayout module (PYTHON_EXE) for the layout, and GNU make.
 
 | Command | What it does |
 |---|---|
@@ -65,6 +65,9 @@ The project needs the `signoff` command installed on this machine, which is its 
 | `make mc SEEDS=20 CORNER=ss VDD=1.62` | the mismatch start-up runs, recorded in results/ |
 | `make sweep-codes` | all 32 codes at every corner, recorded in results/sweep-codes |
 | `make timestep` | codes and cal at tt with the time step halved, recorded in results/ |
+| `make layout` | draws wl_vco into build/gds/wl_vco.gds and renders doc/wl_vco.png |
+| `make lvs` | DRC (KLayout's kit deck and Magic's full rules) and LVS of the drawn core, `signoff run signoff/wl_vco.toml --only drc,lvs` |
+| `make pex` | the extracted netlist of the drawn core, `signoff run signoff/wl_vco.toml --only pex` |
 
 ## Layout of the repository
 
@@ -72,8 +75,9 @@ The project needs the `signoff` command installed on this machine, which is its 
 |---|---|
 | cells/ | one SPICE subcircuit a block: core, tank, vco, div2, cml2cmos, buffer, inductor, endelay, and the analog top wrasse_lock |
 | rtl/ | wl_cal.sv and the d_cosim wrapper wl_cal_cosim.v |
-| benches/ | ngspice decks (cal, codes, startup, noise), the kmod command bench, and the measurement code |
-| signoff/ | the configuration, the locked limits and the list of open items, pending |
+| benches/ | ngspice decks (cal, codes, startup, noise, vco), the kmod command bench, and the measurement code |
+| layout/ | wl_vco.py, the klayout.db script that draws the VCO core (doc/layout.md) |
+| signoff/ | the configurations of the macro and of the drawn core, their locked limits and the list of open items, pending |
 | tests/ | pytest tests of the measurement code and the RTL testbench |
 | doc/ | the design review table and notes on design failures |
 | results/ | recorded sweeps, each with the command that made it |
