@@ -98,21 +98,14 @@ class Canvas:
     def pad(self, lower, upper, x, y, width=400, height=400):
         self.via(lower, upper, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
 
-    def stripe(self, layer, x1, y1, x2, y2, width):
-        """A straight wire from one point to another, horizontal or vertical."""
-        half = width // 2
-        if y1 == y2:
-            return self.box(layer, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
-        return self.box(layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
-
 
 # DEVICES
-def contact_column(canvas, x, y1, y2, met1_width=260):
-    """Licon, li, mcon and met1 over a strip of diffusion or tap centred at x."""
+def contact_column(canvas, x, y1, y2):
+    """Licon, li, mcon and met1 over a strip of diffusion centred at x."""
     canvas.cuts(LICON, x - CONTACT // 2, y1 + 60, x + CONTACT // 2, y2 - 60, CONTACT, CONTACT)
-    li = canvas.box(LI, x - CONTACT // 2, y1 + 60 - 80 + (0 if y2 - y1 >= 460 else 0), x + CONTACT // 2, y2 - 60 + 80)
+    li = canvas.box(LI, x - CONTACT // 2, y1 - 20, x + CONTACT // 2, y2 + 20)
     mcons = canvas.cuts(MCON, x - CONTACT // 2, li[1], x + CONTACT // 2, li[3], CONTACT, 190)
-    return canvas.box(MET1, x - met1_width // 2, min(y1, mcons[1] - 60), x + met1_width // 2, max(y2, mcons[3] + 60))
+    return canvas.box(MET1, x - 130, min(y1, mcons[1] - 60), x + 130, max(y2, mcons[3] + 60))
 
 
 def mos(canvas, x0, y0, kind, w, l, sides):
@@ -171,12 +164,12 @@ def tap(canvas, kind, x1, y1, x2, y2):
         middle = (y1 + y2) // 2
         licons = canvas.cuts(LICON, x1 + 60, middle - CONTACT // 2, x2 - 60, middle + CONTACT // 2, CONTACT, CONTACT)
         li = canvas.box(LI, licons[0] - 85, middle - CONTACT // 2 - 40, licons[2] + 85, middle + CONTACT // 2 + 40)
-        canvas.cuts(MCON, li[0], li[1], li[2], li[3], CONTACT, 190)
+        canvas.cuts(MCON, max(li[0], x1 + 60), li[1], min(li[2], x2 - 60), li[3], CONTACT, 190)
         return canvas.box(MET1, x1, middle - 130, x2, middle + 130)
     middle = (x1 + x2) // 2
     licons = canvas.cuts(LICON, middle - CONTACT // 2, y1 + 60, middle + CONTACT // 2, y2 - 60, CONTACT, CONTACT)
     li = canvas.box(LI, middle - CONTACT // 2 - 40, licons[1] - 85, middle + CONTACT // 2 + 40, licons[3] + 85)
-    canvas.cuts(MCON, li[0], li[1], li[2], li[3], CONTACT, 190)
+    canvas.cuts(MCON, li[0], max(li[1], y1 + 60), li[2], min(li[3], y2 - 60), CONTACT, 190)
     return canvas.box(MET1, middle - 130, y1, middle + 130, y2)
 
 
@@ -202,7 +195,7 @@ def res(canvas, x0, y0, l, w=350):
     heads = []
     for start, sign in ((y0, -1), (y0 + l, 1)):
         middle = x0 + w // 2
-        canvas.box(LICON, middle - 95, start + sign * 0, middle + 95, start + sign * 2000)
+        canvas.box(LICON, middle - 95, start, middle + 95, start + sign * 2000)
         canvas.box(LI, x0, start - sign * 80, x0 + w, start + sign * 2080)
         canvas.cuts(MCON, middle - CONTACT // 2, min(start, start + sign * 2000), middle + CONTACT // 2,
                     max(start, start + sign * 2000), CONTACT, 190)
@@ -214,9 +207,9 @@ def res(canvas, x0, y0, l, w=350):
 CORE_TANK_X = 12000             # tankp and tankn leave the core this far either side of the pair's middle
 
 
-def column_pad(canvas, x, y, upper=MET2, height=370):
-    """A via stack from a source or drain column's met1 at x up to upper, centred at y."""
-    canvas.via(MET1, upper, x - 130 if upper == MET2 else x - 185, y - height // 2, x + 130 if upper == MET2 else x + 185, y + height // 2)
+def column_pad(canvas, x, y, height=370):
+    """Via1 from a source or drain column's met1 at x to met2, centred at y."""
+    canvas.via(MET1, MET2, x - 130, y - height // 2, x + 130, y + height // 2)
 
 
 def core(layout):
