@@ -40,12 +40,7 @@ Each tank node has a 2 um met4 rail that joins the fixed capacitors, the bank's 
 
 The schematic's tail, reference and enable switch were changed to these fingers (doc/notes/wide-fingers.md). The bits are placed symmetrically about the middle column, the LSB at the middle and the MSB at both ends.
 
-## Rules met on the way
-
-- capm needs 1.34 um from any met3 that is not its own plate, and Magic counts a met3 riser that runs beside a plate as unrelated even when it is on the same net. The bank's risers are therefore on met2 and step up to their plate through a via2 inside the plate's tab.
-- A via stack from met1 to met3 on a 0.44 um column pitch breaks met1 spacing. Stacks sit off the columns, or only via1 lands on the column.
-- Resistor implant boxes (rpm) of neighbouring resistors need 0.84 um unless they merge.
-- Every nfet needs a p tap within 15 um and every pfet an n tap (Magic's LU.2 and LU.3), and the taps of one net must be joined in metal, not only through the substrate.
+The DRC and LVS failures met while drawing are kept in doc/notes/drawn-core-checks.md.
 
 ## Checks
 
