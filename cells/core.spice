@@ -2,7 +2,7 @@
 .subckt wl_core vdd vss tankp tankn ibias en
 
 * REFERENCE DIODE
-* 100 uA from the pin in one 8 um finger, the width of the tail's fingers
+* 100 uA from the pin in one 8 um finger (25 uA a 2 um finger); every tail in the macro mirrors it
 xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * BIAS FILTER
