@@ -53,4 +53,26 @@ Each cell was matched on its own with a scratch configuration under build/ (kind
 
 The one-device cells come from `layout/wl_vco.py --devices`.
 
-The extracted wl_vco has 706 devices: 417 pfet_01v8 (350 of them in the accumulation capacitors), 141 nfet_01v8, 76 cap_mim_m3_1 and 72 res_high_po.
+## Extracted core
+
+The extracted wl_vco has 706 devices: 417 pfet_01v8 (350 of them in the accumulation capacitors), 141 nfet_01v8, 76 cap_mim_m3_1 and 72 res_high_po. Magic's wiring capacitance on each tank node is about 390 fF, far above the 60 fF a side that the plan budgets:
+
+| Wiring from tankp to | Capacitance |
+|---|---|
+| vacc, inside the accumulation capacitors (gate to source and drain fringe) | 136 fF |
+| vss | 42 fF |
+| the bottom plates of the fine and modulation coupling capacitors | 62 fF |
+| each bank unit's switch node, beside its MIM | 4.1 fF, 127 fF in all |
+| tail, in the pair | 10 fF |
+
+tankn carries 392 fF in the same parts. Each unit's switch node also has 2.6 fF to vss and 1.9 fF to the other switch node. The tank has not been trimmed again on these figures.
+
+The vco bench runs the extracted core alone with wl_inductor, the first divider and the buffer as load, at code 31 and then code 0. Each run took about 6 minutes of one core, against the 2 minutes planned.
+
+| Corner | Swing at code 31 | Swing at code 0 |
+|---|---|---|
+| tt | 0.471 V | 0.744 V |
+| ss_cold | 0.432 V | 0.731 V |
+| ff_hot | 0.498 V | 0.749 V |
+
+These come from `signoff sim signoff/wl_vco.toml vco --corner C --samples 0`, one corner at a time. Note that the swing on the extracted core is about 0.03 V lower than on the schematic (startup bench at tt, 0.500 V), and that extraction is C only, so the poly gate resistance of the capacitor fingers and the resistance of the tank rails are not in these figures.
