@@ -1,0 +1,916 @@
+import argparse
+import os
+import pathlib
+
+import klayout.db as db
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+RPM = (86, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# RULES
+# Every length is in nm, on the 5 nm grid.
+CONTACT = 170
+GRID = 5
+SD = 290            # diffusion between two gates: licon and 60 nm to poly on each side
+ENDCAP = 130
+BAR_GAP = 350       # clears the 130 nm end cap of a finger contacted on the other side by 220
+BAR = 330
+VIAS = {            # cut, space, least enclosure on the short sides and on the long ones
+    VIA1: (150, 170, 55, 85),
+    VIA2: (200, 200, 65, 85),
+    VIA3: (200, 200, 65, 90),
+}
+STACK = [MET1, MET2, MET3, MET4]
+CUT_BETWEEN = {(MET1, MET2): VIA1, (MET2, MET3): VIA2, (MET3, MET4): VIA3}
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+class Canvas:
+    """Draws boxes into a cell; a flipped canvas draws the mirror image about y = 0 of what it is given."""
+
+    def __init__(self, layout, cell, flip=False):
+        self.layout = layout
+        self.cell = cell
+        self.sign = -1 if flip else 1
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        low, high = sorted((self.sign * y1, self.sign * y2))
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(x1, low, x2, high))
+        return (x1, y1, x2, y2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(snap(x), self.sign * snap(y))))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """Fill a box with as many cuts as fit, centred; at least one."""
+        pitch = size + space
+        columns = max(1, (x2 - x1 + space) // pitch)
+        rows = max(1, (y2 - y1 + space) // pitch)
+        left = snap((x1 + x2 - columns * pitch + space) / 2)
+        bottom = snap((y1 + y2 - rows * pitch + space) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.box(layer, x, y, x + size, y + size)
+        return (left, bottom, left + columns * pitch - space, bottom + rows * pitch - space)
+
+    def via(self, lower, upper, x1, y1, x2, y2):
+        """Cuts from metal lower up to metal upper filling a box, with every metal between drawn over the box."""
+        x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
+        for low, high in zip(STACK[STACK.index(lower):STACK.index(upper)], STACK[STACK.index(lower) + 1:STACK.index(upper) + 1]):
+            cut = CUT_BETWEEN[(low, high)]
+            size, space, short, long = VIAS[cut]
+            inset_x, inset_y = (long, short) if x2 - x1 >= y2 - y1 else (short, long)
+            if min(x2 - x1 - 2 * inset_x, y2 - y1 - 2 * inset_y) < size:
+                raise ValueError(f"no room for a cut between {low} and {high} at {x1}, {y1}")
+            self.cuts(cut, x1 + inset_x, y1 + inset_y, x2 - inset_x, y2 - inset_y, size, space)
+            self.box(low, x1, y1, x2, y2)
+            self.box(high, x1, y1, x2, y2)
+        if MET3 in STACK[STACK.index(lower):STACK.index(upper) + 1] and (x2 - x1) * (y2 - y1) < 250000:
+            middle_x, middle_y = (x1 + x2) // 2, (y1 + y2) // 2
+            self.box(MET3, min(x1, middle_x - 250), min(y1, middle_y - 250), max(x2, middle_x + 250), max(y2, middle_y + 250))
+
+    def pad(self, lower, upper, x, y, width=400, height=400):
+        self.via(lower, upper, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+
+# DEVICES
+def contact_column(canvas, x, y1, y2):
+    """Licon, li, mcon and met1 over a strip of diffusion centred at x."""
+    canvas.cuts(LICON, x - CONTACT // 2, y1 + 60, x + CONTACT // 2, y2 - 60, CONTACT, CONTACT)
+    li = canvas.box(LI, x - CONTACT // 2, y1 - 20, x + CONTACT // 2, y2 + 20)
+    mcons = canvas.cuts(MCON, x - CONTACT // 2, li[1], x + CONTACT // 2, li[3], CONTACT, 190)
+    return canvas.box(MET1, x - 130, min(y1, mcons[1] - 60), x + 130, max(y2, mcons[3] + 60))
+
+
+def mos(canvas, x0, y0, kind, w, l, sides):
+    """One diffusion island of len(sides) fingers; sides[i] is 't', 'b' or 'a' (both), where finger i's gate is contacted.
+
+    Returns the x of each source or drain column, the island's box and each gate bar as (side, x1, x2, y).
+    """
+    fingers = len(sides)
+    pitch = l + SD
+    right = x0 + 2 * SD + fingers * l + (fingers - 1) * SD
+    canvas.box(DIFF, x0, y0, right, y0 + w)
+    implant = NSDM if kind == "n" else PSDM
+    canvas.box(implant, x0 - 125, y0 - 125, right + 125, y0 + w + 125)
+    if kind == "p":
+        canvas.box(NWELL, x0 - 180, y0 - 180, right + 180, y0 + w + 180)
+    columns = [x0 + SD // 2 + index * pitch for index in range(fingers + 1)]
+    for x in columns:
+        contact_column(canvas, x, y0, y0 + w)
+
+    # GATES
+    bars = []
+    start = 0
+    for index in range(fingers + 1):
+        if index < fingers and sides[index] == sides[start]:
+            continue
+        side = sides[start]
+        first = x0 + SD + start * pitch
+        last = x0 + SD + (index - 1) * pitch + l
+        if last - first < BAR:
+            middle = (first + last) // 2
+            first, last = middle - BAR // 2, middle + BAR // 2
+        for bar_side in ("t", "b") if side == "a" else side:
+            bar_y = y0 + w + BAR_GAP if bar_side == "t" else y0 - BAR_GAP - BAR
+            canvas.box(POLY, first, bar_y, last, bar_y + BAR)
+            centre = bar_y + BAR // 2
+            licons = canvas.cuts(LICON, first + 50, centre - CONTACT // 2, last - 50, centre + CONTACT // 2, CONTACT, CONTACT)
+            canvas.box(NPC, licons[0] - 100, licons[1] - 100, licons[2] + 100, licons[3] + 100)
+            li = canvas.box(LI, licons[0] - 85, licons[1], licons[2] + 85, licons[3])
+            canvas.cuts(MCON, max(li[0], first + 60), li[1], min(li[2], last - 60), li[3], CONTACT, 190)
+            canvas.box(MET1, first, centre - 130, last, centre + 130)
+            bars.append((bar_side, first, last, centre))
+        start = index
+    for index, side in enumerate(sides):
+        x = x0 + SD + index * pitch
+        top = y0 + w + BAR_GAP + BAR if side in "ta" else y0 + w + ENDCAP
+        bottom = y0 - BAR_GAP - BAR if side in "ba" else y0 - ENDCAP
+        canvas.box(POLY, x, bottom, x + l, top)
+    return columns, (x0, y0, right, y0 + w), bars
+
+
+def tap(canvas, kind, x1, y1, x2, y2):
+    """A substrate (p) or well (n) tap strip, contacted along its length, with met1 over it."""
+    canvas.box(TAP, x1, y1, x2, y2)
+    canvas.box(PSDM if kind == "p" else NSDM, x1 - 125, y1 - 125, x2 + 125, y2 + 125)
+    if x2 - x1 >= y2 - y1:
+        middle = (y1 + y2) // 2
+        licons = canvas.cuts(LICON, x1 + 60, middle - CONTACT // 2, x2 - 60, middle + CONTACT // 2, CONTACT, CONTACT)
+        li = canvas.box(LI, licons[0] - 85, middle - CONTACT // 2 - 40, licons[2] + 85, middle + CONTACT // 2 + 40)
+        canvas.cuts(MCON, max(li[0], x1 + 60), li[1], min(li[2], x2 - 60), li[3], CONTACT, 190)
+        return canvas.box(MET1, x1, middle - 130, x2, middle + 130)
+    middle = (x1 + x2) // 2
+    licons = canvas.cuts(LICON, middle - CONTACT // 2, y1 + 60, middle + CONTACT // 2, y2 - 60, CONTACT, CONTACT)
+    li = canvas.box(LI, middle - CONTACT // 2 - 40, licons[1] - 85, middle + CONTACT // 2 + 40, licons[3] + 85)
+    canvas.cuts(MCON, li[0], max(li[1], y1 + 60), li[2], min(li[3], y2 - 60), CONTACT, 190)
+    return canvas.box(MET1, middle - 130, y1, middle + 130, y2)
+
+
+def mim(canvas, x0, y0, w, l):
+    """cap_mim_m3_1 with its capm at (x0, y0) of w by l: the top plate on met4, the bottom plate on met3 around it."""
+    canvas.box(CAPM, x0, y0, x0 + w, y0 + l)
+    canvas.box(MET3, x0 - 200, y0 - 200, x0 + w + 200, y0 + l + 200)
+    canvas.cuts(VIA3, x0 + 300, y0 + 300, x0 + w - 300, y0 + l - 300, 200, 200)
+    return canvas.box(MET4, x0 + 195, y0 + 195, x0 + w - 195, y0 + l - 195)
+
+
+HEAD = 2080          # poly beyond the resistor body at each end, for the 2 um slot contact
+
+
+def res(canvas, x0, y0, l, w=350):
+    """res_high_po of width w, its body running up from (x0, y0); returns the met1 of its lower and upper heads."""
+    bottom, top = y0 - HEAD, y0 + l + HEAD
+    canvas.box(POLY, x0, bottom, x0 + w, top)
+    canvas.box(POLYRES, x0, y0, x0 + w, y0 + l)
+    canvas.box(RPM, x0 - 460, bottom - 200, x0 + w + 460, top + 200)
+    canvas.box(PSDM, x0 - 460, bottom - 200, x0 + w + 460, top + 200)
+    canvas.box(NPC, x0 - 95, bottom - 95, x0 + w + 95, top + 95)
+    heads = []
+    for start, sign in ((y0, -1), (y0 + l, 1)):
+        middle = x0 + w // 2
+        canvas.box(LICON, middle - 95, start, middle + 95, start + sign * 2000)
+        canvas.box(LI, x0, start - sign * 80, x0 + w, start + sign * 2080)
+        canvas.cuts(MCON, middle - CONTACT // 2, min(start, start + sign * 2000), middle + CONTACT // 2,
+                    max(start, start + sign * 2000), CONTACT, 190)
+        heads.append(canvas.box(MET1, middle - 130, start - sign * 55, middle + 130, start + sign * 2050))
+    return heads
+
+
+# CORE
+CORE_TANK_X = 12000             # tankp and tankn leave the core this far either side of the pair's middle
+
+
+def column_pad(canvas, x, y, height=370):
+    """Via1 from a source or drain column's met1 at x to met2, centred at y."""
+    canvas.via(MET1, MET2, x - 130, y - height // 2, x + 130, y + height // 2)
+
+
+def core(layout):
+    cell = layout.create_cell("wl_core")
+    canvas = Canvas(layout, cell)
+    pins = {}
+
+    # TAIL AND REFERENCE
+    # The reference is the last finger of the left island, at the middle of the 35 tail fingers.
+    tail_w, tail_l = 8000, 500
+    left, left_box, left_bars = mos(canvas, 0, 0, "n", tail_w, tail_l, "t" * 18 + "b")
+    right, right_box, right_bars = mos(canvas, left_box[2] + 1000, 0, "n", tail_w, tail_l, "t" * 17)
+    ground = tap(canvas, "p", -5000, -1500, 40000, -1090)
+    sources = left[0:18:2] + right[0::2]
+    for x in sources:
+        canvas.box(MET1, x - 130, ground[1], x + 130, 0)
+    drains = left[1:18:2] + right[1::2]
+    canvas.box(MET2, drains[0] - 185, 6000, right[-1] + 185, 7500)
+    for x in drains:
+        column_pad(canvas, x, 6750, height=1500)
+
+    # the source shared by the reference and its neighbour
+    canvas.box(MET2, left[16] - 130, 3000, left[18] + 130, 3370)
+    for x in (left[16], left[18]):
+        column_pad(canvas, x, 3185)
+
+    # reference gate and drain on ibias
+    reference = left[19]
+    _, first, last, y = left_bars[1]
+    canvas.box(MET1, first, y - 130, reference + 130, y + 130)
+    canvas.box(MET1, reference - 130, y - 130, reference + 130, 0)
+
+    # tail gates on one met1 strip
+    y = left_bars[0][3]
+    canvas.box(MET1, -3085, y - 130, right_bars[0][2], y + 130)
+    tailgate_y = y
+
+    # ENABLE SWITCH
+    en_x = right_box[2] + 1500
+    switch, switch_box, switch_bars = mos(canvas, en_x, 0, "n", 10000, 150, "t" * 6)
+    canvas.box(MET2, drains[0] - 185, 6000, switch[-1] + 185, 7500)
+    for x in switch[0::2]:
+        column_pad(canvas, x, 6750, height=1500)
+    canvas.box(MET2, switch[1] - 185, 1000, switch[-2] + 185, 2500)
+    for x in switch[1::2]:
+        column_pad(canvas, x, 1750, height=1500)
+    _, first, last, y = switch_bars[0]
+    pins["en"] = (MET1, (first + last) // 2, y)
+
+    # BIAS FILTER
+    low, high = res(canvas, -3130, 2000, 3400)
+    canvas.box(MET1, high[0], high[3] - 200, high[2], tailgate_y + 130)
+    canvas.box(MET2, low[0], 1000, reference + 185, 1400)
+    canvas.via(MET1, MET2, low[0], 1000, low[2], 1400)
+    canvas.via(MET1, MET2, reference - 130, 1000, reference + 130, 1400)
+    pins["ibias"] = (MET2, low[0] + 125, 1200)
+
+    # CROSS-COUPLED PAIR
+    # Pairs of fingers share a drain and sit in the order ABBAABBAAB (A is tankp's device), with a
+    # dummy finger at each end whose gate, source and drain all sit on tail.
+    pair_x, pair_y, pair_w = 10000, 11500, 4000
+    order = "ABBAABBAAB"
+    sides = "b" + "".join("tt" if device == "A" else "bb" for device in order) + "t"
+    pair, pair_box, pair_bars = mos(canvas, pair_x, pair_y, "n", pair_w, 150, sides)
+    tail_columns = [pair[0]] + pair[1::2] + [pair[-1]]
+    tankp_columns = [pair[2 + 2 * index] for index, device in enumerate(order) if device == "A"]
+    tankn_columns = [pair[2 + 2 * index] for index, device in enumerate(order) if device == "B"]
+    buses = {"tankp": (pair_y + 200, pair_y + 1100), "tail": (pair_y + 1500, pair_y + 2500),
+             "tankn": (pair_y + 2900, pair_y + 3800)}
+    for net, columns in (("tankp", tankp_columns), ("tail", tail_columns), ("tankn", tankn_columns)):
+        bottom, top = buses[net]
+        for x in columns:
+            column_pad(canvas, x, (bottom + top) // 2, height=top - bottom)
+    middle = (pair_box[0] + pair_box[2]) // 2
+    tankp_x, tankn_x = middle - CORE_TANK_X, middle + CORE_TANK_X
+    canvas.box(MET2, tankp_x - 250, buses["tankp"][0], pair_box[2], buses["tankp"][1])
+    canvas.box(MET2, pair_box[0], buses["tail"][0], pair_box[2] + 1500, buses["tail"][1])
+    canvas.box(MET2, pair_box[0], buses["tankn"][0], tankn_x + 250, buses["tankn"][1])
+
+    # dummy gates on their outer columns
+    _, first, last, y = pair_bars[0]
+    canvas.box(MET1, pair[0] - 130, y - 130, pair[0] + 130, pair_y)
+    _, first, last, y = pair_bars[-1]
+    canvas.box(MET1, pair[-1] - 130, pair_y + pair_w, pair[-1] + 130, y + 130)
+
+    # gates cross to the other side's drains
+    top_runs = [bar for bar in pair_bars[:-1] if bar[0] == "t"]
+    bottom_runs = [bar for bar in pair_bars[1:] if bar[0] == "b"]
+    y = top_runs[0][3]
+    canvas.box(MET1, top_runs[0][1], y - 130, top_runs[-1][2], y + 130)
+    canvas.box(MET2, top_runs[0][1], buses["tankn"][0], top_runs[0][1] + 370, y + 185)
+    canvas.via(MET1, MET2, top_runs[0][1], y - 185, top_runs[0][1] + 370, y + 185)
+    y = bottom_runs[0][3]
+    canvas.box(MET1, bottom_runs[0][1], y - 130, bottom_runs[-1][2], y + 130)
+    canvas.box(MET2, bottom_runs[-1][2] - 370, y - 185, bottom_runs[-1][2], buses["tankp"][1])
+    canvas.via(MET1, MET2, bottom_runs[-1][2] - 370, y - 185, bottom_runs[-1][2], y + 185)
+
+    # tail down to the enable switch
+    tail_x = pair_box[2] + 1000
+    canvas.pad(MET2, MET3, tail_x, sum(buses["tail"]) // 2)
+    canvas.box(MET3, tail_x - 185, sum(buses["tail"]) // 2, tail_x + 185, 2500)
+    canvas.box(MET3, tail_x - 185, 1000, switch[-2] + 185, 2500)
+    canvas.via(MET2, MET3, switch[1] - 185, 1000, switch[-2] + 185, 2500)
+
+    # tank nodes up to the tank on met3
+    canvas.pad(MET2, MET3, tankp_x, sum(buses["tankp"]) // 2, height=900)
+    canvas.pad(MET2, MET3, tankn_x, sum(buses["tankn"]) // 2, height=900)
+    top = pair_y + pair_w + 6000
+    canvas.box(MET3, tankp_x - 185, buses["tankp"][0], tankp_x + 185, top)
+    canvas.box(MET3, tankn_x - 185, buses["tankn"][0], tankn_x + 185, top)
+    pins["tankp"] = (MET3, tankp_x, top - 300)
+    pins["tankn"] = (MET3, tankn_x, top - 300)
+
+    # substrate ties above the pair, joined to the lower ones at the left
+    upper = tap(canvas, "p", -5000, pair_y + pair_w + 1100, 30000, pair_y + pair_w + 1510)
+    pins["vss_top"] = (None, 0, (upper[1] + upper[3]) // 2)
+    canvas.box(MET1, -4925, ground[1], -4665, upper[3])
+    pins["vss"] = (MET1, -4795, 5000)
+
+    # FILTER CAPACITOR
+    # The via stack of the top plate keeps the 1.34 um that capm needs from any other met3.
+    mim_x = 37000
+    plate = mim(canvas, mim_x, 0, 14000, 14000)
+    canvas.pad(MET1, MET2, right_bars[0][2] - 185, tailgate_y)
+    canvas.box(MET2, right_bars[0][2] - 385, tailgate_y - 200, 35200, tailgate_y + 200)
+    canvas.pad(MET2, MET4, 35000, tailgate_y)
+    canvas.box(MET4, 34800, tailgate_y - 200, plate[0] + 400, tailgate_y + 200)
+    canvas.box(MET1, ground[2] - 400, ground[1], 52000, ground[3])
+    canvas.box(MET3, mim_x - 200, ground[1] - 110, mim_x + 2000, 0)
+    canvas.via(MET1, MET3, mim_x - 200, ground[1] - 110, mim_x + 2000, ground[3] + 110)
+    canvas.box(TAP, ground[2], ground[1], 52000, ground[3])
+    canvas.box(PSDM, ground[2], ground[1] - 125, 52125, ground[3] + 125)
+
+    # SUPPLY
+    # wl_core draws no current from vdd; the rail only passes over it to the tank.
+    canvas.box(MET4, -5000, top - 2000, 52000, top - 1000)
+    pins["vdd"] = (MET4, 0, top - 1500)
+
+    pins["middle"] = (None, middle, top)
+    return cell, pins
+
+
+# BANK
+UNIT_PITCH = 8200
+BITS = 5
+BANK_COLUMNS = 2 ** BITS + 1    # 31 units and a dummy at each end
+SWITCH_Y = -2500
+MIM_Y = 4500                    # capm of the tankp row starts here; the tankn row is its mirror image
+UNIT_MIM = 5880
+RISER = 6470                    # x of the a and b risers in a column
+BIAS_L = 115000
+GATE_BUS_Y = -3800
+BUS_PITCH = 800
+
+
+def bit_of(column):
+    """Bits sit symmetrically about the middle column, the LSB at the middle and the MSB at the ends."""
+    offset = abs(column - BANK_COLUMNS // 2)
+    return 0 if offset == 0 else offset.bit_length()
+
+
+def mirrored(y1, y2, sign):
+    return (y1, y2) if sign > 0 else (-y2, -y1)
+
+
+def bank(layout):
+    cell = layout.create_cell("wl_bank")
+    canvas = Canvas(layout, cell)
+    pins = {}
+    width = BANK_COLUMNS * UNIT_PITCH
+    resistor_y = MIM_Y + UNIT_MIM + 200 + 300 + 2080
+    sb_y = resistor_y + BIAS_L + 2080 + 600
+
+    # SUBSTRATE TIE ALONG THE SWITCHES
+    ground = tap(canvas, "p", -1000, 2900, width, 3310)
+
+    for column in range(BANK_COLUMNS):
+        x = column * UNIT_PITCH
+        dummy = column in (0, BANK_COLUMNS - 1)
+        for sign in (1, -1):
+            low, high = mirrored(MIM_Y, MIM_Y + UNIT_MIM, sign)
+            mim(canvas, x, low, UNIT_MIM, UNIT_MIM)
+            if dummy:
+                canvas.via(MET3, MET4, x + 6080, low + 1000, x + 6860, low + 1780)
+                canvas.box(MET4, x + 5685, low + 1000, x + 6860, low + 1780)
+                continue
+            canvas.box(MET3, x + 6080, low - 200, x + 6860, high + 200)
+        if dummy:
+            # both plates of both dummies on vss
+            canvas.box(MET3, x + 6080, -MIM_Y - UNIT_MIM - 200, x + 6860, MIM_Y + UNIT_MIM + 200)
+            canvas.via(MET1, MET3, x + 6080, ground[1] - 100, x + 6860, ground[3] + 100)
+            continue
+        bit = bit_of(column)
+
+        # SWITCH
+        # The drain (a) is the middle column, both sources (b) are the outer ones.
+        switch, island, bars = mos(canvas, x + RISER - SD // 2 - 440, SWITCH_Y, "n", 5000, 150, "bb")
+        canvas.via(MET1, MET2, switch[1] - 130, SWITCH_Y + 4000, switch[1] + 130, SWITCH_Y + 4800)
+        canvas.box(MET2, switch[0] - 130, SWITCH_Y + 200, switch[2] + 130, SWITCH_Y + 800)
+        for column_x in (switch[0], switch[2]):
+            canvas.via(MET1, MET2, column_x - 130, SWITCH_Y + 200, column_x + 130, SWITCH_Y + 800)
+
+        # RISERS TO THE PLATES AND THE BIAS RESISTORS
+        # The risers stay on met2, because capm needs 1.34 um from any met3 that is not its own plate.
+        for sign in (1, -1):
+            start = SWITCH_Y + 4400 if sign > 0 else SWITCH_Y + 500
+            end = sign * (resistor_y - 1500)
+            lower, upper = sorted((start, end))
+            canvas.box(MET2, x + RISER - 185, lower, x + RISER + 185, upper)
+            plate = sign * (MIM_Y + UNIT_MIM // 2)
+            canvas.via(MET2, MET3, x + RISER - 185, plate - 350, x + RISER + 185, plate + 350)
+            heads = res(canvas, x + RISER - 175, resistor_y if sign > 0 else -resistor_y - BIAS_L, BIAS_L)
+            near, far = (heads[0], heads[1]) if sign > 0 else (heads[1], heads[0])
+            canvas.via(MET1, MET2, x + RISER - 130, end - 200, x + RISER + 130, end + 200)
+            bus = sign * (sb_y + bit * BUS_PITCH)
+            lower, upper = sorted(((far[1] + far[3]) // 2, bus))
+            canvas.box(MET1, far[0], lower, far[2], upper)
+            canvas.via(MET1, MET2, far[0] - 55, bus - 200, far[2] + 55, bus + 200)
+
+        # gate down to its bit's bus, clear of the b riser
+        _, first, last, y = bars[0]
+        bus = GATE_BUS_Y - bit * BUS_PITCH
+        stub = x + RISER - 470
+        canvas.box(MET1, stub - 130, y - 130, first, y + 130)
+        canvas.via(MET1, MET2, stub - 130, y - 200, stub + 130, y + 200)
+        canvas.box(MET2, stub - 130, bus, stub + 130, y)
+        canvas.via(MET1, MET2, stub - 130, bus - 200, stub + 130, bus + 200)
+
+    # BUSES
+    for bit in range(BITS):
+        y = GATE_BUS_Y - bit * BUS_PITCH
+        canvas.box(MET1, UNIT_PITCH, y - 200, width, y + 200)
+        pins[f"g{bit}"] = (MET1, width - 200, y)
+        for sign in (1, -1):
+            y = sign * (sb_y + bit * BUS_PITCH)
+            canvas.box(MET2, UNIT_PITCH, y - 200, width, y + 200)
+        pins[f"sb{bit}"] = (MET2, width - 200, sb_y + bit * BUS_PITCH)
+        x = width + 500 + bit * BUS_PITCH
+        canvas.box(MET3, x - 200, -sb_y - bit * BUS_PITCH - 200, x + 200, sb_y + bit * BUS_PITCH + 200)
+        for sign in (1, -1):
+            y = sign * (sb_y + bit * BUS_PITCH)
+            canvas.box(MET2, width - 400, y - 200, x + 200, y + 200)
+            canvas.via(MET2, MET3, x - 200, y - 200, x + 200, y + 200)
+
+    # TANK PLATES
+    for sign, net in ((1, "tankp"), (-1, "tankn")):
+        low, high = mirrored(MIM_Y + 3500, MIM_Y + UNIT_MIM - 195, sign)
+        canvas.box(MET4, UNIT_PITCH + 195, low, width - 2 * UNIT_PITCH + UNIT_MIM - 195, high)
+        pins[net] = (MET4, UNIT_PITCH + 1000, (low + high) // 2)
+    pins["vss"] = (MET1, 0, (ground[1] + ground[3]) // 2)
+    return cell, pins
+
+
+# FIXED CAPACITANCE
+RAIL = (11000, 13000)           # met4 rail of tankp; tankn's is its mirror image
+FIXED_Y = 1000
+FIXED_ROWS = 5
+FIXED_FINGERS = 35
+FIXED_W, FIXED_L = 5000, 500
+
+
+def fixed_half(layout):
+    """One tank side's accumulation capacitors, every finger contacted at both ends, in rows that share their gate bars.
+
+    Drawn for tankp and placed mirrored for tankn. Returns the cell, the met4 strip of the gate and the well tie's met1.
+    """
+    cell = layout.create_cell("wl_fixed_half")
+    canvas = Canvas(layout, cell)
+    pitch = FIXED_W + 2 * BAR_GAP + BAR  # the top bar of a row is the bottom bar of the next
+    x0 = 1500
+    rows = []
+    for row in range(FIXED_ROWS):
+        y0 = BAR_GAP + BAR + row * pitch
+        rows.append((y0, *mos(canvas, x0, y0, "p", FIXED_W, FIXED_L, "a" * FIXED_FINGERS)))
+    right = rows[0][2][2]
+    top = rows[-1][0] + FIXED_W + BAR_GAP + BAR
+
+    # WELL AND ITS TIES, ALL ON VACC
+    canvas.box(NWELL, 0, rows[0][0] - 600, right + 1500, rows[-1][0] + FIXED_W + 600)
+    ties = [tap(canvas, "n", 300, rows[0][0], 710, rows[-1][0] + FIXED_W),
+            tap(canvas, "n", right + 790, rows[0][0], right + 1200, rows[-1][0] + FIXED_W)]
+    for y0, columns, island, bars in rows:
+        canvas.box(MET2, 300, y0 + 1500, right + 1200, y0 + 3500)
+        for x in columns:
+            canvas.via(MET1, MET2, x - 130, y0 + 1500, x + 130, y0 + 3500)
+        for tie in ties:
+            canvas.via(MET1, MET2, tie[0] - 55, y0 + 1500, tie[2] + 55, y0 + 3500)
+
+    # GATES ON MET3 STRIPS AND A MET4 STRIP
+    bar_ys = sorted({bar[3] for y0, columns, island, bars in rows for bar in bars})
+    strips = [x0 + SD + finger * (FIXED_L + SD) + FIXED_L // 2 for finger in range(2, FIXED_FINGERS, 8)]
+    for x in strips:
+        for y in bar_ys:
+            canvas.via(MET1, MET2, x - 200, y - 130, x + 200, y + 130)
+            canvas.via(MET2, MET3, x - 200, y - 200, x + 200, y + 200)
+        canvas.box(MET3, x - 250, bar_ys[0] - 250, x + 250, bar_ys[-1] + 250)
+        canvas.via(MET3, MET4, x - 250, RAIL[0] - FIXED_Y, x + 250, RAIL[1] - FIXED_Y)
+    gate = canvas.box(MET4, strips[0] - 250, RAIL[0] - FIXED_Y, right + 1500, RAIL[1] - FIXED_Y)
+    return cell, gate, ties[0]
+
+
+# VARACTORS
+def varactor_island(canvas, x0, y0, w, fingers):
+    """A pfet varactor in its own well, gates contacted at both ends and joined by met3 strips; well, source and
+    drain on a met2 bus. Returns the island's box, the bus and the x of the gate strips."""
+    columns, island, bars = mos(canvas, x0, y0, "p", w, FIXED_L, "a" * fingers)
+    right = island[2]
+    canvas.box(NWELL, x0 - 1500, y0 - 600, right + 1500, y0 + w + 600)
+    ties = [tap(canvas, "n", x0 - 1200, y0, x0 - 790, y0 + w), tap(canvas, "n", right + 790, y0, right + 1200, y0 + w)]
+    bus = canvas.box(MET2, x0 - 1200, y0 + 1000, right + 1200, y0 + w - 1000)
+    for x in columns:
+        canvas.via(MET1, MET2, x - 130, bus[1], x + 130, bus[3])
+    for tie in ties:
+        canvas.via(MET1, MET2, tie[0] - 55, bus[1], tie[2] + 55, bus[3])
+    bottom, top = min(bar[3] for bar in bars), max(bar[3] for bar in bars)
+    strips = [x0 + SD + finger * (FIXED_L + SD) + FIXED_L // 2 for finger in range(1, fingers, 5)]
+    for x in strips:
+        for y in (bottom, top):
+            canvas.via(MET1, MET2, x - 200, y - 130, x + 200, y + 130)
+            canvas.via(MET2, MET3, x - 200, y - 200, x + 200, y + 200)
+        canvas.box(MET3, x - 250, bottom - 250, x + 250, top + 250)
+    return island, bus, strips, bottom, top
+
+
+def varactor_side(canvas, base, modulation_on_gate):
+    """The fine and modulation varactors of one tank side with their coupling capacitors and bias resistors.
+
+    On the tankp side the modulation varactor's gate faces the tank; on the tankn side its well does.
+    Returns the x of the vmid line and the met4 of the modulation pin and of vfine.
+    """
+    rail = canvas.box(MET4, base - 2000, RAIL[0], base + 1000, RAIL[1])
+
+    # COUPLING CAPACITORS
+    fine_plate = mim(canvas, base, 2000, 22000, 22000)
+    mod_plate = mim(canvas, base, 26000, 15000, 15000)
+    canvas.box(MET4, base + 195, fine_plate[3], base + 14805, mod_plate[1])
+
+    # FINE VARACTOR
+    fine_x = base + 26000
+    island, bus, strips, bottom, top = varactor_island(canvas, fine_x, 6000, FIXED_W, 20)
+    canvas.box(MET3, base + 22000, bottom - 250, strips[-1] + 250, bottom + 250)
+    resistor_x = island[2] + 3500
+    fine_heads = res(canvas, resistor_x - 175, 6000, 23000)
+    canvas.box(MET3, strips[-1], bottom - 250, resistor_x + 250, bottom + 250)
+    canvas.via(MET1, MET3, resistor_x - 250, bottom - 250, resistor_x + 250, bottom + 250)
+    fine_bus = bus
+
+    # MODULATION VARACTOR
+    island, bus, strips, bottom, top = varactor_island(canvas, fine_x, 30000, 4500, 6)
+    mod_x = resistor_x + 2500
+    mod_heads = res(canvas, mod_x - 175, 33000, 23000)
+    if modulation_on_gate:
+        canvas.box(MET3, base + 15000, bottom - 250, mod_x + 250, bottom + 250)
+        canvas.box(MET3, mod_x - 250, bottom - 250, mod_x + 250, 32000 + 250)
+        canvas.via(MET1, MET3, mod_x - 250, 32000 - 250, mod_x + 250, 32000 + 250)
+        canvas.via(MET2, MET4, bus[2] - 400, bus[1], bus[2], bus[3])
+        pin = canvas.box(MET4, bus[2] - 400, bus[1], base + MOD_DECAP_X + 2000, bus[3])
+    else:
+        canvas.box(MET3, base + 15000, bus[1] + 500, island[0] - 800, bus[3] - 500)
+        canvas.via(MET2, MET3, island[0] - 1200, bus[1] + 500, island[0] - 800, bus[3] - 500)
+        canvas.box(MET2, bus[2], bus[1], mod_x + 130, bus[3])
+        canvas.via(MET1, MET2, mod_x - 130, 31300, mod_x + 130, 32500)
+        for x in strips:
+            canvas.via(MET3, MET4, x - 250, top - 250, x + 250, top + 250)
+        pin = canvas.box(MET4, strips[0] - 250, top - 250, base + MOD_DECAP_X + 2000, top + 250)
+
+    # VMID LINE
+    vmid_x = mod_x + 1500
+    for heads, y in ((fine_heads, 30000), (mod_heads, 57000)):
+        canvas.box(MET2, heads[1][0], y - 200, vmid_x + 200, y + 200)
+        canvas.via(MET1, MET2, heads[1][0] - 55, y - 200, heads[1][2] + 55, y + 200)
+
+    # VFINE TOWARD ITS DECOUPLING CAPACITOR
+    canvas.via(MET2, MET4, fine_bus[2] - 400, fine_bus[1], fine_bus[2], fine_bus[3])
+    canvas.box(MET4, fine_bus[2] - 400, fine_bus[1], base + FINE_DECAP_X + 2000, fine_bus[3])
+
+    # MODULATION DECOUPLING
+    plate = mim(canvas, base + MOD_DECAP_X, 17000, 30000, 30000)
+    canvas.box(MET3, base + MOD_DECAP_X + 1000, 2800, base + MOD_DECAP_X + 3000, 17000)
+    canvas.via(MET1, MET3, base + MOD_DECAP_X + 1000, 2800, base + MOD_DECAP_X + 3000, 3400)
+    return vmid_x, pin, rail
+
+
+FINE_DECAP_X = 66000            # from the side's base
+MOD_DECAP_X = FINE_DECAP_X + 34000
+
+
+# BANK DRIVERS AND BIAS LADDER
+def driver_slice(canvas, x, bit):
+    """Inverter to bb, inverter to the switch gate g, and the pair that sets sb to vmid or vlow, for one bit.
+
+    Returns the met4 of the bit's input."""
+    invert_x, gate_x, level_x = x, x + 1500, x + 3000
+    for x0 in (invert_x, gate_x, level_x):
+        mos(canvas, x0, -15000, "n", 1000, 150, "b")
+    invert = [invert_x + 145, invert_x + 585]
+    gate = [gate_x + 145, gate_x + 585]
+    level = [level_x + 145, level_x + 585]
+    for x0, w in ((invert_x, 2000), (gate_x, 2000), (level_x, 1000)):
+        mos(canvas, x0, -16030 - w, "p", w, 150, "t")
+
+    # supplies of the two inverters
+    for column in (invert[0], gate[0]):
+        canvas.box(MET1, column - 130, -14100, column + 130, -13295)
+        canvas.box(MET1, column - 130, -18795, column + 130, -17900)
+
+    # bb to the second inverter's gate
+    canvas.via(MET1, MET2, invert[1] - 130, -14700, invert[1] + 130, -14300)
+    canvas.via(MET1, MET2, invert[1] - 130, -17230, invert[1] + 130, -16830)
+    canvas.box(MET2, invert[1] - 130, -17230, invert[1] + 130, -14300)
+    canvas.box(MET1, gate_x - 400, -15645, gate_x + 200, -15385)
+    canvas.via(MET1, MET2, gate_x - 400, -15715, gate_x, -15315)
+    canvas.box(MET2, invert[1] - 130, -15715, gate_x, -15315)
+
+    # g up to its bus, sb up to its line, both on met3
+    for column, bottom, top in ((gate[1], -17230, GATE_BUS_Y - bit * BUS_PITCH), (level[0], -16730, SB_LINE_Y - bit * BUS_PITCH)):
+        canvas.via(MET1, MET2, column - 130, -14700, column + 130, -14300)
+        canvas.via(MET1, MET2, column - 130, bottom, column + 130, bottom + 400)
+        canvas.box(MET2, column - 130, bottom, column + 130, -12500)
+        canvas.via(MET2, MET3, column - 250, -12750, column + 250, -12250)
+        canvas.box(MET3, column - 250, -12500, column + 250, top)
+    canvas.via(MET1, MET3, gate[1] - 250, GATE_BUS_Y - bit * BUS_PITCH - 250, gate[1] + 250, GATE_BUS_Y - bit * BUS_PITCH + 250)
+    line = SB_LINE_Y - bit * BUS_PITCH
+    canvas.via(MET2, MET3, level[0] - 250, line - 250, level[0] + 250, line + 250)
+
+    # sources of the level pair: vmid and vlow lines on met4
+    canvas.via(MET1, MET4, level[1] - 130, -16800, level[1] + 400, -16260)
+    canvas.via(MET1, MET4, level[1] - 130, -14770, level[1] + 400, -14230)
+
+    # input b to the first inverter and the level pair
+    # The level pair's pad sits halfway between the g and sb risers, 140 nm clear of each.
+    for left, right in ((invert_x - 500, invert_x), (level_x - 640, level_x - 125)):
+        canvas.box(MET1, left, -15645, right + 325, -15385)
+        canvas.via(MET1, MET4, left, -15765, right, -15265)
+    return canvas.box(MET4, invert_x - 500, -15765, level_x - 125, -15265)
+
+
+def bias(canvas, fine_vmid_x, vacc_x):
+    """Bank drivers and the bias ladder; the ladder's vacc leaves on a met4 line along the axis to vacc_x."""
+    pins = {}
+    width = BANK_COLUMNS * UNIT_PITCH
+    for slot in range(BITS):
+        bit = BITS - 1 - slot
+        line = driver_slice(canvas, DRIVER_X + slot * SLICE, bit)
+        pins[f"b{bit}"] = (MET4, (line[0] + line[2]) // 2, -15515)
+
+    # RAILS OF THE DRIVERS
+    canvas.box(NWELL, DRIVER_X - 1000, -19180, DRIVER_END, -15850)
+    vdd = tap(canvas, "n", DRIVER_X - 800, -19000, DRIVER_END - 200, -18590)
+    ground = tap(canvas, "p", DRIVER_X - 800, -13500, DRIVER_END - 200, -13090)
+    canvas.box(MET1, DRIVER_X - 1500, ground[1], LADDER_X + 13130, ground[3])
+    canvas.via(MET1, MET3, DRIVER_X - 1450, -3355, DRIVER_X - 950, -2855)
+    canvas.via(MET1, MET3, DRIVER_X - 1450, -13545, DRIVER_X - 950, -13045)
+    canvas.box(MET3, DRIVER_X - 1450, -13545, DRIVER_X - 950, -2855)
+    canvas.box(MET4, DRIVER_X - 500, -16800, LADDER_X + 3750 + 250, -16260)
+    canvas.box(MET4, DRIVER_X - 500, -14770, LADDER_X + 8750 + 250, -14230)
+    pins["vdd"] = (MET1, DRIVER_X, (vdd[1] + vdd[3]) // 2)
+    for bit in range(BITS):
+        y = GATE_BUS_Y - bit * BUS_PITCH
+        canvas.box(MET1, width - 400, y - 200, DRIVER_END, y + 200)
+        y = SB_LINE_Y - bit * BUS_PITCH
+        strip = width + 500 + bit * BUS_PITCH
+        canvas.box(MET2, strip - 200, y - 200, DRIVER_END, y + 200)
+        canvas.via(MET2, MET3, strip - 200, y - 200, strip + 200, y + 200)
+
+    # LADDER
+    centres = [LADDER_X + index * 2500 for index in range(len(LADDER))]
+    heads = [res(canvas, x - 175, -17000 - length, length) for x, length in zip(centres, LADDER)]
+    canvas.box(MET1, vdd[2], vdd[1], LADDER_X - 1000, vdd[3])
+    canvas.via(MET1, MET2, LADDER_X - 1260, vdd[1] - 55, LADDER_X - 1000, vdd[3] + 55)
+    canvas.box(MET2, LADDER_X - 1260, vdd[1] - 55, LADDER_X - 1000, -15800)
+    canvas.box(MET2, LADDER_X - 1260, -16200, centres[0] + 130, -15800)
+    canvas.via(MET1, MET2, centres[0] - 130, -16200, centres[0] + 130, -15800)
+    canvas.box(MET1, centres[0] - 130, -43130, centres[1] + 130, -42870)            # l3
+    canvas.box(MET1, centres[1] - 130, -15630, centres[2] + 130, -15370)            # vmid
+    canvas.box(MET1, centres[2] - 130, -43130, LADDER_X + 12250, -42870)            # vacc
+    canvas.box(MET1, centres[3] - 130, -43130, centres[3] + 130, -40000)
+    canvas.box(MET1, centres[3] - 130, -15630, centres[4] + 130, -15370)            # vlow
+    canvas.box(MET1, centres[4] - 130, -21130, LADDER_X + 13130, -20870)            # vss
+    canvas.box(MET1, LADDER_X + 12870, -50000, LADDER_X + 13130, ground[3])
+
+    # vmid and vlow down from the met4 lines
+    canvas.via(MET1, MET4, LADDER_X + 3500, -15770, LADDER_X + 4000, -15230)
+    canvas.box(MET4, LADDER_X + 3500, -60250, LADDER_X + 4000, -15230)
+    canvas.via(MET2, MET4, LADDER_X + 3500, -60250, LADDER_X + 4000, -59750)
+    canvas.box(MET2, LADDER_X + 3500, -60200, fine_vmid_x + 200, -59800)
+    canvas.box(MET2, fine_vmid_x - 200, -60200, fine_vmid_x + 200, -57000)
+    canvas.via(MET1, MET4, LADDER_X + 8500, -15770, LADDER_X + 9000, -15230)
+    canvas.box(MET4, LADDER_X + 8500, -15770, LADDER_X + 9000, -14230)
+
+    # vacc up to the axis and along it
+    canvas.via(MET1, MET4, LADDER_X + 11750, -43250, LADDER_X + 12250, -42750)
+    canvas.box(MET3, LADDER_X + 11750, -43250, LADDER_X + 12250, 250)
+    canvas.via(MET3, MET4, LADDER_X + 11750, -250, LADDER_X + 12250, 250)
+    canvas.box(MET4, vacc_x - 250, -250, LADDER_X + 12250, 250)
+
+    # FILTER CAPACITORS
+    for y, top_x in ((-34000, LADDER_X + 3750), (-48000, LADDER_X + 12000)):
+        plate = mim(canvas, LADDER_X + 15000, y, 10000, 10000)
+        middle = y + 5000
+        canvas.box(MET4, top_x, middle - 300, plate[0] + 500, middle + 300)
+        canvas.box(MET3, LADDER_X + 12750, middle + 1000, LADDER_X + 15000, middle + 1600)
+        canvas.via(MET1, MET3, LADDER_X + 12750, middle + 1000, LADDER_X + 13250, middle + 1600)
+    return pins
+
+
+# TANK
+VARACTOR_X = BANK_COLUMNS * UNIT_PITCH + 66000
+DRIVER_X = BANK_COLUMNS * UNIT_PITCH + 6000
+SLICE = 5500
+DRIVER_END = DRIVER_X + BITS * SLICE
+LADDER_X = DRIVER_END + 3000
+LADDER = [25000, 25000, 25000, 22000, 3000]     # vdd, l3, vmid, vacc, vlow, vss from top to bottom of the chain
+SB_LINE_Y = -7800
+
+
+def tank(layout):
+    cell = layout.create_cell("wl_tank")
+    canvas = Canvas(layout, cell)
+    pins = {}
+    width = BANK_COLUMNS * UNIT_PITCH
+    bank_cell, bank_pins = bank(layout)
+    cell.insert(db.CellInstArray(bank_cell.cell_index(), db.Trans()))
+    fixed_cell, gate, tie = fixed_half(layout)
+    fixed_x = -(fixed_cell.bbox().right + 4000)
+    cell.insert(db.CellInstArray(fixed_cell.cell_index(), db.Trans(fixed_x, FIXED_Y)))
+    cell.insert(db.CellInstArray(fixed_cell.cell_index(), db.Trans(db.Trans.M0, fixed_x, -FIXED_Y)))
+
+    for flip, net in ((False, "tankp"), (True, "tankn")):
+        side = Canvas(layout, cell, flip)
+
+        # TANK RAIL
+        # joins the fixed capacitors, the bank's plates and the coupling capacitors
+        side.box(MET4, fixed_x + gate[0], RAIL[0], VARACTOR_X, RAIL[1])
+        side.box(MET4, UNIT_PITCH + 195, MIM_Y + 3500, width - 2 * UNIT_PITCH + UNIT_MIM - 195, RAIL[0])
+        vmid_x, pin, rail = varactor_side(side, VARACTOR_X, not flip)
+        sign = -1 if flip else 1
+        pins["vmodn" if flip else "vmodp"] = (MET4, (pin[0] + pin[2]) // 2, sign * (pin[1] + pin[3]) // 2)
+        pins[net] = (MET4, fixed_x + gate[0] + 500, sign * (RAIL[0] + RAIL[1]) // 2)
+
+    # VFINE DECOUPLING ON THE AXIS
+    fine = mim(canvas, VARACTOR_X + FINE_DECAP_X, -15000, 30000, 30000)
+    pins["vfine"] = (MET4, VARACTOR_X + FINE_DECAP_X + 15000, 0)
+
+    # VMID LINE
+    canvas.box(MET2, vmid_x - 200, -57200, vmid_x + 200, 57200)
+
+    # SUBSTRATE RAILS
+    # The vfine capacitor's tab leaves its plate square on, because capm needs 1.34 um from any met3 running
+    # beside it that is not its own plate.
+    end = VARACTOR_X + MOD_DECAP_X + 30000
+    for sign in (1, -1):
+        canvas.box(MET1, width - 1000, sign * 2975, end, sign * 3235)
+    canvas.box(MET1, end - 260, -3235, end, 3235)
+    fine_x = VARACTOR_X + FINE_DECAP_X
+    canvas.box(MET3, fine_x - 3000, -1000, fine_x, 1000)
+    canvas.box(MET3, fine_x - 3000, -1000, fine_x - 2000, 3400)
+    canvas.via(MET1, MET3, fine_x - 3000, 2800, fine_x - 2000, 3400)
+    pins["vss"] = bank_pins["vss"]
+    canvas.box(MET1, fixed_x + tie[0], -FIXED_Y - tie[3], fixed_x + tie[2], FIXED_Y + tie[3])
+    tie_x = fixed_x + (tie[0] + tie[2]) // 2
+    canvas.via(MET1, MET4, tie_x - 250, -250, tie_x + 250, 250)
+    pins.update(bias(canvas, vmid_x, tie_x))
+    return cell, pins
+
+
+# VCO
+def vco(layout):
+    cell = layout.create_cell("wl_vco")
+    canvas = Canvas(layout, cell)
+    core_cell, core_pins = core(layout)
+    tank_cell, tank_pins = tank(layout)
+    for own, pins in ((core_cell, core_pins), (tank_cell, tank_pins)):
+        for name, (layer, x, y) in pins.items():
+            if layer:
+                Canvas(layout, own).label(layer, name, x, y)
+
+    # PLACEMENT
+    # The tank is turned so that its axis runs up from the middle of the core's pair.
+    cell.insert(db.CellInstArray(tank_cell.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+    tank_bottom = tank_cell.bbox().left
+    _, middle, top = core_pins["middle"]
+    core_x, core_y = -middle, tank_bottom - 3000 - top
+    cell.insert(db.CellInstArray(core_cell.cell_index(), db.Trans(core_x, core_y)))
+    pins = {name: (layer, x + core_x, y + core_y) for name, (layer, x, y) in core_pins.items() if name in ("ibias", "en")}
+    pins.update({name: (layer, -y, x) for name, (layer, x, y) in tank_pins.items()
+                 if name in ("vmodp", "vmodn", "vfine") or name[0] == "b"})
+
+    # TANK NODES
+    # The core's met3 ends on the first met3 strip of the fixed capacitors, which already has its via3 to the rail.
+    rail_start = tank_pins["tankp"][1] - 500
+    for sign, net in ((-1, "tankp"), (1, "tankn")):
+        x = sign * CORE_TANK_X
+        canvas.box(MET3, x - 185, core_y + top - 500, x + 185, rail_start + 500)
+        pins[net] = (MET4, sign * (RAIL[0] + RAIL[1]) // 2, rail_start + 1500)
+
+    # SUBSTRATE
+    # up the gap on the axis between the two fixed capacitor blocks, clear of the vacc stack
+    ground_y = core_y + core_pins["vss_top"][2]
+    canvas.via(MET1, MET2, 400, ground_y - 200, 800, ground_y + 200)
+    canvas.box(MET2, 400, ground_y - 200, 800, -2300)
+    canvas.box(MET2, -3305, -2700, 800, -2300)
+    canvas.box(MET2, -3305, -2700, -2905, -300)
+    canvas.via(MET1, MET2, -3235, -700, -2975, -300)
+    pins["vss"] = (MET2, 600, ground_y + 2000)
+
+    # SUPPLY
+    # the core's rail joins the drivers' well tie on a met4 spine
+    supply_y = core_y + core_pins["vdd"][2]
+    canvas.box(MET4, 18545, supply_y - 500, 19045, DRIVER_X + 650)
+    canvas.via(MET1, MET4, 18545, DRIVER_X + 150, 19045, DRIVER_X + 650)
+    pins["vdd"] = (MET4, 18795, supply_y + 2000)
+
+    for name, (layer, x, y) in pins.items():
+        canvas.label(layer, name, x, y)
+    return cell
+
+
+# DEVICE CHECKS
+def device_cells(layout):
+    """One cell for each device kind, to be matched alone against a one-device schematic."""
+    cell = layout.create_cell("dev_nfet")
+    canvas = Canvas(layout, cell)
+    columns, island, bars = mos(canvas, 0, 0, "n", 2000, 500, "tt")
+    canvas.box(MET2, columns[0] - 130, 250, columns[-1] + 130, 620)
+    for x in (columns[0], columns[2]):
+        canvas.via(MET1, MET2, x - 130, 250, x + 130, 620)
+    canvas.box(MET2, columns[1] - 130, 1300, columns[1] + 130, 1700)
+    canvas.via(MET1, MET2, columns[1] - 130, 1300, columns[1] + 130, 1700)
+    strap = tap(canvas, "p", island[0], -1200, island[2], -790)
+    canvas.label(MET1, "vss", (strap[0] + strap[2]) // 2, (strap[1] + strap[3]) // 2)
+    canvas.label(MET2, "s", columns[0], 430)
+    canvas.label(MET2, "d", columns[1], 1500)
+    canvas.label(MET1, "g", (bars[0][1] + bars[0][2]) // 2, bars[0][3])
+
+    cell = layout.create_cell("dev_pfet")
+    canvas = Canvas(layout, cell)
+    columns, island, bars = mos(canvas, 0, 0, "p", 5000, 150, "ttbb")
+    canvas.box(NWELL, island[0] - 180, island[1] - 1700, island[2] + 180, island[3] + 180)
+    canvas.box(MET2, columns[0] - 130, 250, columns[-1] + 130, 620)
+    for x in columns[0::2]:
+        canvas.via(MET1, MET2, x - 130, 250, x + 130, 620)
+    canvas.box(MET2, columns[1] - 130, 3950, columns[-2] + 130, 4320)
+    for x in columns[1::2]:
+        canvas.via(MET1, MET2, x - 130, 3950, x + 130, 4320)
+    strap = tap(canvas, "n", island[0], -1500, island[2], -1090)
+    canvas.label(MET1, "b", (strap[0] + strap[2]) // 2, (strap[1] + strap[3]) // 2)
+    canvas.label(MET2, "s", columns[0], 430)
+    canvas.label(MET2, "d", columns[1], 4130)
+    for side, first, last, y in bars:
+        canvas.label(MET1, "g" + side, (first + last) // 2, y)
+    strap = tap(canvas, "p", island[0], -3000, island[2], -2590)
+    canvas.label(MET1, "vss", (strap[0] + strap[2]) // 2, (strap[1] + strap[3]) // 2)
+
+    cell = layout.create_cell("dev_mim")
+    canvas = Canvas(layout, cell)
+    plate = mim(canvas, 0, 0, 5880, 5880)
+    canvas.label(MET4, "top", 2940, 2940)
+    canvas.label(MET3, "bot", -100, 2940)
+    strap = tap(canvas, "p", 0, -3000, 2000, -2590)
+    canvas.label(MET1, "vss", 1000, -2795)
+
+    cell = layout.create_cell("dev_res")
+    canvas = Canvas(layout, cell)
+    low, high = res(canvas, 0, 0, 3400)
+    canvas.label(MET1, "a", (low[0] + low[2]) // 2, (low[1] + low[3]) // 2)
+    canvas.label(MET1, "b", (high[0] + high[2]) // 2, (high[1] + high[3]) // 2)
+    strap = tap(canvas, "p", 2000, 0, 2410, 3400)
+    canvas.label(MET1, "vss", 2205, 1700)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--devices", action="store_true", help="write the one-device check cells instead")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--png", help="also render wl_vco into this PNG")
+    args = parser.parse_args()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    folder = pathlib.Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    if args.devices:
+        device_cells(layout)
+        layout.write(str(folder / "wl_devices.gds"))
+        return
+    vco(layout)
+    layout.write(str(folder / "wl_vco.gds"))
+    if args.png:
+        render(folder / "wl_vco.gds", args.png)
+
+
+def render(gds, png, size=800):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), size, size)
+
+
+if __name__ == "__main__":
+    main()

@@ -39,6 +39,7 @@ Every figure below is from the schematic with estimated wire loads (no layout is
 | largest step between codes | at most 20 MHz | 14.95 MHz | 16.38 MHz | 13.18 MHz |
 | smallest fall between codes | above 0 | 8.64 MHz | 8.98 MHz | 7.58 MHz |
 | swing, lowest over the codes | at least 0.4 V peak | 0.497 V | 0.452 V | 0.528 V |
+| swing of the extracted wl_vco alone, lower of codes 31 and 0 (vco bench of `signoff/wl_vco.toml`, `signoff sim` at each corner) | at least 0.4 V peak | 0.471 V | 0.432 V | 0.498 V |
 | device voltage on the tank swing (project row) | at most 1.98 V | 1.777 V | 1.595 V | 1.972 V (fixed capacitor, code 0) |
 | modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | 4.57 / 5.53 / 6.60 MHz/V | 6.76 / 7.73 / 8.45 MHz/V (missed at 1.90 GHz) | 2.83 / 3.47 / 4.10 MHz/V (missed at 1.70 GHz) |
 | modulation nonlinearity | at most 5% | 1.67 / 1.83 / 1.16% | 0.51 / 0.46 / 0.37% | 1.98 / 2.00 / 1.98% |
@@ -55,7 +56,7 @@ The modulation gain misses its window at two of the nine points. Its C-V slope m
 
 ## Using it
 
-The project needs the `signoff` command installed on this machine, which is its sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. It also needs ngspice 45, Verilator, Icarus Verilog, the sky130A PDK under PDK_ROOT, Python 3 with numpy and pytest, and GNU make.
+The project needs the `signoff` command installed on this machine, which is its sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. It also needs ngspice 45, Verilator, Icarus Verilog, the sky130A PDK under PDK_ROOT, Python 3 with numpy and pytest, a Python with the klayout module (PYTHON_EXE) for the layout, and GNU make.
 
 | Command | What it does |
 |---|---|
@@ -65,6 +66,9 @@ The project needs the `signoff` command installed on this machine, which is its 
 | `make mc SEEDS=20 CORNER=ss VDD=1.62` | the mismatch start-up runs, recorded in results/ |
 | `make sweep-codes` | all 32 codes at every corner, recorded in results/sweep-codes |
 | `make timestep` | codes and cal at tt with the time step halved, recorded in results/ |
+| `make layout` | draws wl_vco into build/gds/wl_vco.gds and renders doc/wl_vco.png |
+| `make lvs` | DRC (KLayout's kit deck and Magic's full rules) and LVS of the drawn core, `signoff run signoff/wl_vco.toml --only drc,lvs` |
+| `make pex` | the extracted netlist of the drawn core, `signoff run signoff/wl_vco.toml --only pex` |
 
 ## Layout of the repository
 
@@ -72,8 +76,9 @@ The project needs the `signoff` command installed on this machine, which is its 
 |---|---|
 | cells/ | one SPICE subcircuit a block: core, tank, vco, div2, cml2cmos, buffer, inductor, endelay, and the analog top wrasse_lock |
 | rtl/ | wl_cal.sv and the d_cosim wrapper wl_cal_cosim.v |
-| benches/ | ngspice decks (cal, codes, startup, noise), the kmod command bench, and the measurement code |
-| signoff/ | the configuration, the locked limits and the list of open items, pending |
+| benches/ | ngspice decks (cal, codes, startup, noise, vco), the kmod command bench, and the measurement code |
+| layout/ | wl_vco.py, the klayout.db script that draws the VCO core (doc/layout.md) |
+| signoff/ | the configurations of the macro and of the drawn core, their locked limits and the list of open items, pending |
 | tests/ | pytest tests of the measurement code and the RTL testbench |
 | doc/ | the design review table and notes on design failures |
 | results/ | recorded sweeps, each with the command that made it |
