@@ -13,7 +13,7 @@ SHELL := /bin/bash
 
 include mk/rtl.mk
 
-.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check
+.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check crossed
 
 # MAIN JOB
 # The whole macro with wl_cal in the loop at one corner and one carrier.
@@ -34,6 +34,14 @@ mc:
 sweep-codes:
 	scripts/record.sh results/sweep-codes codes --samples 0
 
+# Crossed points of supply, temperature and the kit's passives, one run of each
+# block's shortest bench; results/crossed/README.md reads them.
+CROSSED := ss_cold_hv,ss_hot_lv,ff_hot_lv,ff_cold_lv,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
+crossed: cosim pex
+	for bench in range codestep startup divider; do \
+	  CONFIG=results/crossed/crossed.toml scripts/record.sh results/crossed/$$bench $$bench --corner $(CROSSED) --samples 0 -j 8; \
+	done
+
 timestep: cosim
 	scripts/record.sh results/timestep-codes codes --corner tt --samples 0 --at tstep=3e-12
 	scripts/record.sh results/timestep-cal cal --corner tt --samples 0 --at ftarget=1.8e9 --at tstep=3e-12
@@ -42,8 +50,9 @@ timestep: cosim
 unit: cosim
 	$(PYTHON) -m pytest -q tests
 
-test: unit
-	signoff run $(CONFIG)
+# Both configurations run even when the first fails, and either failing fails make.
+test: unit pex
+	status=0; signoff run $(VCO_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 # DRAWN CORE
 # layout writes build/gds/wl_vco.gds and renders doc/wl_vco.png
@@ -53,8 +62,11 @@ layout:
 lvs: layout
 	signoff run $(VCO_CONFIG) --only drc,lvs
 
+# The macro's benches simulate the extracted core with its parallel fingers folded
+# into m, which keeps every device and capacitance but not 700 instance lines.
 pex: layout
-	signoff run $(VCO_CONFIG) --only pex
+	signoff extract $(VCO_CONFIG) wl_vco
+	$(PYTHON) scripts/fold_parallel.py build/extracted/wl_vco.spice build/extracted/wl_vco_folded.spice
 
 # NOT BUILT YET
 model-check:
