@@ -120,16 +120,20 @@ def codes(folder, vdd):
 
 
 # RANGE ENDS
-RANGE_WINDOW = (70e-9, 100e-9)  # s, the tank and the varactor bias have settled
+RANGE_WINDOW = 30e-9   # s, the end of each run
+RANGE_HELD = 100e-9    # s, shortest run, by which the tank and the varactor bias have settled
 
 
 def range_ends(folder, vdd):
-    """Frequency and swing of code 31 and code 0, each held from its own operating point."""
+    """Frequency and swing of code 31 and code 0, each held from its own operating point, over the run's last 30 ns."""
     carrier, swing = {}, {}
     for code in (31, 0):
         time, diff = tank(wm.read_wrdata(folder / f"range{code}.dat"))
-        carrier[code] = wm.frequency(time, diff, 0.0, HYSTERESIS, *RANGE_WINDOW)
-        swing[code] = wm.peak_swing(time, diff, *RANGE_WINDOW)
+        if time[-1] < RANGE_HELD - 1e-12:
+            raise ValueError(f"range{code}.dat ends at {time[-1] * 1e9:.1f} ns, before {RANGE_HELD * 1e9:.0f} ns")
+        window = (time[-1] - RANGE_WINDOW, time[-1])
+        carrier[code] = wm.frequency(time, diff, 0.0, HYSTERESIS, *window)
+        swing[code] = wm.peak_swing(time, diff, *window)
         print(f"code {code:2d}: {carrier[code] / 1e9:.6f} GHz, swing {swing[code]:.4f} V")
     print(f"fmax_ghz = {carrier[0] / 1e9:.6f}")
     print(f"fmin_ghz = {carrier[31] / 1e9:.6f}")

@@ -72,3 +72,53 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Start-up runs only at code 31, so a divider that drops edges above 1.85 GHz at ss and 1.62 V passes every row, and 1.90 GHz then ends 43 MHz high.
      - ``startup`` steps from code 31 to code 0 once the tank runs and reports the div_ratio farther from 4, in the mismatch runs too.
      - ``startup`` (rows startup and startup_mismatch).
+
+Review of the first landing
+---------------------------
+
+The landed schematic was simulated at the locked corners and at crossed points of supply and temperature, and the amended plan was read again for faults at limits, mode changes and budgets. Rows 13 to 19 keep those cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - 13
+     - high
+     - Code 31 until 80 ns, then code 0. At ss_cold the pfet passing vmid to the bit-4 switch nodes had its body at vdd and stayed off, so code 0 read 11 MHz under the same code biased from the operating point. At tt and ff_hot vmid sagged when 16 units turned off, and the carrier climbed for 600 ns.
+     - voff and von come from their own 220 uA divider with 1.8 pF on each tap and bias no varactor. The off drivers are pfets with their well at voff, sized for the pfet threshold of about 1 V at ss and -40 C, and voff sits at 0.72 vdd to give them drive (doc/notes/tank-bias.md).
+     - ``codestep`` (31 to 0 at 80 ns, 0 to 31 at 480 ns), project row code_settle: at most 1 MHz between 100 ns and 370 ns after each change, at every corner.
+   * - 14
+     - high
+     - Every capacitor on the tank was biased from vdd. At ff, 85 C, 1.62 V code 31 gave 1.672 GHz, and at ss, -40 C, 1.98 V code 0 gave 1.9225 GHz.
+     - The varactors' tank sides sit at vcm, the common mode of vmodp and vmodn. The fixed capacitors' wells sit at vdd - 1.35 V, set by a loop that holds a resistor at vcm and copies its current into 1.5 times the resistance from vdd. Bank trimmed again for the new corner spread.
+     - ``range`` (codes 0 and 31 held) with project rows range_top_hv (ss_cold at 1.98 V) and range_bottom_lv (ff_hot at 1.62 V); supply pushing recorded in results/supply-pushing; crossed points in results/crossed.
+   * - 15
+     - high
+     - Swing at code 31 was 0.397 V at ss, 1.70 V, 85 C.
+     - Tail 4 mA (40 fingers of 8 um).
+     - ``range`` project row swing_slow_hot (ss_cold at 85 C and 1.62 V); results/crossed.
+   * - 16
+     - high
+     - cal takes 30 CPU minutes a run and kmod 15, and extraction writes one line per drawn device, about 700 for the core.
+     - The accumulation capacitors and varactors keep 5 um fingers for their gate Q (doc/notes/wide-fingers.md). The macro's benches simulate the extracted core with parallel fingers folded into m by scripts/fold_parallel.py, which keeps every device and capacitance. Long benches set minutes.
+     - Extracted device count in doc/layout.md; CI wall time in the README.
+   * - 17
+     - high
+     - A re-trim on the extracted core would treat the tank wiring as fixed, while each bank unit adds about 2 fF on its switch node and Magic's wiring moves by -15% to +30% between its styles.
+     - Tank wiring reduced and re-trimmed on the extracted core in both its fixed part and its unit size.
+     - results/wiring-spread (range with the tank wiring scaled by 0.85 and 1.30).
+   * - 18
+     - medium
+     - A layout fault aimed at codes voids its run, because codes reads inner nets of wl_vco.
+     - The layout fault aims at lvs of wl_vco, and the drawn tail fault at vco_swing, whose bench reads only top-level nets.
+     - [[fault]] entries of signoff/wl_vco.toml.
+   * - 19
+     - medium
+     - The reset hold was an RC of a poly resistor and a MIM: about 33 ns with ss devices and res and cap low at 1.62 V, against about 40 ns for the slowest mismatch start; and a 25 ns low on en released the logic 0.2 ns after en returned.
+     - wl_endelay releases the logic on the tank's own amplitude, through a peak detector that trips far above a dead tank's divider kickback, and a short ramp that en clears at once.
+     - ``startup`` (row reset_hold, with mismatch) and ``reenable`` (row reset_rehold); results/reset-hold and results/crossed.

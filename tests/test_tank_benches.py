@@ -47,6 +47,20 @@ def test_range_takes_the_lower_swing(tmp_path, capsys, swing_0, swing_31, lowest
     assert figures(capsys.readouterr().out)["min_swing_v"] == pytest.approx(lowest, abs=1e-5)
 
 
+def test_range_measures_the_end_of_a_longer_hold(tmp_path, capsys):
+    write_tank(tmp_path / "range0.dat", *held_code(1.95e9, 0.8, stop=200 * NS))
+    write_tank(tmp_path / "range31.dat", *held_code(1.6e9, 0.5, stop=200 * NS))
+    post.range_ends(tmp_path, VDD)
+    assert figures(capsys.readouterr().out)["fmax_ghz"] == pytest.approx(1.95, abs=1e-6)
+
+
+def test_range_too_short_a_run_fails(tmp_path):
+    write_tank(tmp_path / "range0.dat", *held_code(1.95e9, 0.8, stop=80 * NS))
+    write_tank(tmp_path / "range31.dat", *held_code(1.6e9, 0.5))
+    with pytest.raises(ValueError):
+        post.range_ends(tmp_path, VDD)
+
+
 def test_range_needs_both_codes(tmp_path):
     write_range(tmp_path)
     (tmp_path / "range31.dat").unlink()
