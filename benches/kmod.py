@@ -19,9 +19,12 @@ RUNNING = 30e-9  # s, the tank runs from here
 TRIAL_STOP = 45e-9
 SWEEP_START = 150e-9  # s, the varactor bias nodes (20k) have settled after start-up from here
 TRIAL_CYCLES = 20
-LEVELS = (0.0, -0.070, -0.035, 0.0, 0.035, 0.070, 0.0)  # V, differential vmod in order
-SWEEP = slice(1, 6)  # -70 to 70 mV
-CENTRE = 3  # the 0 mV point inside the sweep
+# The sweep visits -35, 70, 0, -70 and 35 mV, so that level and time are
+# uncorrelated and a drift that is linear or quadratic in time leaves the
+# fitted slope alone. 0 mV comes first and last to measure that drift.
+LEVELS = (0.0, -0.035, 0.070, 0.0, -0.070, 0.035, 0.0)  # V, differential vmod in order
+SWEEP = slice(1, 6)  # the five levels of the fit
+CENTRE = 3  # the 0 mV point inside the sweep, also its middle in time
 SETTLE = 40e-9
 CYCLES = 200
 MARGIN = 1.05  # window length over CYCLES periods at the target
@@ -95,17 +98,35 @@ def pwl_vector(points):
 # FIGURES
 
 def modulation_figures(segments, carriers):
-    """Gain (MHz/V, positive when the carrier rises with vmod), nonlinearity (%) and repeatability (kHz)."""
+    """Gain (MHz/V, positive when the carrier rises with vmod), nonlinearity (%), repeatability (kHz) and drift.
+
+    The drift rate is taken from the 0 mV windows at both ends and removed
+    before the nonlinearity is fitted. No order of five levels keeps a drift
+    out of the residuals of a plain line fit, which sees the window's time
+    as a second variable. nonlinearity_raw_pct is that uncorrected figure.
+    """
     if len(carriers) != len(segments):
         raise BenchError(f"{len(carriers)} carriers for {len(segments)} levels")
-    levels = [segment.level for segment in segments]
+    carriers = np.asarray(carriers, dtype=float)
+    if not np.all(np.isfinite(carriers)):
+        raise BenchError(f"carrier not a finite number: {carriers.tolist()}")
+    levels = np.array([segment.level for segment in segments])
     if levels[0] != 0 or levels[-1] != 0:
         raise BenchError("the sweep must start and end at 0 mV")
+    times = np.array([(segment.start + segment.stop) / 2 for segment in segments])
+    if not np.all(np.diff(times) > 0):
+        raise BenchError("the windows must follow each other in time")
+
+    drift = (carriers[-1] - carriers[0]) / (times[-1] - times[0])  # Hz/s
+    corrected = carriers - drift * (times - times[CENTRE])
     fit = wm.line_fit(levels[SWEEP], carriers[SWEEP])
+    corrected_fit = wm.line_fit(levels[SWEEP], corrected[SWEEP])
     return {
         "gain_mhz_per_v": fit.slope / 1e6,
-        "nonlinearity_pct": fit.nonlinearity_pct,
+        "nonlinearity_pct": corrected_fit.nonlinearity_pct,
         "repeat_khz": (carriers[-1] - carriers[0]) / 1e3,
+        "drift_khz_per_us": drift / 1e9,
+        "nonlinearity_raw_pct": fit.nonlinearity_pct,
     }
 
 

@@ -24,12 +24,23 @@ def best_code(target):
     return max((code for code, carrier in TABLE.items() if carrier >= target), default=0)
 
 
-def carriers_for(gain_hz_per_v, center=1.8e9, bow=0.0, first=0.0, last=0.0):
-    """Carriers at kmod.LEVELS for a line plus a bow of u**2, u = vmod / 70 mV."""
+def window_times(segments):
+    return np.array([(segment.start + segment.stop) / 2 for segment in segments])
+
+
+def carriers_for(gain_hz_per_v, center=1.8e9, bow=0.0, first=0.0, last=0.0, drift=0.0, curve=0.0,
+                 segments=None):
+    """Carriers for a line plus a bow of u**2, u = vmod / 70 mV, and a drift in time.
+
+    drift is in Hz/s and curve in Hz/s**2, both about the sweep's middle window.
+    """
+    segments = segments or kmod.schedule(1.8e9)
+    times = window_times(segments)
+    elapsed = times - times[kmod.CENTRE]
     values = []
-    for level in kmod.LEVELS:
-        u = level / 0.070
-        values.append(center + gain_hz_per_v * level + bow * u * u)
+    for segment, since in zip(segments, elapsed):
+        u = segment.level / 0.070
+        values.append(center + gain_hz_per_v * segment.level + bow * u * u + drift * since + curve * since ** 2)
     values[0] += first
     values[-1] += last
     return values
@@ -131,42 +142,112 @@ def test_pwl_vector_round_trip():
 
 # FIGURES
 
+def test_sweep_order_cancels_drift():
+    levels = np.array(kmod.LEVELS)
+    assert levels[0] == levels[-1] == 0
+    assert levels[kmod.CENTRE] == 0
+    sweep = levels[kmod.SWEEP]
+    np.testing.assert_allclose(sorted(sweep), SWEEP_LEVELS)
+    # level against time index: no linear and no quadratic term
+    index = np.arange(sweep.size) - (sweep.size - 1) / 2
+    assert np.dot(sweep, index) == pytest.approx(0.0, abs=1e-15)
+    assert np.dot(sweep, index ** 2) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_windows_are_evenly_spaced():
+    spacing = np.diff(window_times(kmod.schedule(1.8e9)))
+    np.testing.assert_allclose(spacing, spacing[0], rtol=1e-12)
+
+
 def test_gain_from_known_line():
     segments = kmod.schedule(1.8e9)
     figures = kmod.modulation_figures(segments, carriers_for(5e6))
     assert figures["gain_mhz_per_v"] == pytest.approx(5.0, rel=1e-9)
     assert figures["nonlinearity_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["nonlinearity_raw_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["repeat_khz"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["drift_khz_per_us"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_linear_drift_leaves_the_gain():
+    # 40 kHz/us is about the largest repeat seen, 43 kHz over the sweep's 1.1 us
+    segments = kmod.schedule(1.8e9)
+    figures = kmod.modulation_figures(segments, carriers_for(5e6, drift=40e3 / 1e-6))
+    assert figures["gain_mhz_per_v"] == pytest.approx(5.0, rel=1e-9)
+    assert figures["drift_khz_per_us"] == pytest.approx(40.0, rel=1e-9)
+    times = window_times(segments)
+    assert figures["repeat_khz"] == pytest.approx(40.0 * (times[-1] - times[0]) / 1e-6, rel=1e-9)
+    assert figures["nonlinearity_pct"] == pytest.approx(0.0, abs=1e-6)
+    # uncorrected, the drift shows as a residual of 2 window spacings on the 700 kHz span
+    spacing = times[1] - times[0]
+    assert figures["nonlinearity_raw_pct"] == pytest.approx(100 * 40e9 * 2 * spacing / (5e6 * 0.140), rel=1e-6)
+
+
+def test_drift_would_enter_a_monotonic_sweep():
+    # the check above has teeth: the same drift on a one-way sweep moves the gain by a few percent
+    monotonic = kmod.schedule(1.8e9, levels=(0.0, -0.070, -0.035, 0.0, 0.035, 0.070, 0.0))
+    figures = kmod.modulation_figures(monotonic, carriers_for(5e6, drift=40e3 / 1e-6, segments=monotonic))
+    assert abs(figures["gain_mhz_per_v"] / 5.0 - 1) > 0.02
+
+
+def test_quadratic_drift_leaves_the_gain():
+    figures = kmod.modulation_figures(kmod.schedule(1.8e9), carriers_for(5e6, drift=20e9, curve=3e16))
+    assert figures["gain_mhz_per_v"] == pytest.approx(5.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("wrong", [2.5, 10.0, -5.0])
 def test_gain_catches_factor_of_two_and_sign(wrong):
-    figures = kmod.modulation_figures(kmod.schedule(1.8e9), carriers_for(5e6))
+    figures = kmod.modulation_figures(kmod.schedule(1.8e9), carriers_for(5e6, drift=40e9))
+    assert figures["gain_mhz_per_v"] == pytest.approx(5.0, rel=1e-9)
     assert figures["gain_mhz_per_v"] != pytest.approx(wrong, rel=1e-3)
 
 
 def test_gain_keeps_the_design_sign():
-    figures = kmod.modulation_figures(kmod.schedule(1.8e9), carriers_for(-4e6))
+    figures = kmod.modulation_figures(kmod.schedule(1.8e9), carriers_for(-4e6, drift=-25e9))
     assert figures["gain_mhz_per_v"] == pytest.approx(-4.0, rel=1e-9)
+    assert figures["drift_khz_per_us"] == pytest.approx(-25.0, rel=1e-9)
 
 
 def test_nonlinearity_of_a_bow():
     # u**2 at u = -1, -0.5, 0, 0.5, 1 fits to the line 0.5, so the worst deviation is bow / 2
-    figures = kmod.modulation_figures(kmod.schedule(1.8e9), carriers_for(5e6, bow=14e3))
-    assert figures["gain_mhz_per_v"] == pytest.approx(5.0, rel=1e-9)
-    assert figures["nonlinearity_pct"] == pytest.approx(100 * 7e3 / (5e6 * 0.140), rel=1e-6)
+    for drift in (0.0, 40e9):
+        figures = kmod.modulation_figures(kmod.schedule(1.8e9), carriers_for(5e6, bow=14e3, drift=drift))
+        assert figures["gain_mhz_per_v"] == pytest.approx(5.0, rel=1e-9)
+        assert figures["nonlinearity_pct"] == pytest.approx(100 * 7e3 / (5e6 * 0.140), rel=1e-6)
 
 
-def test_end_points_stay_out_of_the_fit():
+def test_end_points_move_only_the_drift():
     figures = kmod.modulation_figures(kmod.schedule(1.8e9), carriers_for(5e6, first=-2e3, last=1e6))
     assert figures["gain_mhz_per_v"] == pytest.approx(5.0, rel=1e-9)
-    assert figures["nonlinearity_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["nonlinearity_raw_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["repeat_khz"] == pytest.approx(1002.0, rel=1e-9)
+    assert figures["drift_khz_per_us"] > 0
 
 
 def test_figures_need_one_carrier_a_level():
-    with pytest.raises(kmod.BenchError):
+    with pytest.raises(kmod.BenchError, match="carriers for"):
         kmod.modulation_figures(kmod.schedule(1.8e9), carriers_for(5e6)[:-1])
+
+
+@pytest.mark.parametrize("garbled", [math.nan, math.inf, -math.inf])
+def test_figures_refuse_a_garbled_carrier(garbled):
+    carriers = carriers_for(5e6)
+    carriers[2] = garbled
+    with pytest.raises(kmod.BenchError, match="finite"):
+        kmod.modulation_figures(kmod.schedule(1.8e9), carriers)
+
+
+def test_figures_need_0_mv_at_both_ends():
+    segments = kmod.schedule(1.8e9, levels=(0.035, -0.035, 0.070, 0.0, -0.070, 0.035, 0.0))
+    with pytest.raises(kmod.BenchError, match="0 mV"):
+        kmod.modulation_figures(segments, carriers_for(5e6, segments=segments))
+
+
+def test_figures_need_windows_in_time_order():
+    segments = kmod.schedule(1.8e9)
+    shuffled = [segments[0], segments[2], segments[1], *segments[3:]]
+    with pytest.raises(kmod.BenchError, match="time"):
+        kmod.modulation_figures(shuffled, carriers_for(5e6))
 
 
 # MEASUREMENT
