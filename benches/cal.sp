@@ -40,6 +40,11 @@ xbuf2 c2 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
 xbuf1 c1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 xbuf0 c0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
+* Breakpoints closer than 0.1 fs are merged. The default with XSPICE is 1e-10
+* of the step, 3e-22 s at 3 ps, finer than the resolution of time above 1.9 us,
+* so a reference edge one ulp from a step of the start-up current was kept as
+* two breakpoints and the step after the first fell below delmin.
+.option minbreak=1e-16
 .tran {tstep} 2560n 0 {tstep}
 .control
 set wr_singlescale
