@@ -13,7 +13,7 @@ SHELL := /bin/bash
 
 include mk/rtl.mk
 
-.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check crossed
+.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check crossed wiring-spread
 
 # MAIN JOB
 # The whole macro with wl_cal in the loop at one corner and one carrier.
@@ -40,6 +40,14 @@ CROSSED := ss_cold_hv,ss_hot_lv,ff_hot_lv,ff_cold_lv,ss_rclow_cold,ss_rclow_hot,
 crossed: cosim pex
 	for bench in range codestep startup divider; do \
 	  CONFIG=results/crossed/crossed.toml scripts/record.sh results/crossed/$$bench $$bench --corner $(CROSSED) --samples 0 -j 8; \
+	done
+
+# Range ends with the tank's wiring capacitance scaled to the ends of the spread
+# between Magic's low and high styles, which CI's nominal extraction never sees.
+wiring-spread: pex
+	for factor in 0.85 1.30; do \
+	  $(PYTHON) scripts/scale_wiring.py build/extracted/wl_vco_folded.spice build/extracted/wl_vco_wiring$$factor.spice $$factor tankp tankn || exit 1; \
+	  scripts/record.sh results/wiring-spread/x$$factor range --corner ss_cold,ff_hot --at vdd=1.62,1.98 --samples 0 -D wiring=wiring$$factor -j 4; \
 	done
 
 timestep: cosim

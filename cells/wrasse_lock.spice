@@ -24,7 +24,8 @@ xconv vdd vss ibias d4p d4n div4 wl_cml2cmos
 xendly vdd vss en enlogic wl_endelay
 
 * WIRE LOADS
-* estimates for the routing between blocks, removed once wl_vco is drawn and extracted
+* estimates for the routing between blocks, kept until the top level is drawn;
+* the wiring inside wl_vco comes from its extraction
 cwtp tankp vss 20f
 cwtn tankn vss 20f
 cwd2p d2p vss 10f
