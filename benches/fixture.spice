@@ -1,12 +1,13 @@
 * Sources and loads shared by the macro benches: supply, bias, en through a kit
-* inverter and 1k, vmod through 1k a side, vfine through 10k, the driver input,
-* and the seeded start-up current across the tank.
-.param vmod=0 vf=0.9 ten=5n noise_rms=1.1u
+* inverter and 1k (high from ten for enhigh, and again every enperiod), vmod
+* through 1k a side, vfine through 10k, the driver input, and the seeded
+* start-up current across the tank.
+.param vmod=0 vf=0.9 ten=5n enhigh=1 enperiod=2 noise_rms=1.1u
 
 vsup vdd 0 {vdd}
 iref vdd ibias 100u
 
-ven enbar 0 pulse({vdd} 0 {ten} 100p 100p 1 2)
+ven enbar 0 pulse({vdd} 0 {ten} 100p 100p {enhigh} {enperiod})
 xenin enbar 0 0 vdd vdd endrv sky130_fd_sc_hd__inv_2
 ren endrv en 1k
 

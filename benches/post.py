@@ -20,6 +20,21 @@ def tank(data):
 STARTUP_WINDOWS = {31: (45e-9, 78e-9), 0: (105e-9, 138e-9)}  # the deck steps from code 31 to code 0 at 80 ns
 
 
+def start_and_hold(time, diff, enlogic, en_rise, vdd, window):
+    """Time from en_rise until the tank has 90% of its swing in window, and until the logic is released."""
+    start = wm.settle_time(time, diff, en_rise, 0.9, *window)
+    releases = wm.rising_crossings(time, enlogic, vdd / 2, 0.1 * vdd, en_rise)
+    if len(releases) == 0:
+        raise ValueError(f"the logic is not released after en rises at {en_rise * 1e9:.1f} ns")
+    return start, releases[0] - en_rise
+
+
+def print_hold(start, hold):
+    print(f"start_ns = {start * 1e9:.3f}")
+    print(f"reset_hold_ns = {hold * 1e9:.3f}")
+    print(f"hold_margin_ns = {(hold - start) * 1e9:.3f}")
+
+
 def startup(folder, vdd):
     """Divide ratio at code 31 and code 0, swing and start-up time at code 31, and the reset hold."""
     data = wm.read_wrdata(folder / "startup.dat")
@@ -37,11 +52,44 @@ def startup(folder, vdd):
     worst = max(ratios.values(), key=lambda ratio: abs(ratio - 4))
     print(f"div_ratio = {worst:.6f}")
     print(f"swing_v = {wm.peak_swing(time, diff, *STARTUP_WINDOWS[31]):.6f}")
-    start = wm.settle_time(time, diff, en_rise, 0.9, *STARTUP_WINDOWS[31])
-    hold = wm.rising_crossings(time, data["v(enlogic)"], vdd / 2, 0.1 * vdd)[0] - en_rise
-    print(f"start_ns = {start * 1e9:.3f}")
-    print(f"reset_hold_ns = {hold * 1e9:.3f}")
-    print(f"hold_margin_ns = {(hold - start) * 1e9:.3f}")
+    print_hold(*start_and_hold(time, diff, data["v(enlogic)"], en_rise, vdd, STARTUP_WINDOWS[31]))
+
+
+# RE-ENABLE
+REENABLE_WINDOW = (198e-9, 218e-9)  # settled swing after en rises again at 125 ns
+
+
+def falling_crossings(t, v, level, hysteresis, t0=None, t1=None):
+    return wm.rising_crossings(t, -np.asarray(v), -level, hysteresis, t0, t1)
+
+
+def reenable(folder, vdd):
+    """Reset hold after en falls for 25 ns once the tank runs and rises again."""
+    data = wm.read_wrdata(folder / "reenable.dat")
+    time, diff = tank(data)
+    en, enlogic = data["v(en)"], data["v(enlogic)"]
+    half, hysteresis = vdd / 2, 0.1 * vdd
+
+    rises = wm.rising_crossings(time, en, half, hysteresis)
+    falls = falling_crossings(time, en, half, hysteresis)
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
+        raise ValueError(f"en must rise, fall and rise again, not rise {len(rises)} and fall {len(falls)} times")
+    first, fall, second = rises[0], falls[0], rises[1]
+
+    released = wm.rising_crossings(time, enlogic, half, hysteresis, first, fall)
+    if len(released) == 0:
+        raise ValueError("the logic is not released before en falls")
+    resets = falling_crossings(time, enlogic, half, hysteresis, released[0], second)
+    if len(resets) == 0:
+        raise ValueError("the logic is not reset while en is low")
+    reset = resets[0]
+    if reset < fall - 1e-9:
+        raise ValueError(f"the logic is reset at {reset * 1e9:.1f} ns, before en falls")
+    if len(wm.rising_crossings(time, enlogic, half, hysteresis, reset, second)):
+        raise ValueError("the logic is released while en is low")
+
+    print(f"reset_ns = {(reset - fall) * 1e9:.3f}")
+    print_hold(*start_and_hold(time, diff, enlogic, second, vdd, REENABLE_WINDOW))
 
 
 # CODES
@@ -238,7 +286,7 @@ def noise(folder, vdd):
     print(f"pn_400k_dbc = {phase_noise_dbc(density, carrier, amplitude):.3f}")
 
 
-BENCHES = {"startup": startup, "codes": codes, "cal": calibration, "noise": noise}
+BENCHES = {"startup": startup, "reenable": reenable, "codes": codes, "cal": calibration, "noise": noise}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

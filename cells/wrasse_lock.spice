@@ -21,7 +21,7 @@ xdiv2 vdd vss ibias d2p d2n d4p d4n wl_div2
 xconv vdd vss ibias d4p d4n div4 wl_cml2cmos
 
 * RESET HOLD
-xendly vdd vss en enlogic wl_endelay
+xendly vdd vss en ibias tankp tankn enlogic wl_endelay
 
 * WIRE LOADS
 * estimates for the routing between blocks, removed once wl_vco is drawn and extracted

@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 10
      - high
      - The dividers run free while en is low. If the logic arms 16 ns after en and ref rises at 20 ns, window 1 counts a divider still at its own frequency, the MSB is cleared at 1.70 GHz and the carrier ends about 65 MHz high.
-     - wl_endelay holds the logic's en low for 35 to 55 ns after the macro's en, through a kit poly resistor and MIM that do not count div4, and releases it at once when en falls. The tank reaches 90% of its swing about 20 ns after en.
-     - ``cal`` puts the first ref edge 20 ns after en at every carrier and corner; ``startup`` prints hold_margin_ns, the hold less the start-up time (row reset_hold), including the mismatch runs.
+     - wl_endelay holds the logic's en low until an amplitude detector on the tank trips (95 to 140 mV a side) and a ramp from ibias adds 5 to 8 ns, without counting div4. It releases the logic at once when en falls and starts again from zero. The first version, a poly resistor and MIM, was too short at ss with res and cap low (doc/notes/reset-hold.md).
+     - ``cal`` puts the first ref edge 20 ns after en at every carrier and corner; ``startup`` prints hold_margin_ns, the hold less the start-up time (row reset_hold), including the mismatch runs; ``reenable`` prints it after en falls for 25 ns and rises again (row reset_rehold); crossed points and mismatch runs in results/reset-hold.
    * - 11
      - high
      - Off bank switches with drain and source pulled to vdd see about 2.4 V from gate to drain at ff_hot, and no row fails on it.

@@ -15,6 +15,7 @@ VDD = 1.8
 NS = 1e-9
 
 STARTUP_COLUMNS = ["v(tankp)", "v(tankn)", "v(div4)", "v(en)", "v(enlogic)"]
+REENABLE_COLUMNS = ["v(tankp)", "v(tankn)", "v(en)", "v(enlogic)"]
 CAL_COLUMNS = ["v(tankp)", "v(tankn)", "v(div4)", "v(en)", "v(enlogic)", "v(ref)", "v(done)",
                "v(c4)", "v(c3)", "v(c2)", "v(c1)", "v(c0)", "i(vsup)"]
 CODES_COLUMNS = list(dict.fromkeys(["v(tankp)", "v(tankn)"] + [
@@ -149,6 +150,59 @@ def test_startup_reports_the_ratio_farther_from_four(tmp_path, capsys, ratio_31,
     assert printed["div_ratio_code31"] == pytest.approx(ratio_31, abs=1e-5)
     assert printed["div_ratio_code0"] == pytest.approx(ratio_0, abs=1e-5)
     assert printed["div_ratio"] == pytest.approx(worst, abs=1e-5)
+
+
+# RE-ENABLE
+# en rises at 5.1 ns, falls at 100.1 ns and rises again at 125.1 ns. The tank runs
+# from 25 ns until en falls and starts again at full swing at 150 ns, so it reaches
+# 90 % of its swing 24.9 ns plus asin(0.9) / (2 pi 1.6 GHz) after the second rise.
+
+EN_FALL = 100.1 * NS
+EN_AGAIN = 125.1 * NS
+ONSET_AGAIN = 150 * NS
+HAND_START_AGAIN_NS = (ONSET_AGAIN - EN_AGAIN) / NS + math.asin(0.9) / (2 * np.pi * CARRIER_31) / NS
+
+
+def reenable_waveforms(releases=(40 * NS, 165 * NS), resets=(100.3 * NS,), en_falls=(EN_FALL,)):
+    en = logic([EN_RISE, EN_AGAIN][:len(en_falls) + 1], en_falls)
+    enlogic = logic(releases, resets)
+    first_periods = int((EN_FALL - 25 * NS) * CARRIER_31)
+    time = grid(np.arange(0, 218.5, 1) * NS,
+                sine_grid(25 * NS, CARRIER_31, first_periods),
+                sine_grid(ONSET_AGAIN, CARRIER_31, 1, points=256),
+                sine_grid(ONSET_AGAIN, CARRIER_31, 108),
+                corner_times(en, enlogic))
+    diff = sine(time, 25 * NS, CARRIER_31, first_periods, SWING_31) + sine(time, ONSET_AGAIN, CARRIER_31, 108, SWING_31)
+    columns = tank_columns(diff) | {"v(en)": pwl(time, en), "v(enlogic)": pwl(time, enlogic)}
+    return time, {name: columns[name] for name in REENABLE_COLUMNS}
+
+
+def write_reenable(folder, **options):
+    write_wrdata(folder / "reenable.dat", *reenable_waveforms(**options))
+    return folder
+
+
+def test_reenable_prints_the_figures(tmp_path, capsys):
+    post.reenable(write_reenable(tmp_path), VDD)
+    printed = figures(capsys.readouterr().out)
+    assert printed["reset_ns"] == pytest.approx(0.2, abs=0.002)
+    assert printed["start_ns"] == pytest.approx(HAND_START_AGAIN_NS, abs=0.002)
+    assert printed["reset_hold_ns"] == pytest.approx(39.9, abs=0.002)
+    assert printed["hold_margin_ns"] == pytest.approx(39.9 - HAND_START_AGAIN_NS, abs=0.003)
+
+
+@pytest.mark.parametrize("options", [
+    pytest.param({"resets": ()}, id="never-reset"),
+    pytest.param({"releases": (40 * NS, 115 * NS, 165 * NS), "resets": (100.3 * NS, 140 * NS)},
+                 id="released-while-en-is-low"),
+    pytest.param({"releases": (165 * NS,), "resets": ()}, id="not-released-before-en-falls"),
+    pytest.param({"releases": (40 * NS, 165 * NS), "resets": (90 * NS,)}, id="reset-before-en-falls"),
+    pytest.param({"releases": (40 * NS,), "resets": (100.3 * NS,)}, id="never-released-again"),
+    pytest.param({"en_falls": ()}, id="en-never-falls"),
+])
+def test_reenable_rejects_bad_run(tmp_path, options):
+    with pytest.raises(ValueError):
+        post.reenable(write_reenable(tmp_path, **options), VDD)
 
 
 # CODES
@@ -339,6 +393,7 @@ def test_calibration_needs_the_target(tmp_path, monkeypatch):
 
 BENCH_FILES = {
     "startup": (post.startup, "startup.dat", startup_waveforms),
+    "reenable": (post.reenable, "reenable.dat", reenable_waveforms),
     "codes": (post.codes, "codes.dat", codes_waveforms),
     "cal": (post.calibration, "cal.dat", calibration_waveforms),
 }
@@ -364,6 +419,8 @@ def test_garbled_line(tmp_path, target, bench, kind):
 @pytest.mark.parametrize("bench, column", [
     ("startup", "v(tankn)"),
     ("startup", "v(enlogic)"),
+    ("reenable", "v(tankp)"),
+    ("reenable", "v(en)"),
     ("codes", "v(tankp)"),
     ("codes", "v(xdut.xdiv1.mn)"),
     ("cal", "v(ref)"),
@@ -393,6 +450,7 @@ def seconds(text):
 
 @pytest.mark.parametrize("deck, columns", [
     ("startup.sp", STARTUP_COLUMNS),
+    ("reenable.sp", REENABLE_COLUMNS),
     ("codes.sp", CODES_COLUMNS),
     ("cal.sp", CAL_COLUMNS),
 ])
@@ -404,6 +462,7 @@ def test_deck_writes_the_columns(deck, columns):
 
 @pytest.mark.parametrize("deck, stop", [
     ("startup.sp", 138 * NS),
+    ("reenable.sp", post.REENABLE_WINDOW[1]),
     ("codes.sp", max(post.SLOT_END.values())),
 ])
 def test_deck_runs_to_the_last_window(deck, stop):
