@@ -16,9 +16,12 @@ xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 * PEAK DETECTOR
 * The followers hold the peak of the higher tank side on peak. xcommona and xcommonb
 * sit at the tank's common mode (vdd, through the centre tap) and keep more than the
-* 3-unit load until the swing reaches the threshold, so sense stays low.
+* 3-unit load until the swing reaches the threshold, so sense stays low. xpurge
+* pulls peak down while en is low, so the detector is idle again within 3 ns of the
+* swing vanishing and a short low on en restarts the hold from zero.
 xtail peak ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 8 units
 xcpeak peak vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9   $ 170 fF, under 10 mV of droop between peaks
+xpurge peak enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 20 to 33 uA while en is low
 xfolp vdd tankp peak vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ about 2 fF on each tank node, code 0 falls by 0.4 to 0.7 MHz
 xfoln vdd tankn peak vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xcommona sense vdd peak vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
