@@ -47,8 +47,8 @@ xcon von vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * FIXED CAPACITANCE
 * pfet accumulation capacitors move by under 1% over the corners, MIM moves by 15%.
 * Their C still moves by 6%/V with bias, so vacc must track vdd exactly.
-xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=4.98 l=0.5 nf=1 m=175 ad=1.44 as=1.44 pd=10.54 ps=10.54   $ 3.7 pF a side at 1.35 V, trimmed for 1.944 GHz at code 0, ss and -40 C
-xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=4.98 l=0.5 nf=1 m=175 ad=1.44 as=1.44 pd=10.54 ps=10.54
+xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=4.58 l=0.5 nf=1 m=175 ad=1.33 as=1.33 pd=9.74 ps=9.74   $ 3.4 pF a side at 1.35 V, trimmed on the extracted core with its 280 fF a side of tank wiring
+xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=4.58 l=0.5 nf=1 m=175 ad=1.33 as=1.33 pd=9.74 ps=9.74
 
 * MODULATION VARACTORS
 * Opposite orientation, so a differential vmod moves both halves the same way and a common-mode move cancels
@@ -147,8 +147,8 @@ xu4_15 tankp tankn g4 sb4 vss wl_bank_unit
 * BANK UNIT
 * differential 32 fF when on, the MIM in series through the switch
 .subckt wl_bank_unit tankp tankn g sb vss
-xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=6.03 l=6.03   $ about 73 fF, trimmed for 1.656 GHz at code 31, ff and 85 C
-xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=6.03 l=6.03
+xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1   $ about 75 fF, trimmed on the extracted core, where each switch node carries 2 fF more
+xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 xsw a g b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16   $ about 100 ohm on, Q of the unit near 25; its junctions set the off capacitance
 xra a sb vss sky130_fd_pr__res_high_po w=0.35 l=115   $ 100k, 62 legs in parallel still load the tank by under 2%
 xrb b sb vss sky130_fd_pr__res_high_po w=0.35 l=115
