@@ -36,7 +36,7 @@ xcacc vacc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * The pfet threshold is near 1 V at ss and -40 C, so voff sits high enough to give
 * the off drivers 1.17 V of drive at 1.62 V, while an off switch sees under 1.9 V
 * at 1.98 V with its share of the swing.
-xrlv1 vdd voff vss sky130_fd_pr__res_high_po w=0.35 l=2   $ 2.2k, 230 uA in the divider
+xrlv1 vdd voff vss sky130_fd_pr__res_high_po w=0.35 l=1.45   $ 2.2k, 220 uA in the divider
 xrlv2 voff von vss sky130_fd_pr__res_high_po w=0.35 l=4.9   $ 5.4k
 xrlv3 von vss vss sky130_fd_pr__res_high_po w=5.73 l=2.6   $ 220 ohm
 xcoff voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -99,6 +99,20 @@ class Canvas:
         self.via(lower, upper, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
 
 
+class Across(Canvas):
+    """Draws on another canvas with x and y exchanged, for a resistor whose body runs along x."""
+
+    def __init__(self, canvas):
+        super().__init__(canvas.layout, canvas.cell)
+        self.target = canvas
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.target.box(layer, y1, x1, y2, x2)
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        return (x1, y1, x2, y2)
+
+
 # DEVICES
 def contact_column(canvas, x, y1, y2):
     """Licon, li, mcon and met1 over a strip of diffusion centred at x."""
@@ -182,6 +196,7 @@ def mim(canvas, x0, y0, w, l):
 
 
 HEAD = 2080          # poly beyond the resistor body at each end, for the 2 um slot contact
+SLOT_SPACE = 350
 
 
 def res(canvas, x0, y0, l, w=350):
@@ -192,19 +207,27 @@ def res(canvas, x0, y0, l, w=350):
     canvas.box(RPM, x0 - 460, bottom - 200, x0 + w + 460, top + 200)
     canvas.box(PSDM, x0 - 460, bottom - 200, x0 + w + 460, top + 200)
     canvas.box(NPC, x0 - 95, bottom - 95, x0 + w + 95, top + 95)
+    middle = x0 + w // 2
+    slots = max(1, (w - 160 + SLOT_SPACE) // (190 + SLOT_SPACE))
+    first = snap(middle - (slots * (190 + SLOT_SPACE) - SLOT_SPACE) / 2)
+    inner = (middle - 85, middle + 85) if slots == 1 else (x0 + 80, x0 + w - 80)
     heads = []
     for start, sign in ((y0, -1), (y0 + l, 1)):
-        middle = x0 + w // 2
-        canvas.box(LICON, middle - 95, start, middle + 95, start + sign * 2000)
+        for slot in range(slots):
+            left = first + slot * (190 + SLOT_SPACE)
+            canvas.box(LICON, left, start, left + 190, start + sign * 2000)
         canvas.box(LI, x0, start - sign * 80, x0 + w, start + sign * 2080)
-        canvas.cuts(MCON, middle - CONTACT // 2, min(start, start + sign * 2000), middle + CONTACT // 2,
-                    max(start, start + sign * 2000), CONTACT, 190)
-        heads.append(canvas.box(MET1, middle - 130, start - sign * 55, middle + 130, start + sign * 2050))
+        mcons = canvas.cuts(MCON, inner[0], min(start, start + sign * 2000), inner[1], max(start, start + sign * 2000),
+                            CONTACT, 190)
+        left, right = (middle - 130, middle + 130) if slots == 1 else (mcons[0] - 60, mcons[2] + 60)
+        heads.append(canvas.box(MET1, left, start - sign * 55, right, start + sign * 2050))
     return heads
 
 
 # CORE
 CORE_TANK_X = 12000             # tankp and tankn leave the core this far either side of the pair's middle
+TAIL_FINGERS = 40
+IBIAS_Y = 17300                 # tank-side offset of the ibias spine from the axis, on the tankp side
 
 
 def column_pad(canvas, x, y, height=370):
@@ -218,26 +241,30 @@ def core(layout):
     pins = {}
 
     # TAIL AND REFERENCE
-    # The reference is the last finger of the left island, at the middle of the 35 tail fingers.
+    # The reference is the last finger of the left island, at the middle of the tail fingers.
     tail_w, tail_l = 8000, 500
-    left, left_box, left_bars = mos(canvas, 0, 0, "n", tail_w, tail_l, "t" * 18 + "b")
-    right, right_box, right_bars = mos(canvas, left_box[2] + 1000, 0, "n", tail_w, tail_l, "t" * 17)
-    ground = tap(canvas, "p", -5000, -1500, 40000, -1090)
-    sources = left[0:18:2] + right[0::2]
+    half = TAIL_FINGERS // 2
+    left, left_box, left_bars = mos(canvas, 0, 0, "n", tail_w, tail_l, "t" * half + "b")
+    right, right_box, right_bars = mos(canvas, left_box[2] + 1000, 0, "n", tail_w, tail_l, "t" * half)
+    switch_x = right_box[2] + 1500
+    mim_x = switch_x + 5480
+    ground = tap(canvas, "p", -5000, -1500, mim_x + 15000, -1090)
+    sources = left[0:half:2] + right[0::2]
     for x in sources:
         canvas.box(MET1, x - 130, ground[1], x + 130, 0)
-    drains = left[1:18:2] + right[1::2]
+    drains = left[1:half:2] + right[1::2]
     canvas.box(MET2, drains[0] - 185, 6000, right[-1] + 185, 7500)
     for x in drains:
         column_pad(canvas, x, 6750, height=1500)
 
     # the source shared by the reference and its neighbour
-    canvas.box(MET2, left[16] - 130, 3000, left[18] + 130, 3370)
-    for x in (left[16], left[18]):
+    shared = left[half]
+    canvas.box(MET2, left[half - 2] - 130, 3000, shared + 130, 3370)
+    for x in (left[half - 2], shared):
         column_pad(canvas, x, 3185)
 
     # reference gate and drain on ibias
-    reference = left[19]
+    reference = left[half + 1]
     _, first, last, y = left_bars[1]
     canvas.box(MET1, first, y - 130, reference + 130, y + 130)
     canvas.box(MET1, reference - 130, y - 130, reference + 130, 0)
@@ -248,8 +275,7 @@ def core(layout):
     tailgate_y = y
 
     # ENABLE SWITCH
-    en_x = right_box[2] + 1500
-    switch, switch_box, switch_bars = mos(canvas, en_x, 0, "n", 10000, 150, "t" * 6)
+    switch, switch_box, switch_bars = mos(canvas, switch_x, 0, "n", 10000, 150, "t" * 6)
     canvas.box(MET2, drains[0] - 185, 6000, switch[-1] + 185, 7500)
     for x in switch[0::2]:
         column_pad(canvas, x, 6750, height=1500)
@@ -270,9 +296,10 @@ def core(layout):
     # CROSS-COUPLED PAIR
     # Pairs of fingers share a drain and sit in the order ABBAABBAAB (A is tankp's device), with a
     # dummy finger at each end whose gate, source and drain all sit on tail.
-    pair_x, pair_y, pair_w = 10000, 11500, 4000
+    pair_y, pair_w = 11500, 4000
     order = "ABBAABBAAB"
     sides = "b" + "".join("tt" if device == "A" else "bb" for device in order) + "t"
+    pair_x = snap((left_box[0] + right_box[2] - 2 * SD - len(sides) * 150 - (len(sides) - 1) * SD) / 2)
     pair, pair_box, pair_bars = mos(canvas, pair_x, pair_y, "n", pair_w, 150, sides)
     tail_columns = [pair[0]] + pair[1::2] + [pair[-1]]
     tankp_columns = [pair[2 + 2 * index] for index, device in enumerate(order) if device == "A"]
@@ -324,29 +351,33 @@ def core(layout):
     pins["tankn"] = (MET3, tankn_x, top - 300)
 
     # substrate ties above the pair, joined to the lower ones at the left
-    upper = tap(canvas, "p", -5000, pair_y + pair_w + 1100, 30000, pair_y + pair_w + 1510)
+    upper = tap(canvas, "p", -5000, pair_y + pair_w + 1100, pair_box[2] + 10000, pair_y + pair_w + 1510)
     pins["vss_top"] = (None, 0, (upper[1] + upper[3]) // 2)
     canvas.box(MET1, -4925, ground[1], -4665, upper[3])
     pins["vss"] = (MET1, -4795, 5000)
 
     # FILTER CAPACITOR
     # The via stack of the top plate keeps the 1.34 um that capm needs from any other met3.
-    mim_x = 37000
     plate = mim(canvas, mim_x, 0, 14000, 14000)
     canvas.pad(MET1, MET2, right_bars[0][2] - 185, tailgate_y)
-    canvas.box(MET2, right_bars[0][2] - 385, tailgate_y - 200, 35200, tailgate_y + 200)
-    canvas.pad(MET2, MET4, 35000, tailgate_y)
-    canvas.box(MET4, 34800, tailgate_y - 200, plate[0] + 400, tailgate_y + 200)
-    canvas.box(MET1, ground[2] - 400, ground[1], 52000, ground[3])
+    canvas.box(MET2, right_bars[0][2] - 385, tailgate_y - 200, mim_x - 1800, tailgate_y + 200)
+    canvas.pad(MET2, MET4, mim_x - 2000, tailgate_y)
+    canvas.box(MET4, mim_x - 2200, tailgate_y - 200, plate[0] + 400, tailgate_y + 200)
     canvas.box(MET3, mim_x - 200, ground[1] - 110, mim_x + 2000, 0)
     canvas.via(MET1, MET3, mim_x - 200, ground[1] - 110, mim_x + 2000, ground[3] + 110)
-    canvas.box(TAP, ground[2], ground[1], 52000, ground[3])
-    canvas.box(PSDM, ground[2], ground[1] - 125, 52125, ground[3] + 125)
 
     # SUPPLY
     # wl_core draws no current from vdd; the rail only passes over it to the tank.
-    canvas.box(MET4, -5000, top - 2000, 52000, top - 1000)
+    canvas.box(MET4, -5000, top - 2000, mim_x + 15000, top - 1000)
     pins["vdd"] = (MET4, 0, top - 1500)
+
+    # IBIAS TO THE TANK
+    # a met3 riser from the reference's strap, under the supply rail, to the tank's ibias spine
+    riser = middle - IBIAS_Y
+    assert low[0] < riser - 250 and riser + 250 < reference
+    canvas.via(MET2, MET3, riser - 200, 1000, riser + 200, 1400)
+    canvas.box(MET3, riser - 200, 1000, riser + 200, top)
+    pins["ibias_top"] = (None, riser, top)
 
     pins["middle"] = (None, middle, top)
     return cell, pins
@@ -358,8 +389,9 @@ BITS = 5
 BANK_COLUMNS = 2 ** BITS + 1    # 31 units and a dummy at each end
 SWITCH_Y = -2500
 MIM_Y = 4500                    # capm of the tankp row starts here; the tankn row is its mirror image
-UNIT_MIM = 5880
-RISER = 6470                    # x of the a and b risers in a column
+UNIT_MIM = 6030                 # trim of the bank unit
+TAB = (UNIT_MIM + 200, UNIT_PITCH - 1340)    # met3 tab of a plate, kept 1.34 um from the next column's capm
+RISER = sum(TAB) // 2           # x of the a and b risers in a column
 BIAS_L = 115000
 GATE_BUS_Y = -3800
 BUS_PITCH = 800
@@ -393,14 +425,14 @@ def bank(layout):
             low, high = mirrored(MIM_Y, MIM_Y + UNIT_MIM, sign)
             mim(canvas, x, low, UNIT_MIM, UNIT_MIM)
             if dummy:
-                canvas.via(MET3, MET4, x + 6080, low + 1000, x + 6860, low + 1780)
-                canvas.box(MET4, x + 5685, low + 1000, x + 6860, low + 1780)
+                canvas.via(MET3, MET4, x + TAB[0], low + 1000, x + TAB[1], low + 1780)
+                canvas.box(MET4, x + UNIT_MIM - 195, low + 1000, x + TAB[1], low + 1780)
                 continue
-            canvas.box(MET3, x + 6080, low - 200, x + 6860, high + 200)
+            canvas.box(MET3, x + TAB[0], low - 200, x + TAB[1], high + 200)
         if dummy:
             # both plates of both dummies on vss
-            canvas.box(MET3, x + 6080, -MIM_Y - UNIT_MIM - 200, x + 6860, MIM_Y + UNIT_MIM + 200)
-            canvas.via(MET1, MET3, x + 6080, ground[1] - 100, x + 6860, ground[3] + 100)
+            canvas.box(MET3, x + TAB[0], -MIM_Y - UNIT_MIM - 200, x + TAB[1], MIM_Y + UNIT_MIM + 200)
+            canvas.via(MET1, MET3, x + TAB[0], ground[1] - 100, x + TAB[1], ground[3] + 100)
             continue
         bit = bit_of(column)
 
@@ -468,7 +500,7 @@ RAIL = (11000, 13000)           # met4 rail of tankp; tankn's is its mirror imag
 FIXED_Y = 1000
 FIXED_ROWS = 5
 FIXED_FINGERS = 35
-FIXED_W, FIXED_L = 5000, 500
+FIXED_W, FIXED_L = 4980, 500   # trim of the accumulation capacitors
 
 
 def fixed_half(layout):
@@ -538,7 +570,7 @@ def varactor_side(canvas, base, modulation_on_gate):
     """The fine and modulation varactors of one tank side with their coupling capacitors and bias resistors.
 
     On the tankp side the modulation varactor's gate faces the tank; on the tankn side its well does.
-    Returns the x of the vmid line and the met4 of the modulation pin and of vfine.
+    Returns the x of the vcm line and the met4 of the modulation pin and of the tank rail.
     """
     rail = canvas.box(MET4, base - 2000, RAIL[0], base + 1000, RAIL[1])
 
@@ -549,7 +581,7 @@ def varactor_side(canvas, base, modulation_on_gate):
 
     # FINE VARACTOR
     fine_x = base + 26000
-    island, bus, strips, bottom, top = varactor_island(canvas, fine_x, 6000, FIXED_W, 20)
+    island, bus, strips, bottom, top = varactor_island(canvas, fine_x, 6000, 5000, 20)
     canvas.box(MET3, base + 22000, bottom - 250, strips[-1] + 250, bottom + 250)
     resistor_x = island[2] + 3500
     fine_heads = res(canvas, resistor_x - 175, 6000, 23000)
@@ -576,10 +608,10 @@ def varactor_side(canvas, base, modulation_on_gate):
             canvas.via(MET3, MET4, x - 250, top - 250, x + 250, top + 250)
         pin = canvas.box(MET4, strips[0] - 250, top - 250, base + MOD_DECAP_X + 2000, top + 250)
 
-    # VMID LINE
-    vmid_x = mod_x + 1500
+    # VCM LINE
+    vcm_x = mod_x + 1500
     for heads, y in ((fine_heads, 30000), (mod_heads, 57000)):
-        canvas.box(MET2, heads[1][0], y - 200, vmid_x + 200, y + 200)
+        canvas.box(MET2, heads[1][0], y - 200, vcm_x + 200, y + 200)
         canvas.via(MET1, MET2, heads[1][0] - 55, y - 200, heads[1][2] + 55, y + 200)
 
     # VFINE TOWARD ITS DECOUPLING CAPACITOR
@@ -590,16 +622,34 @@ def varactor_side(canvas, base, modulation_on_gate):
     plate = mim(canvas, base + MOD_DECAP_X, 17000, 30000, 30000)
     canvas.box(MET3, base + MOD_DECAP_X + 1000, 2800, base + MOD_DECAP_X + 3000, 17000)
     canvas.via(MET1, MET3, base + MOD_DECAP_X + 1000, 2800, base + MOD_DECAP_X + 3000, 3400)
-    return vmid_x, pin, rail
+
+    # VARACTOR REFERENCE
+    # from the top plate of the vmod decoupling capacitor along the side, back to the vcm line
+    heads = res(Across(canvas), VCM_RES_Y - 175, base + 10000, VCM_RES_L)
+    x = heads[1][1] + 1000
+    canvas.via(MET1, MET4, x - 500, VCM_RES_Y - 200, x + 500, VCM_RES_Y + 200)
+    canvas.box(MET4, x - 500, plate[3] - 300, x + 500, VCM_RES_Y + 200)
+    x = heads[0][3] - 1000
+    canvas.via(MET1, MET2, x - 500, VCM_RES_Y - 200, x + 500, VCM_RES_Y + 200)
+    canvas.box(MET2, x - 200, 56800, x + 200, VCM_RES_Y + 200)
+    canvas.box(MET2, x - 200, 56800, mod_heads[1][0], 57200)
+    return vcm_x, pin, rail
 
 
 FINE_DECAP_X = 66000            # from the side's base
 MOD_DECAP_X = FINE_DECAP_X + 34000
+VCM_RES_Y = 62000
+VCM_RES_L = 115000
 
 
-# BANK DRIVERS AND BIAS LADDER
+# BANK DRIVERS
+VOFF_Y = -21000                 # top of the off drivers, which sit in a well of their own on voff
+VOFF_TAP = -30410
+OFF_DRIVERS = {4: (8000, 4), 3: (8000, 2), 2: (8000, 1), 1: (4000, 1), 0: (4000, 1)}   # xds*p: finger width, fingers
+
+
 def driver_slice(canvas, x, bit):
-    """Inverter to bb, inverter to the switch gate g, and the pair that sets sb to vmid or vlow, for one bit.
+    """Inverter to bb, inverter to the switch gate g, and the pair that sets sb to voff or von, for one bit.
 
     Returns the met4 of the bit's input."""
     invert_x, gate_x, level_x = x, x + 1500, x + 3000
@@ -608,8 +658,8 @@ def driver_slice(canvas, x, bit):
     invert = [invert_x + 145, invert_x + 585]
     gate = [gate_x + 145, gate_x + 585]
     level = [level_x + 145, level_x + 585]
-    for x0, w in ((invert_x, 2000), (gate_x, 2000), (level_x, 1000)):
-        mos(canvas, x0, -16030 - w, "p", w, 150, "t")
+    for x0 in (invert_x, gate_x):
+        mos(canvas, x0, -18030, "p", 2000, 150, "t")
 
     # supplies of the two inverters
     for column in (invert[0], gate[0]):
@@ -624,31 +674,52 @@ def driver_slice(canvas, x, bit):
     canvas.via(MET1, MET2, gate_x - 400, -15715, gate_x, -15315)
     canvas.box(MET2, invert[1] - 130, -15715, gate_x, -15315)
 
-    # g up to its bus, sb up to its line, both on met3
-    for column, bottom, top in ((gate[1], -17230, GATE_BUS_Y - bit * BUS_PITCH), (level[0], -16730, SB_LINE_Y - bit * BUS_PITCH)):
-        canvas.via(MET1, MET2, column - 130, -14700, column + 130, -14300)
-        canvas.via(MET1, MET2, column - 130, bottom, column + 130, bottom + 400)
-        canvas.box(MET2, column - 130, bottom, column + 130, -12500)
-        canvas.via(MET2, MET3, column - 250, -12750, column + 250, -12250)
-        canvas.box(MET3, column - 250, -12500, column + 250, top)
-    canvas.via(MET1, MET3, gate[1] - 250, GATE_BUS_Y - bit * BUS_PITCH - 250, gate[1] + 250, GATE_BUS_Y - bit * BUS_PITCH + 250)
+    # g up to its bus on met3
+    bus = GATE_BUS_Y - bit * BUS_PITCH
+    canvas.via(MET1, MET2, gate[1] - 130, -14700, gate[1] + 130, -14300)
+    canvas.via(MET1, MET2, gate[1] - 130, -17230, gate[1] + 130, -16830)
+    canvas.box(MET2, gate[1] - 130, -17230, gate[1] + 130, -12500)
+    canvas.via(MET2, MET3, gate[1] - 250, -12750, gate[1] + 250, -12250)
+    canvas.box(MET3, gate[1] - 250, -12500, gate[1] + 250, bus)
+    canvas.via(MET1, MET3, gate[1] - 250, bus - 250, gate[1] + 250, bus + 250)
+
+    # OFF DRIVER
+    # Its first drain column lines up with the on driver's drain, so that sb rises on one met2 line.
+    width, fingers = OFF_DRIVERS[bit]
+    off, _, off_bars = mos(canvas, level_x - 440, VOFF_Y - width, "p", width, 150, "t" * fingers)
+    middle = VOFF_Y - width // 2
+    drains = off[1::2]
+    for column in drains:
+        canvas.via(MET1, MET2, column - 130, middle - 200, column + 130, middle + 200)
+    canvas.box(MET2, drains[0] - 130, middle - 200, drains[-1] + 130, middle + 200)
+    for column in off[0::2]:
+        canvas.box(MET1, column - 130, VOFF_TAP + 75, column + 130, VOFF_Y - width)
+
+    # sb up to its line on met3
     line = SB_LINE_Y - bit * BUS_PITCH
+    canvas.via(MET1, MET2, level[0] - 130, -14700, level[0] + 130, -14300)
+    canvas.box(MET2, level[0] - 130, middle, level[0] + 130, -12500)
+    canvas.via(MET2, MET3, level[0] - 250, -12750, level[0] + 250, -12250)
+    canvas.box(MET3, level[0] - 250, -12500, level[0] + 250, line)
     canvas.via(MET2, MET3, level[0] - 250, line - 250, level[0] + 250, line + 250)
 
-    # sources of the level pair: vmid and vlow lines on met4
-    canvas.via(MET1, MET4, level[1] - 130, -16800, level[1] + 400, -16260)
+    # source of the on driver to the von line on met4
     canvas.via(MET1, MET4, level[1] - 130, -14770, level[1] + 400, -14230)
 
-    # input b to the first inverter and the level pair
-    # The level pair's pad sits halfway between the g and sb risers, 140 nm clear of each.
+    # input b to the first inverter and the on driver, and down a met2 strap to the off driver
+    # The on driver's pad sits halfway between the g and sb risers, 140 nm clear of each.
     for left, right in ((invert_x - 500, invert_x), (level_x - 640, level_x - 125)):
         canvas.box(MET1, left, -15645, right + 325, -15385)
         canvas.via(MET1, MET4, left, -15765, right, -15265)
+    _, first, last, y = off_bars[0]
+    canvas.box(MET1, level_x - 640, y - 130, last, y + 130)
+    canvas.via(MET1, MET2, level_x - 640, y - 130, level_x - 320, y + 130)
+    canvas.box(MET2, level_x - 640, y - 130, level_x - 380, -15500)
     return canvas.box(MET4, invert_x - 500, -15765, level_x - 125, -15265)
 
 
-def bias(canvas, fine_vmid_x, vacc_x):
-    """Bank drivers and the bias ladder; the ladder's vacc leaves on a met4 line along the axis to vacc_x."""
+def drivers(canvas):
+    """The five driver slices with their rails; returns the pins and the met1 of the vdd, voff and ground taps."""
     pins = {}
     width = BANK_COLUMNS * UNIT_PITCH
     for slot in range(BITS):
@@ -658,14 +729,15 @@ def bias(canvas, fine_vmid_x, vacc_x):
 
     # RAILS OF THE DRIVERS
     canvas.box(NWELL, DRIVER_X - 1000, -19180, DRIVER_END, -15850)
+    canvas.box(NWELL, DRIVER_X - 1000, VOFF_TAP - 180, DRIVER_END, VOFF_Y + 180)
     vdd = tap(canvas, "n", DRIVER_X - 800, -19000, DRIVER_END - 200, -18590)
+    voff = tap(canvas, "n", DRIVER_X - 800, VOFF_TAP, DRIVER_END - 200, VOFF_TAP + 410)
     ground = tap(canvas, "p", DRIVER_X - 800, -13500, DRIVER_END - 200, -13090)
-    canvas.box(MET1, DRIVER_X - 1500, ground[1], LADDER_X + 13130, ground[3])
+    canvas.box(MET1, DRIVER_X - 1500, ground[1], LEVEL_VSS_X + 500, ground[3])
     canvas.via(MET1, MET3, DRIVER_X - 1450, -3355, DRIVER_X - 950, -2855)
     canvas.via(MET1, MET3, DRIVER_X - 1450, -13545, DRIVER_X - 950, -13045)
     canvas.box(MET3, DRIVER_X - 1450, -13545, DRIVER_X - 950, -2855)
-    canvas.box(MET4, DRIVER_X - 500, -16800, LADDER_X + 3750 + 250, -16260)
-    canvas.box(MET4, DRIVER_X - 500, -14770, LADDER_X + 8750 + 250, -14230)
+    canvas.box(MET4, DRIVER_X - 500, -14770, VON_X + 250, -14230)
     pins["vdd"] = (MET1, DRIVER_X, (vdd[1] + vdd[3]) // 2)
     for bit in range(BITS):
         y = GATE_BUS_Y - bit * BUS_PITCH
@@ -674,56 +746,223 @@ def bias(canvas, fine_vmid_x, vacc_x):
         strip = width + 500 + bit * BUS_PITCH
         canvas.box(MET2, strip - 200, y - 200, DRIVER_END, y + 200)
         canvas.via(MET2, MET3, strip - 200, y - 200, strip + 200, y + 200)
+    return pins, vdd, voff, ground
 
-    # LADDER
-    centres = [LADDER_X + index * 2500 for index in range(len(LADDER))]
-    heads = [res(canvas, x - 175, -17000 - length, length) for x, length in zip(centres, LADDER)]
-    canvas.box(MET1, vdd[2], vdd[1], LADDER_X - 1000, vdd[3])
-    canvas.via(MET1, MET2, LADDER_X - 1260, vdd[1] - 55, LADDER_X - 1000, vdd[3] + 55)
-    canvas.box(MET2, LADDER_X - 1260, vdd[1] - 55, LADDER_X - 1000, -15800)
-    canvas.box(MET2, LADDER_X - 1260, -16200, centres[0] + 130, -15800)
-    canvas.via(MET1, MET2, centres[0] - 130, -16200, centres[0] + 130, -15800)
-    canvas.box(MET1, centres[0] - 130, -43130, centres[1] + 130, -42870)            # l3
-    canvas.box(MET1, centres[1] - 130, -15630, centres[2] + 130, -15370)            # vmid
-    canvas.box(MET1, centres[2] - 130, -43130, LADDER_X + 12250, -42870)            # vacc
-    canvas.box(MET1, centres[3] - 130, -43130, centres[3] + 130, -40000)
-    canvas.box(MET1, centres[3] - 130, -15630, centres[4] + 130, -15370)            # vlow
-    canvas.box(MET1, centres[4] - 130, -21130, LADDER_X + 13130, -20870)            # vss
-    canvas.box(MET1, LADDER_X + 12870, -50000, LADDER_X + 13130, ground[3])
 
-    # vmid and vlow down from the met4 lines
-    canvas.via(MET1, MET4, LADDER_X + 3500, -15770, LADDER_X + 4000, -15230)
-    canvas.box(MET4, LADDER_X + 3500, -60250, LADDER_X + 4000, -15230)
-    canvas.via(MET2, MET4, LADDER_X + 3500, -60250, LADDER_X + 4000, -59750)
-    canvas.box(MET2, LADDER_X + 3500, -60200, fine_vmid_x + 200, -59800)
-    canvas.box(MET2, fine_vmid_x - 200, -60200, fine_vmid_x + 200, -57000)
-    canvas.via(MET1, MET4, LADDER_X + 8500, -15770, LADDER_X + 9000, -15230)
-    canvas.box(MET4, LADDER_X + 8500, -15770, LADDER_X + 9000, -14230)
+# BANK LEVELS
+def level_divider(canvas, vdd, voff, ground):
+    """xrlv1 to xrlv3 in a column beside the drivers, and the voff and von capacitors below the drivers."""
+    (w1, l1), (w2, l2), (w3, l3) = LEVEL_DIVIDER
+    voff_y = VOFF_Y - l1
+    von_y = voff_y - l2
+    upper = res(canvas, DIVIDER_X + 700 - w1 // 2, voff_y, l1, w1)
+    middle = res(canvas, DIVIDER_X + 3200 - w2 // 2, von_y, l2, w2)
+    lower = res(canvas, DIVIDER_X + 5900, von_y - l3, l3, w3)
 
-    # vacc up to the axis and along it
-    canvas.via(MET1, MET4, LADDER_X + 11750, -43250, LADDER_X + 12250, -42750)
-    canvas.box(MET3, LADDER_X + 11750, -43250, LADDER_X + 12250, 250)
-    canvas.via(MET3, MET4, LADDER_X + 11750, -250, LADDER_X + 12250, 250)
-    canvas.box(MET4, vacc_x - 250, -250, LADDER_X + 12250, 250)
+    # vdd from the drivers' well tie, voff to the off drivers' well tie
+    canvas.box(MET1, vdd[2] - 100, vdd[1], upper[1][2], vdd[3])
+    canvas.box(MET1, upper[1][0], upper[1][3] - 100, upper[1][2], vdd[3])
+    canvas.box(MET1, voff[2] - 100, voff[1], upper[0][2], voff[3])
+    canvas.box(MET1, upper[0][0], voff[1], upper[0][2], upper[0][1] + 100)
 
-    # FILTER CAPACITORS
-    for y, top_x in ((-34000, LADDER_X + 3750), (-48000, LADDER_X + 12000)):
-        plate = mim(canvas, LADDER_X + 15000, y, 10000, 10000)
-        middle = y + 5000
-        canvas.box(MET4, top_x, middle - 300, plate[0] + 500, middle + 300)
-        canvas.box(MET3, LADDER_X + 12750, middle + 1000, LADDER_X + 15000, middle + 1600)
-        canvas.via(MET1, MET3, LADDER_X + 12750, middle + 1000, LADDER_X + 13250, middle + 1600)
-    return pins
+    # taps of the divider
+    canvas.box(MET1, upper[0][0], voff_y - 250, middle[1][2], voff_y + 250)
+    canvas.box(MET1, middle[0][0], von_y - 250, lower[1][0] + 500, von_y + 250)
+    canvas.box(MET1, lower[0][0], lower[0][1], LEVEL_VSS_X + 500, lower[0][1] + 500)
+    canvas.via(MET1, MET3, LEVEL_VSS_X - 500, lower[0][1], LEVEL_VSS_X + 500, lower[0][1] + 500)
+    canvas.via(MET1, MET3, LEVEL_VSS_X - 500, ground[1] - 120, LEVEL_VSS_X + 500, ground[3] + 120)
+
+    # CAPACITORS
+    # voff and von come down on met4 to the top plates; the bottom plates reach the vss line on met3 tabs.
+    bottom = None
+    for net_x, y, level_y in ((VOFF_X, -64000, voff_y), (VON_X, -96000, von_y)):
+        plate = mim(canvas, DRIVER_X + 400, y, 30000, 30000)
+        canvas.via(MET1, MET4, net_x - 250, level_y - 250, net_x + 250, level_y + 250)
+        top = -14500 if net_x == VON_X else level_y
+        canvas.box(MET4, net_x - 250, plate[3] - 6000, net_x + 250, top)
+        canvas.box(MET4, plate[2] - 300, plate[3] - 6000, net_x + 250, plate[3] - 5500)
+        canvas.box(MET3, plate[2], y + 14000, LEVEL_VSS_X + 500, y + 16000)
+        bottom = y
+    canvas.box(MET3, LEVEL_VSS_X - 500, bottom, LEVEL_VSS_X + 500, ground[3] + 120)
+
+
+# FIXED-CAPACITOR BIAS
+def acc_bias(layout):
+    """The loop that holds vacc a set drop below vdd, with its capacitors and the vcm capacitor.
+
+    Drawn with its origin at (ACC_X, ACC_Y) of wl_tank; the ibias and vdd spines arrive at its left edge,
+    vcm at its right edge, and vacc leaves downward to the tank's axis."""
+    cell = layout.create_cell("wl_acc_bias")
+    canvas = Canvas(layout, cell)
+    pins = {}
+    ibias_y, vdd_y = IBIAS_Y - ACC_Y, VDD_SPINE_Y - ACC_Y
+
+    # SUBSTRATE TIES
+    # The second tie keeps the top of the sink pair within 15 um of a tap (LU.2).
+    ground = tap(canvas, "p", -2200, 0, 64200, 410)
+    for x in (-2000, 61000):
+        canvas.box(MET1, x - 130, -7025, x + 130, ground[3])
+    upper = tap(canvas, "p", 13000, 23000, 64200, 23410)
+    canvas.via(MET1, MET3, 63200, upper[1] - 100, 64200, upper[3] + 100)
+
+    # DEVICES
+    tail, _, tail_bars = mos(canvas, 1500, 1500, "n", 2000, 500, "t")
+    pair, _, pair_bars = mos(canvas, 4000, 1500, "n", 4000, 1000, "ttbb")
+    sink_w, sink_fingers = ACC_SINK
+    sink, _, sink_bars = mos(canvas, 13000, 1500, "n", sink_w, 4000, "t" * (2 * sink_fingers))
+    load, _, load_bars = mos(canvas, 4000, 25000, "p", 4000, 1000, "bbbb")
+    mirror_w, mirror_fingers = ACC_MIRROR
+    mirror, mirror_box, mirror_bars = mos(canvas, 13000, 25000, "p", mirror_w, 2000, "b" * (2 * mirror_fingers))
+    well_y = 25000 + max(mirror_w, 4000) + 1500
+    well = tap(canvas, "n", 4000, well_y, mirror_box[2], well_y + 410)
+    canvas.box(NWELL, 3820, 24820, mirror_box[2] + 180, well_y + 590)
+
+    # sources to the substrate tie and to the well tie
+    for x in [tail[0]] + sink[0::2]:
+        canvas.box(MET1, x - 130, ground[1], x + 130, 1500)
+    for x in load[0::2]:
+        canvas.box(MET1, x - 130, 29000, x + 130, well[3])
+    for x in mirror[0::2]:
+        canvas.box(MET1, x - 130, 25000 + mirror_w, x + 130, well[3])
+
+    # atail: the tail's drain and the pair's sources on met3
+    for x in [tail[1]] + pair[0::2]:
+        canvas.via(MET1, MET3, x - 200, 2300, x + 200, 2700)
+    canvas.box(MET3, tail[1] - 200, 2300, pair[-1] + 200, 2700)
+
+    # amir: drains of xain1 and xamir1, gates of the load
+    x = pair[1]
+    canvas.via(MET1, MET2, x - 130, 3300, x + 130, 3700)
+    canvas.via(MET1, MET2, x - 200, load_bars[0][3] - 130, x + 200, load_bars[0][3] + 130)
+    canvas.via(MET1, MET2, x - 130, 26800, x + 130, 27200)
+    canvas.box(MET2, x - 130, 3300, x + 130, 27200)
+
+    # aout: drains of xain2 and xamir2, gates of the mirror, top plate of xacomp
+    x = pair[3]
+    canvas.via(MET1, MET2, x - 130, 3300, x + 130, 3700)
+    canvas.via(MET1, MET2, x - 130, 26800, x + 130, 27200)
+    canvas.box(MET2, x - 130, 3300, x + 130, 30700)
+    _, first, last, y = mirror_bars[0]
+    canvas.box(MET2, x - 130, y - 200, first + 460, y + 200)
+    canvas.via(MET1, MET2, first + 60, y - 130, first + 460, y + 130)
+    canvas.via(MET2, MET4, x - 200, 30300, x + 200, 30700)
+    canvas.box(MET4, x - 200, 30300, x + 200, ACC_CAP_Y + 400)
+
+    # adn: drains of xacopy and xadn, gates of xadn and xasink
+    _, first, last, y = sink_bars[0]
+    for x in sink[1::4]:
+        canvas.box(MET1, x - 130, 1500 + sink_w, x + 130, y + 130)
+    strap_y = 25000 + mirror_w - 2000
+    for x in mirror[3::4]:
+        canvas.via(MET1, MET2, x - 130, strap_y - 200, x + 130, strap_y + 200)
+    canvas.box(MET2, mirror[3] - 130, strap_y - 200, mirror[-2] + 130, strap_y + 200)
+    x = mirror[3]
+    canvas.via(MET2, MET3, x - 200, strap_y - 200, x + 200, strap_y + 200)
+    canvas.box(MET3, x - 200, y - 200, x + 200, strap_y + 200)
+    canvas.via(MET1, MET3, x - 200, y - 200, x + 200, y + 200)
+
+    # RESISTORS
+    # rd1 to rd3 (vdd down to vacc) beside rx1 and rx2 (x down to vss), all of one kind so that vacc tracks vdd
+    heads = [res(canvas, x - 175, 27080, ACC_RES_L) for x in ACC_RES_X]
+    (rd1, rd2, rd3, rx1, rx2) = heads
+    canvas.box(MET1, rd1[0][0], rd1[0][1], rd2[0][2], rd1[0][1] + 370)
+    canvas.box(MET1, rd2[1][0], rd2[1][3] - 370, rd3[1][2], rd2[1][3])
+    canvas.box(MET1, rx1[1][0], rx1[1][3] - 370, rx2[1][2], rx1[1][3])
+
+    # x: drains of xasrc, gate of xain1, top of rx1
+    x_y = 26600
+    for x in mirror[1::4]:
+        canvas.via(MET1, MET2, x - 130, x_y - 200, x + 130, x_y + 200)
+    canvas.box(MET2, 10800, x_y - 200, rx1[0][2], x_y + 200)
+    canvas.via(MET1, MET2, rx1[0][0], x_y - 200, rx1[0][2], x_y + 200)
+    canvas.via(MET2, MET3, 10800, x_y - 200, 11200, x_y + 200)
+    _, first, last, y = pair_bars[0]
+    canvas.box(MET3, 10800, y - 200, 11200, x_y + 200)
+    canvas.via(MET1, MET3, 10750, y - 200, 11250, y + 200)
+    canvas.box(MET1, first, y - 130, 11250, y + 130)
+
+    # vacc: drains of xasink, bottom of rd3, top plate of xcacc, and down to the axis
+    # It leaves on met2, because the tankp rail crosses the bottom of this cell on met4.
+    vacc_x = sink[3::4][-1]
+    for x in sink[3::4]:
+        canvas.via(MET1, MET2, x - 130, 11300, x + 130, 11700)
+    canvas.box(MET2, sink[3] - 130, 11300, vacc_x + 200, 11700)
+    canvas.via(MET2, MET4, vacc_x - 200, 11300, vacc_x + 200, 11700)
+    canvas.box(MET2, vacc_x - 200, -ACC_Y - 250, vacc_x + 200, 11700)
+    canvas.via(MET2, MET4, vacc_x - 200, -ACC_Y - 250, vacc_x + 200, -ACC_Y + 250)
+    y = rd3[0][1] + 70
+    canvas.via(MET1, MET2, rd3[0][0], y, rd3[0][2], y + 400)
+    canvas.box(MET2, rd3[0][0], y, vacc_x + 200, y + 400)
+    canvas.via(MET2, MET4, vacc_x - 200, y, vacc_x + 200, y + 400)
+    canvas.box(MET4, vacc_x - 200, 11300, vacc_x + 200, ACC_CAP_Y + 400)
+    pins["vacc"] = (MET4, vacc_x, -ACC_Y)
+
+    # vss: bottom of rx2 to the vss line at the right edge
+    canvas.via(MET1, MET2, rx2[0][0], y, rx2[0][2], y + 400)
+    canvas.box(MET2, rx2[0][0], y, 64200, y + 400)
+    canvas.via(MET2, MET3, 63300, y, 64100, y + 400)
+
+    # vdd: the spine to the well tie, the well tie to the top of rd1
+    canvas.box(MET4, -1500, vdd_y - 250, 12250, vdd_y + 250)
+    canvas.box(MET4, 11750, vdd_y - 250, 12250, well[3] + 120)
+    canvas.via(MET1, MET4, 11750, well[1] - 120, 12250, well[3] + 120)
+    canvas.box(MET1, well[2] - 100, well[1], rd1[1][2], well[3])
+    canvas.box(MET1, rd1[1][0], well[1], rd1[1][2], rd1[1][1] + 100)
+    pins["vdd"] = (MET4, -1000, vdd_y)
+
+    # ibias: the spine to the tail's gate
+    _, first, last, y = tail_bars[0]
+    canvas.via(MET1, MET4, first - 35, y - 200, last + 35, y + 200)
+    canvas.box(MET4, -800, y - 200, last + 35, y + 200)
+    canvas.box(MET4, -800, y - 200, -300, ibias_y + 250)
+    canvas.box(MET4, -1500, ibias_y - 250, -300, ibias_y + 250)
+    pins["ibias"] = (MET4, -1000, ibias_y)
+
+    # vcm: the pair's other gates, out at the right edge on met2 and up to xccm on met4
+    _, first, last, y = pair_bars[1]
+    x = (first + last) // 2
+    canvas.via(MET1, MET3, x - 200, y - 200, x + 200, y + 200)
+    canvas.box(MET3, x - 200, y - 150, 50150, y + 150)
+    canvas.box(MET3, 49850, y - 150, 50150, ACC_VCM_Y + 200)
+    canvas.via(MET2, MET3, 49800, ACC_VCM_Y - 200, 50200, ACC_VCM_Y + 200)
+    canvas.box(MET2, 49800, ACC_VCM_Y - 200, 66000, ACC_VCM_Y + 200)
+    canvas.via(MET2, MET4, 65250, ACC_VCM_Y - 200, 65750, ACC_VCM_Y + 200)
+    pins["vcm"] = (MET2, 65500, ACC_VCM_Y)
+
+    # CAPACITORS
+    # xacomp and xcacc share one bottom plate; a met3 line at the right edge takes it and xccm's to the tie.
+    comp = mim(canvas, 1000, ACC_CAP_Y, 30000, 30000)
+    acc = mim(canvas, 33000, ACC_CAP_Y, 30000, 30000)
+    canvas.box(MET3, 31200, ACC_CAP_Y - 200, 32800, ACC_CAP_Y + 30200)
+    common = mim(canvas, 43000, ACC_CAP_Y + 33000, 20000, 20000)
+    canvas.box(MET3, 63200, -100, 64200, ACC_CAP_Y + 53200)
+    canvas.via(MET1, MET3, 63200, -100, 64200, 510)
+    y = (common[1] + common[3]) // 2
+    canvas.box(MET4, 65250, ACC_VCM_Y - 200, 65750, y + 250)
+    canvas.box(MET4, common[2] - 300, y - 250, 65750, y + 250)
+    pins["vss"] = (MET1, 0, 205)
+    return cell, pins
 
 
 # TANK
-VARACTOR_X = BANK_COLUMNS * UNIT_PITCH + 66000
+VARACTOR_X = BANK_COLUMNS * UNIT_PITCH + 78000
 DRIVER_X = BANK_COLUMNS * UNIT_PITCH + 6000
 SLICE = 5500
 DRIVER_END = DRIVER_X + BITS * SLICE
-LADDER_X = DRIVER_END + 3000
-LADDER = [25000, 25000, 25000, 22000, 3000]     # vdd, l3, vmid, vacc, vlow, vss from top to bottom of the chain
 SB_LINE_Y = -7800
+DIVIDER_X = DRIVER_END + 3000
+LEVEL_DIVIDER = [(350, 1450), (350, 4900), (5730, 2600)]       # width and length of xrlv1, xrlv2, xrlv3
+VOFF_X = DIVIDER_X + 1750       # met4 of voff down to its capacitor
+VON_X = DIVIDER_X + 4750        # met4 of von from the drivers down to its capacitor
+LEVEL_VSS_X = DIVIDER_X + 14000
+ACC_X, ACC_Y = DRIVER_X + 1000, 10000
+ACC_SINK = (20000, 4)           # xadn and xasink: finger width and fingers each, l = 4 um
+ACC_MIRROR = (10000, 4)         # xasrc and xacopy: 4 fingers of 10 um each for the schematic's 8 of 5 um, l = 2 um
+ACC_RES_L = 17000
+ACC_RES_X = [35000, 37500, 40000, 42500, 45000]                 # rd1, rd2, rd3, rx1, rx2
+ACC_CAP_Y = 50000
+ACC_VCM_Y = 47000
+VDD_SPINE_Y = 18795             # the tankp side's vdd spine, mirror of the drivers' spine on the tankn side
 
 
 def tank(layout):
@@ -745,7 +984,7 @@ def tank(layout):
         # joins the fixed capacitors, the bank's plates and the coupling capacitors
         side.box(MET4, fixed_x + gate[0], RAIL[0], VARACTOR_X, RAIL[1])
         side.box(MET4, UNIT_PITCH + 195, MIM_Y + 3500, width - 2 * UNIT_PITCH + UNIT_MIM - 195, RAIL[0])
-        vmid_x, pin, rail = varactor_side(side, VARACTOR_X, not flip)
+        vcm_x, pin, rail = varactor_side(side, VARACTOR_X, not flip)
         sign = -1 if flip else 1
         pins["vmodn" if flip else "vmodp"] = (MET4, (pin[0] + pin[2]) // 2, sign * (pin[1] + pin[3]) // 2)
         pins[net] = (MET4, fixed_x + gate[0] + 500, sign * (RAIL[0] + RAIL[1]) // 2)
@@ -754,8 +993,8 @@ def tank(layout):
     fine = mim(canvas, VARACTOR_X + FINE_DECAP_X, -15000, 30000, 30000)
     pins["vfine"] = (MET4, VARACTOR_X + FINE_DECAP_X + 15000, 0)
 
-    # VMID LINE
-    canvas.box(MET2, vmid_x - 200, -57200, vmid_x + 200, 57200)
+    # VCM LINE
+    canvas.box(MET2, vcm_x - 200, -57200, vcm_x + 200, 57200)
 
     # SUBSTRATE RAILS
     # The vfine capacitor's tab leaves its plate square on, because capm needs 1.34 um from any met3 running
@@ -769,10 +1008,26 @@ def tank(layout):
     canvas.box(MET3, fine_x - 3000, -1000, fine_x - 2000, 3400)
     canvas.via(MET1, MET3, fine_x - 3000, 2800, fine_x - 2000, 3400)
     pins["vss"] = bank_pins["vss"]
+
+    # DRIVERS AND BIAS
+    driver_pins, vdd, voff, ground = drivers(canvas)
+    pins.update(driver_pins)
+    level_divider(canvas, vdd, voff, ground)
+    bias_cell, bias_pins = acc_bias(layout)
+    cell.insert(db.CellInstArray(bias_cell.cell_index(), db.Trans(ACC_X, ACC_Y)))
+    pins["ibias"] = (MET4, ACC_X + bias_pins["ibias"][1], ACC_Y + bias_pins["ibias"][2])
+    canvas.box(MET2, ACC_X + bias_pins["vcm"][1], ACC_Y + ACC_VCM_Y - 200, VARACTOR_X + 9255, ACC_Y + ACC_VCM_Y + 200)
+
+    # vacc from the bias along the axis to the fixed capacitors' well ties
     canvas.box(MET1, fixed_x + tie[0], -FIXED_Y - tie[3], fixed_x + tie[2], FIXED_Y + tie[3])
     tie_x = fixed_x + (tie[0] + tie[2]) // 2
     canvas.via(MET1, MET4, tie_x - 250, -250, tie_x + 250, 250)
-    pins.update(bias(canvas, vmid_x, tie_x))
+    canvas.box(MET4, tie_x - 250, -250, ACC_X + bias_pins["vacc"][1] + 200, 250)
+
+    # SPINES
+    # ibias and vdd reach the bias from the core past the tankp side; the drivers' vdd spine is drawn in wl_vco.
+    for y in (IBIAS_Y, VDD_SPINE_Y):
+        canvas.box(MET4, fixed_x, y - 250, ACC_X - 1000, y + 250)
     return cell, pins
 
 
@@ -816,12 +1071,18 @@ def vco(layout):
     canvas.via(MET1, MET2, -3235, -700, -2975, -300)
     pins["vss"] = (MET2, 600, ground_y + 2000)
 
-    # SUPPLY
-    # the core's rail joins the drivers' well tie on a met4 spine
+    # SUPPLY AND IBIAS
+    # The core's rail joins the drivers' well tie on a met4 spine on the tankn side, and the fixed-capacitor
+    # bias on its mirror image on the tankp side. ibias climbs out of the core on met3 and joins its own spine.
     supply_y = core_y + core_pins["vdd"][2]
     canvas.box(MET4, 18545, supply_y - 500, 19045, DRIVER_X + 650)
     canvas.via(MET1, MET4, 18545, DRIVER_X + 150, 19045, DRIVER_X + 650)
+    canvas.box(MET4, -VDD_SPINE_Y - 250, supply_y - 500, -VDD_SPINE_Y + 250, tank_bottom + 500)
     pins["vdd"] = (MET4, 18795, supply_y + 2000)
+    _, x, y = core_pins["ibias_top"]
+    x, y = x + core_x, y + core_y
+    canvas.via(MET3, MET4, x - 200, y - 400, x + 200, y)
+    canvas.box(MET4, x - 250, y - 400, x + 250, tank_bottom + 500)
 
     for name, (layer, x, y) in pins.items():
         canvas.label(layer, name, x, y)
