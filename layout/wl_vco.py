@@ -20,12 +20,14 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 RPM = (86, 20)
 CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
 # RULES
 # Every length is in nm, on the 5 nm grid.
@@ -39,9 +41,10 @@ VIAS = {            # cut, space, least enclosure on the short sides and on the 
     VIA1: (150, 170, 55, 85),
     VIA2: (200, 200, 65, 85),
     VIA3: (200, 200, 65, 90),
+    VIA4: (800, 800, 310, 310),
 }
-STACK = [MET1, MET2, MET3, MET4]
-CUT_BETWEEN = {(MET1, MET2): VIA1, (MET2, MET3): VIA2, (MET3, MET4): VIA3}
+STACK = [MET1, MET2, MET3, MET4, MET5]
+CUT_BETWEEN = {(MET1, MET2): VIA1, (MET2, MET3): VIA2, (MET3, MET4): VIA3, (MET4, MET5): VIA4}
 
 
 def snap(value):
@@ -122,10 +125,12 @@ def contact_column(canvas, x, y1, y2):
     return canvas.box(MET1, x - 130, min(y1, mcons[1] - 60), x + 130, max(y2, mcons[3] + 60))
 
 
-def mos(canvas, x0, y0, kind, w, l, sides):
+def mos(canvas, x0, y0, kind, w, l, sides, stub=None, gap=BAR_GAP):
     """One diffusion island of len(sides) fingers; sides[i] is 't', 'b' or 'a' (both), where finger i's gate is contacted.
 
-    Returns the x of each source or drain column, the island's box and each gate bar as (side, x1, x2, y).
+    A stub contacts each source and drain only over that length at the middle of the finger, and gap is the space
+    from the diffusion to the gate bars. Returns the x of each source or drain column, the island's box and each
+    gate bar as (side, x1, x2, y).
     """
     fingers = len(sides)
     pitch = l + SD
@@ -136,8 +141,9 @@ def mos(canvas, x0, y0, kind, w, l, sides):
     if kind == "p":
         canvas.box(NWELL, x0 - 180, y0 - 180, right + 180, y0 + w + 180)
     columns = [x0 + SD // 2 + index * pitch for index in range(fingers + 1)]
+    low, high = (y0, y0 + w) if stub is None else (y0 + (w - stub) // 2, y0 + (w + stub) // 2)
     for x in columns:
-        contact_column(canvas, x, y0, y0 + w)
+        contact_column(canvas, x, low, high)
 
     # GATES
     bars = []
@@ -152,7 +158,7 @@ def mos(canvas, x0, y0, kind, w, l, sides):
             middle = (first + last) // 2
             first, last = middle - BAR // 2, middle + BAR // 2
         for bar_side in ("t", "b") if side == "a" else side:
-            bar_y = y0 + w + BAR_GAP if bar_side == "t" else y0 - BAR_GAP - BAR
+            bar_y = y0 + w + gap if bar_side == "t" else y0 - gap - BAR
             canvas.box(POLY, first, bar_y, last, bar_y + BAR)
             centre = bar_y + BAR // 2
             licons = canvas.cuts(LICON, first + 50, centre - CONTACT // 2, last - 50, centre + CONTACT // 2, CONTACT, CONTACT)
@@ -164,8 +170,8 @@ def mos(canvas, x0, y0, kind, w, l, sides):
         start = index
     for index, side in enumerate(sides):
         x = x0 + SD + index * pitch
-        top = y0 + w + BAR_GAP + BAR if side in "ta" else y0 + w + ENDCAP
-        bottom = y0 - BAR_GAP - BAR if side in "ba" else y0 - ENDCAP
+        top = y0 + w + gap + BAR if side in "ta" else y0 + w + ENDCAP
+        bottom = y0 - gap - BAR if side in "ba" else y0 - ENDCAP
         canvas.box(POLY, x, bottom, x + l, top)
     return columns, (x0, y0, right, y0 + w), bars
 
@@ -187,12 +193,15 @@ def tap(canvas, kind, x1, y1, x2, y2):
     return canvas.box(MET1, middle - 130, y1, middle + 130, y2)
 
 
-def mim(canvas, x0, y0, w, l):
-    """cap_mim_m3_1 with its capm at (x0, y0) of w by l: the top plate on met4, the bottom plate on met3 around it."""
+def mim(canvas, x0, y0, w, l, plate=None):
+    """cap_mim_m3_1 with its capm at (x0, y0) of w by l: the top plate on met4, the bottom plate on met3 around it.
+
+    plate narrows the top plate's met4 and its via3 to a box inside the capm, for a dummy."""
     canvas.box(CAPM, x0, y0, x0 + w, y0 + l)
     canvas.box(MET3, x0 - 200, y0 - 200, x0 + w + 200, y0 + l + 200)
-    canvas.cuts(VIA3, x0 + 300, y0 + 300, x0 + w - 300, y0 + l - 300, 200, 200)
-    return canvas.box(MET4, x0 + 195, y0 + 195, x0 + w - 195, y0 + l - 195)
+    x1, y1, x2, y2 = plate or (x0 + 195, y0 + 195, x0 + w - 195, y0 + l - 195)
+    canvas.cuts(VIA3, x1 + 105, y1 + 105, x2 - 105, y2 - 105, 200, 200)
+    return canvas.box(MET4, x1, y1, x2, y2)
 
 
 HEAD = 2080          # poly beyond the resistor body at each end, for the 2 um slot contact
@@ -227,7 +236,8 @@ def res(canvas, x0, y0, l, w=350):
 # CORE
 CORE_TANK_X = 12000             # tankp and tankn leave the core this far either side of the pair's middle
 TAIL_FINGERS = 40
-IBIAS_Y = 17300                 # tank-side offset of the ibias spine from the axis, on the tankp side
+IBIAS_Y = 34000                 # offset of the ibias spine from the tank's axis, on the tankp side
+VDD_SPINE_Y = 35500             # offset of the vdd spines, one a side, clear of the accumulation capacitors
 
 
 def column_pad(canvas, x, y, height=370):
@@ -368,13 +378,13 @@ def core(layout):
 
     # SUPPLY
     # wl_core draws no current from vdd; the rail only passes over it to the tank.
-    canvas.box(MET4, -5000, top - 2000, mim_x + 15000, top - 1000)
+    canvas.box(MET4, min(-5000, middle - VDD_SPINE_Y - 500), top - 2000, mim_x + 15000, top - 1000)
     pins["vdd"] = (MET4, 0, top - 1500)
 
     # IBIAS TO THE TANK
     # a met3 riser from the reference's strap, under the supply rail, to the tank's ibias spine
     riser = middle - IBIAS_Y
-    assert low[0] < riser - 250 and riser + 250 < reference
+    canvas.box(MET2, min(low[0], riser - 200), 1000, max(low[0], riser + 200), 1400)
     canvas.via(MET2, MET3, riser - 200, 1000, riser + 200, 1400)
     canvas.box(MET3, riser - 200, 1000, riser + 200, top)
     pins["ibias_top"] = (None, riser, top)
@@ -391,6 +401,7 @@ SWITCH_Y = -2500
 MIM_Y = 4500                    # capm of the tankp row starts here; the tankn row is its mirror image
 UNIT_MIM = 6030                 # trim of the bank unit
 TAB = (UNIT_MIM + 200, UNIT_PITCH - 1340)    # met3 tab of a plate, kept 1.34 um from the next column's capm
+JOINT_W = 1500
 RISER = sum(TAB) // 2           # x of the a and b risers in a column
 BIAS_L = 115000
 GATE_BUS_Y = -3800
@@ -423,12 +434,28 @@ def bank(layout):
         dummy = column in (0, BANK_COLUMNS - 1)
         for sign in (1, -1):
             low, high = mirrored(MIM_Y, MIM_Y + UNIT_MIM, sign)
-            mim(canvas, x, low, UNIT_MIM, UNIT_MIM)
             if dummy:
-                canvas.via(MET3, MET4, x + TAB[0], low + 1000, x + TAB[1], low + 1780)
-                canvas.box(MET4, x + UNIT_MIM - 195, low + 1000, x + TAB[1], low + 1780)
+                # The dummy's top plate keeps to the outer edge, away from the tank rail that passes over it.
+                top = MIM_Y + UNIT_MIM
+                y1, y2 = mirrored(top - 1800, top - 195, sign)
+                mim(canvas, x, low, UNIT_MIM, UNIT_MIM, (x + 195, y1, x + UNIT_MIM - 195, y2))
+                y1, y2 = mirrored(top - 1780, top - 1000, sign)
+                canvas.via(MET3, MET4, x + TAB[0], y1, x + TAB[1], y2)
+                canvas.box(MET4, x + UNIT_MIM - 195, y1, x + TAB[1], y2)
                 continue
-            canvas.box(MET3, x + TAB[0], low - 200, x + TAB[1], high + 200)
+            mim(canvas, x, low, UNIT_MIM, UNIT_MIM)
+            middle = sign * (MIM_Y + UNIT_MIM // 2)
+            canvas.box(MET3, x + TAB[0], middle - 600, x + TAB[1], middle + 600)
+
+            # TANK PLATES
+            # Each top plate joins the next on a short met4 joint along the plates' inner edge, clear of the tab.
+            # The first unit takes the met5 rail, which passes over the dummy.
+            if column < BANK_COLUMNS - 2:
+                y1, y2 = mirrored(MIM_Y + 195, MIM_Y + 195 + JOINT_W, sign)
+                canvas.box(MET4, x + UNIT_MIM - 195, y1, x + UNIT_PITCH + 195, y2)
+            if column == 1:
+                canvas.via(MET4, MET5, x + 500, sign * RAIL_Y - RAIL_W // 2, x + UNIT_MIM - 500,
+                           sign * RAIL_Y + RAIL_W // 2)
         if dummy:
             # both plates of both dummies on vss
             canvas.box(MET3, x + TAB[0], -MIM_Y - UNIT_MIM - 200, x + TAB[1], MIM_Y + UNIT_MIM + 200)
@@ -486,61 +513,63 @@ def bank(layout):
             canvas.box(MET2, width - 400, y - 200, x + 200, y + 200)
             canvas.via(MET2, MET3, x - 200, y - 200, x + 200, y + 200)
 
-    # TANK PLATES
-    for sign, net in ((1, "tankp"), (-1, "tankn")):
-        low, high = mirrored(MIM_Y + 3500, MIM_Y + UNIT_MIM - 195, sign)
-        canvas.box(MET4, UNIT_PITCH + 195, low, width - 2 * UNIT_PITCH + UNIT_MIM - 195, high)
-        pins[net] = (MET4, UNIT_PITCH + 1000, (low + high) // 2)
     pins["vss"] = (MET1, 0, (ground[1] + ground[3]) // 2)
     return cell, pins
 
 
 # FIXED CAPACITANCE
-RAIL = (11000, 13000)           # met4 rail of tankp; tankn's is its mirror image
 FIXED_Y = 1000
 FIXED_ROWS = 5
 FIXED_FINGERS = 35
 FIXED_W, FIXED_L = 4980, 500   # trim of the accumulation capacitors
+FIXED_GAP = 160                # diffusion to gate bar; every finger runs into both bars, so no end cap needs clearing
+FIXED_STUB = 300
+RAIL_Y = FIXED_Y + FIXED_GAP + BAR + FIXED_W + FIXED_GAP + BAR // 2     # met5 rail of tankp, over the first shared bar
+RAIL_W = 1600
 
 
 def fixed_half(layout):
     """One tank side's accumulation capacitors, every finger contacted at both ends, in rows that share their gate bars.
 
-    Drawn for tankp and placed mirrored for tankn. Returns the cell, the met4 strip of the gate and the well tie's met1.
+    Drawn for tankp and placed mirrored for tankn. Returns the cell, the x of the gate's first met3 strip and the
+    well tie's met1.
     """
     cell = layout.create_cell("wl_fixed_half")
     canvas = Canvas(layout, cell)
-    pitch = FIXED_W + 2 * BAR_GAP + BAR  # the top bar of a row is the bottom bar of the next
+    pitch = FIXED_W + 2 * FIXED_GAP + BAR  # the top bar of a row is the bottom bar of the next
     x0 = 1500
     rows = []
     for row in range(FIXED_ROWS):
-        y0 = BAR_GAP + BAR + row * pitch
-        rows.append((y0, *mos(canvas, x0, y0, "p", FIXED_W, FIXED_L, "a" * FIXED_FINGERS)))
+        y0 = FIXED_GAP + BAR + row * pitch
+        rows.append((y0, *mos(canvas, x0, y0, "p", FIXED_W, FIXED_L, "a" * FIXED_FINGERS, FIXED_STUB, FIXED_GAP)))
     right = rows[0][2][2]
-    top = rows[-1][0] + FIXED_W + BAR_GAP + BAR
 
     # WELL AND ITS TIES, ALL ON VACC
+    # Sources and drains carry no current in accumulation, so each has one short contact at the middle of the
+    # finger and a narrow met2 bus. Full-length contacts put 130 fF of li and met1 edge beside the gates.
     canvas.box(NWELL, 0, rows[0][0] - 600, right + 1500, rows[-1][0] + FIXED_W + 600)
     ties = [tap(canvas, "n", 300, rows[0][0], 710, rows[-1][0] + FIXED_W),
             tap(canvas, "n", right + 790, rows[0][0], right + 1200, rows[-1][0] + FIXED_W)]
     for y0, columns, island, bars in rows:
-        canvas.box(MET2, 300, y0 + 1500, right + 1200, y0 + 3500)
+        middle = y0 + FIXED_W // 2
+        canvas.box(MET2, 300, middle - 160, right + 1200, middle + 160)
         for x in columns:
-            canvas.via(MET1, MET2, x - 130, y0 + 1500, x + 130, y0 + 3500)
+            canvas.via(MET1, MET2, x - 130, middle - 160, x + 130, middle + 160)
         for tie in ties:
-            canvas.via(MET1, MET2, tie[0] - 55, y0 + 1500, tie[2] + 55, y0 + 3500)
+            canvas.via(MET1, MET2, tie[0] - 55, middle - 160, tie[2] + 55, middle + 160)
 
-    # GATES ON MET3 STRIPS AND A MET4 STRIP
+    # GATES ON MET3 STRIPS, UP TO THE RAIL
     bar_ys = sorted({bar[3] for y0, columns, island, bars in rows for bar in bars})
     strips = [x0 + SD + finger * (FIXED_L + SD) + FIXED_L // 2 for finger in range(2, FIXED_FINGERS, 8)]
+    rail_y = RAIL_Y - FIXED_Y
+    assert rail_y in bar_ys
     for x in strips:
         for y in bar_ys:
             canvas.via(MET1, MET2, x - 200, y - 130, x + 200, y + 130)
             canvas.via(MET2, MET3, x - 200, y - 200, x + 200, y + 200)
         canvas.box(MET3, x - 250, bar_ys[0] - 250, x + 250, bar_ys[-1] + 250)
-        canvas.via(MET3, MET4, x - 250, RAIL[0] - FIXED_Y, x + 250, RAIL[1] - FIXED_Y)
-    gate = canvas.box(MET4, strips[0] - 250, RAIL[0] - FIXED_Y, right + 1500, RAIL[1] - FIXED_Y)
-    return cell, gate, ties[0]
+        canvas.via(MET3, MET5, x - 710, rail_y - RAIL_W // 2, x + 710, rail_y + RAIL_W // 2)
+    return cell, strips[0], ties[0]
 
 
 # VARACTORS
@@ -566,80 +595,89 @@ def varactor_island(canvas, x0, y0, w, fingers):
     return island, bus, strips, bottom, top
 
 
-def varactor_side(canvas, base, modulation_on_gate):
-    """The fine and modulation varactors of one tank side with their coupling capacitors and bias resistors.
+def varactor_band(canvas, modulation_on_gate):
+    """One tank side's varactors, drawn in the band between the fixed capacitors and the bank.
 
-    On the tankp side the modulation varactor's gate faces the tank; on the tankn side its well does.
-    Returns the x of the vcm line and the met4 of the modulation pin and of the tank rail.
+    The coupling capacitors sit on the tank rail; the varactors, their bias resistors, the vmod decoupling
+    capacitor and the vcm resistor lie outward of them. On the tankp side the modulation varactor's gate faces the
+    tank, on the tankn side its well does. Returns the met3 of the modulation pin and the met2 of the vcm line.
     """
-    rail = canvas.box(MET4, base - 2000, RAIL[0], base + 1000, RAIL[1])
 
-    # COUPLING CAPACITORS
-    fine_plate = mim(canvas, base, 2000, 22000, 22000)
-    mod_plate = mim(canvas, base, 26000, 15000, 15000)
-    canvas.box(MET4, base + 195, fine_plate[3], base + 14805, mod_plate[1])
+    # COUPLING CAPACITORS ON THE RAIL
+    # The rail comes in on met5 to the fine capacitor's near edge and leaves from the modulation capacitor's far
+    # edge; a met4 joint between the two plates replaces met5 over them, whose edges would still see the substrate.
+    fine_plate = mim(canvas, 500, 1800, 22000, 22000)
+    mod_plate = mim(canvas, 24500, 1800, 15000, 15000)
+    canvas.via(MET4, MET5, fine_plate[0] + 300, RAIL_Y - RAIL_W // 2, fine_plate[0] + 2300, RAIL_Y + RAIL_W // 2)
+    canvas.via(MET4, MET5, mod_plate[2] - 2300, RAIL_Y - RAIL_W // 2, mod_plate[2] - 300, RAIL_Y + RAIL_W // 2)
+    canvas.box(MET4, fine_plate[2], RAIL_Y - 1750, mod_plate[0], RAIL_Y + 1750)
 
     # FINE VARACTOR
-    fine_x = base + 26000
-    island, bus, strips, bottom, top = varactor_island(canvas, fine_x, 6000, 5000, 20)
-    canvas.box(MET3, base + 22000, bottom - 250, strips[-1] + 250, bottom + 250)
-    resistor_x = island[2] + 3500
-    fine_heads = res(canvas, resistor_x - 175, 6000, 23000)
-    canvas.box(MET3, strips[-1], bottom - 250, resistor_x + 250, bottom + 250)
-    canvas.via(MET1, MET3, resistor_x - 250, bottom - 250, resistor_x + 250, bottom + 250)
-    fine_bus = bus
+    # Its gate strips run down into the coupling capacitor's bottom plate, and so does the bias resistor.
+    island, fine_bus, strips, bottom, top = varactor_island(canvas, 1500, 25600, 5000, 20)
+    fine_heads = res(canvas, BAND_FINE_RES_X - 175, 27000, 23000)
+    canvas.box(MET3, strips[0] - 250, 23900, BAND_FINE_RES_X + 250, bottom)
+    canvas.via(MET1, MET3, BAND_FINE_RES_X - 250, fine_heads[0][1], BAND_FINE_RES_X + 250, fine_heads[0][1] + 500)
+    canvas.box(MET3, BAND_FINE_RES_X - 250, 23900, BAND_FINE_RES_X + 250, fine_heads[0][1] + 500)
+
+    # vfine leaves to the left, to the line that crosses the axis
+    canvas.box(MET2, VFINE_X - 200, 27600, fine_bus[0], 28600)
+    canvas.via(MET2, MET3, VFINE_X - 200, 27600, VFINE_X + 200, 28600)
 
     # MODULATION VARACTOR
-    island, bus, strips, bottom, top = varactor_island(canvas, fine_x, 30000, 4500, 6)
-    mod_x = resistor_x + 2500
-    mod_heads = res(canvas, mod_x - 175, 33000, 23000)
+    # Its bias resistor runs down to the coupling capacitor's bottom plate. The pin leaves on a met3 line that
+    # keeps 1.4 um from the fine coupling capacitor and passes under the spines.
+    island, mod_bus, strips, bottom, top = varactor_island(canvas, 26500, 19000, 4500, 6)
+    mod_heads = res(canvas, BAND_MOD_RES_X - 175, 27000, 23000)
+    canvas.box(MET1, BAND_MOD_RES_X - 130, 16800, BAND_MOD_RES_X + 130, mod_heads[0][1] + 100)
+    canvas.via(MET1, MET3, BAND_MOD_RES_X - 250, 16800, BAND_MOD_RES_X + 250, 17300)
+    pin = canvas.box(MET3, 23900, 19000, 24300, 57250)
     if modulation_on_gate:
-        canvas.box(MET3, base + 15000, bottom - 250, mod_x + 250, bottom + 250)
-        canvas.box(MET3, mod_x - 250, bottom - 250, mod_x + 250, 32000 + 250)
-        canvas.via(MET1, MET3, mod_x - 250, 32000 - 250, mod_x + 250, 32000 + 250)
-        canvas.via(MET2, MET4, bus[2] - 400, bus[1], bus[2], bus[3])
-        pin = canvas.box(MET4, bus[2] - 400, bus[1], base + MOD_DECAP_X + 2000, bus[3])
-    else:
-        canvas.box(MET3, base + 15000, bus[1] + 500, island[0] - 800, bus[3] - 500)
-        canvas.via(MET2, MET3, island[0] - 1200, bus[1] + 500, island[0] - 800, bus[3] - 500)
-        canvas.box(MET2, bus[2], bus[1], mod_x + 130, bus[3])
-        canvas.via(MET1, MET2, mod_x - 130, 31300, mod_x + 130, 32500)
         for x in strips:
-            canvas.via(MET3, MET4, x - 250, top - 250, x + 250, top + 250)
-        pin = canvas.box(MET4, strips[0] - 250, top - 250, base + MOD_DECAP_X + 2000, top + 250)
+            canvas.box(MET3, x - 250, 16900, x + 250, bottom)
+        canvas.box(MET2, 23900, mod_bus[1], mod_bus[0], mod_bus[3])
+        canvas.via(MET2, MET3, 23900, mod_bus[1], 24300, mod_bus[3])
+    else:
+        canvas.box(MET2, mod_bus[0], 16850, mod_bus[0] + 400, mod_bus[1])
+        canvas.via(MET2, MET3, mod_bus[0], 16850, mod_bus[0] + 400, 17350)
+        canvas.box(MET3, 23900, top, strips[-1] + 250, top + 500)
 
-    # VCM LINE
-    vcm_x = mod_x + 1500
-    for heads, y in ((fine_heads, 30000), (mod_heads, 57000)):
-        canvas.box(MET2, heads[1][0], y - 200, vcm_x + 200, y + 200)
-        canvas.via(MET1, MET2, heads[1][0] - 55, y - 200, heads[1][2] + 55, y + 200)
+    # VMOD DECOUPLING
+    plate = mim(canvas, 2000, 60000, 30000, 30000)
+    canvas.via(MET3, MET4, 23700, 56750, 24500, 57250)
+    canvas.box(MET4, 23700, 56750, 24500, plate[1] + 300)
+    canvas.box(MET3, VSS_X - 350, 74000, 2000, 76000)
+    canvas.via(MET1, MET3, VSS_X - 350, 74000, VSS_X + 350, 76000)
 
-    # VFINE TOWARD ITS DECOUPLING CAPACITOR
-    canvas.via(MET2, MET4, fine_bus[2] - 400, fine_bus[1], fine_bus[2], fine_bus[3])
-    canvas.box(MET4, fine_bus[2] - 400, fine_bus[1], base + FINE_DECAP_X + 2000, fine_bus[3])
-
-    # MODULATION DECOUPLING
-    plate = mim(canvas, base + MOD_DECAP_X, 17000, 30000, 30000)
-    canvas.box(MET3, base + MOD_DECAP_X + 1000, 2800, base + MOD_DECAP_X + 3000, 17000)
-    canvas.via(MET1, MET3, base + MOD_DECAP_X + 1000, 2800, base + MOD_DECAP_X + 3000, 3400)
-
-    # VARACTOR REFERENCE
-    # from the top plate of the vmod decoupling capacitor along the side, back to the vcm line
-    heads = res(Across(canvas), VCM_RES_Y - 175, base + 10000, VCM_RES_L)
-    x = heads[1][1] + 1000
-    canvas.via(MET1, MET4, x - 500, VCM_RES_Y - 200, x + 500, VCM_RES_Y + 200)
-    canvas.box(MET4, x - 500, plate[3] - 300, x + 500, VCM_RES_Y + 200)
-    x = heads[0][3] - 1000
-    canvas.via(MET1, MET2, x - 500, VCM_RES_Y - 200, x + 500, VCM_RES_Y + 200)
-    canvas.box(MET2, x - 200, 56800, x + 200, VCM_RES_Y + 200)
-    canvas.box(MET2, x - 200, 56800, mod_heads[1][0], 57200)
-    return vcm_x, pin, rail
+    # VCM
+    # The bias resistors' tops on one met2 line, and the resistor from vmod in the first dummy column's slot.
+    for heads in (fine_heads, mod_heads):
+        canvas.via(MET1, MET2, heads[1][0] - 55, 50800, heads[1][2] + 55, 51200)
+    line = canvas.box(MET2, VCM_X - 200, 50800, BAND_VCM_RES_X + 1000, 51200)
+    canvas.via(MET2, MET3, VCM_X - 200, 50800, VCM_X + 200, 51200)
+    heads = res(canvas, BAND_VCM_RES_X - 175, 14000, VCM_RES_L)
+    x = BAND_VCM_RES_X + 800
+    canvas.via(MET1, MET2, heads[0][0] - 55, heads[0][1], heads[0][2] + 55, heads[0][1] + 500)
+    canvas.box(MET2, heads[0][0] - 55, heads[0][1], x + 200, heads[0][1] + 500)
+    canvas.box(MET2, x - 200, heads[0][1], x + 200, 51200)
+    y = heads[1][3] - 500
+    canvas.via(MET1, MET4, heads[1][0] - 200, y - 500, heads[1][2] + 200, y)
+    canvas.box(MET4, 36000, y - 500, heads[1][2] + 200, y)
+    canvas.box(MET4, 36000, plate[3] + 1200, 36500, y)
+    canvas.box(MET4, plate[2] - 500, plate[3] + 1200, 36500, plate[3] + 1700)
+    canvas.box(MET4, plate[2] - 500, plate[3] - 300, plate[2], plate[3] + 1700)
+    return pin, line
 
 
-FINE_DECAP_X = 66000            # from the side's base
-MOD_DECAP_X = FINE_DECAP_X + 34000
-VCM_RES_Y = 62000
+BAND_FINE_EDGE = 3000           # where the met5 rail ends on the fine coupling capacitor's top plate
+BAND_MOD_EDGE = 37000           # and where it starts again on the modulation coupling capacitor's
+BAND_FINE_RES_X = 21200
+BAND_MOD_RES_X = 35300
+BAND_VCM_RES_X = 40500
 VCM_RES_L = 115000
+VCM_X = -3000                   # met3 lines in the channel between the fixed capacitors and the band
+VFINE_X = -2000
+VSS_X = -650
 
 
 # BANK DRIVERS
@@ -721,7 +759,6 @@ def driver_slice(canvas, x, bit):
 def drivers(canvas):
     """The five driver slices with their rails; returns the pins and the met1 of the vdd, voff and ground taps."""
     pins = {}
-    width = BANK_COLUMNS * UNIT_PITCH
     for slot in range(BITS):
         bit = BITS - 1 - slot
         line = driver_slice(canvas, DRIVER_X + slot * SLICE, bit)
@@ -741,9 +778,9 @@ def drivers(canvas):
     pins["vdd"] = (MET1, DRIVER_X, (vdd[1] + vdd[3]) // 2)
     for bit in range(BITS):
         y = GATE_BUS_Y - bit * BUS_PITCH
-        canvas.box(MET1, width - 400, y - 200, DRIVER_END, y + 200)
+        canvas.box(MET1, BANK_END - 400, y - 200, DRIVER_END, y + 200)
         y = SB_LINE_Y - bit * BUS_PITCH
-        strip = width + 500 + bit * BUS_PITCH
+        strip = BANK_END + 500 + bit * BUS_PITCH
         canvas.box(MET2, strip - 200, y - 200, DRIVER_END, y + 200)
         canvas.via(MET2, MET3, strip - 200, y - 200, strip + 200, y + 200)
     return pins, vdd, voff, ground
@@ -918,16 +955,18 @@ def acc_bias(layout):
     canvas.box(MET4, -1500, ibias_y - 250, -300, ibias_y + 250)
     pins["ibias"] = (MET4, -1000, ibias_y)
 
-    # vcm: the pair's other gates, out at the right edge on met2 and up to xccm on met4
+    # vcm: the pair's other gates, in at the left edge and out at the right edge on met2, up to xccm on met4
     _, first, last, y = pair_bars[1]
     x = (first + last) // 2
     canvas.via(MET1, MET3, x - 200, y - 200, x + 200, y + 200)
     canvas.box(MET3, x - 200, y - 150, 50150, y + 150)
     canvas.box(MET3, 49850, y - 150, 50150, ACC_VCM_Y + 200)
     canvas.via(MET2, MET3, 49800, ACC_VCM_Y - 200, 50200, ACC_VCM_Y + 200)
+    canvas.box(MET2, -1500, ACC_VCM_LEFT_Y - 200, 50200, ACC_VCM_LEFT_Y + 200)
+    canvas.via(MET2, MET3, 49800, ACC_VCM_LEFT_Y - 200, 50200, ACC_VCM_LEFT_Y + 200)
     canvas.box(MET2, 49800, ACC_VCM_Y - 200, 66000, ACC_VCM_Y + 200)
     canvas.via(MET2, MET4, 65250, ACC_VCM_Y - 200, 65750, ACC_VCM_Y + 200)
-    pins["vcm"] = (MET2, 65500, ACC_VCM_Y)
+    pins["vcm"] = (MET2, -1000, ACC_VCM_LEFT_Y)
 
     # CAPACITORS
     # xacomp and xcacc share one bottom plate; a met3 line at the right edge takes it and xccm's to the tie.
@@ -945,8 +984,9 @@ def acc_bias(layout):
 
 
 # TANK
-VARACTOR_X = BANK_COLUMNS * UNIT_PITCH + 78000
-DRIVER_X = BANK_COLUMNS * UNIT_PITCH + 6000
+BANK_X = 42500                  # the varactor band lies between the fixed capacitors and the bank
+BANK_END = BANK_X + BANK_COLUMNS * UNIT_PITCH
+DRIVER_X = BANK_END + 6000
 SLICE = 5500
 DRIVER_END = DRIVER_X + BITS * SLICE
 SB_LINE_Y = -7800
@@ -962,52 +1002,58 @@ ACC_RES_L = 17000
 ACC_RES_X = [35000, 37500, 40000, 42500, 45000]                 # rd1, rd2, rd3, rx1, rx2
 ACC_CAP_Y = 50000
 ACC_VCM_Y = 47000
-VDD_SPINE_Y = 18795             # the tankp side's vdd spine, mirror of the drivers' spine on the tankn side
+ACC_VCM_LEFT_Y = 41000          # the band's vcm line at y 51 um of wl_tank
 
 
 def tank(layout):
     cell = layout.create_cell("wl_tank")
     canvas = Canvas(layout, cell)
     pins = {}
-    width = BANK_COLUMNS * UNIT_PITCH
     bank_cell, bank_pins = bank(layout)
-    cell.insert(db.CellInstArray(bank_cell.cell_index(), db.Trans()))
-    fixed_cell, gate, tie = fixed_half(layout)
+    cell.insert(db.CellInstArray(bank_cell.cell_index(), db.Trans(BANK_X, 0)))
+    fixed_cell, strip, tie = fixed_half(layout)
     fixed_x = -(fixed_cell.bbox().right + 4000)
     cell.insert(db.CellInstArray(fixed_cell.cell_index(), db.Trans(fixed_x, FIXED_Y)))
     cell.insert(db.CellInstArray(fixed_cell.cell_index(), db.Trans(db.Trans.M0, fixed_x, -FIXED_Y)))
 
     for flip, net in ((False, "tankp"), (True, "tankn")):
         side = Canvas(layout, cell, flip)
+        sign = -1 if flip else 1
 
         # TANK RAIL
-        # joins the fixed capacitors, the bank's plates and the coupling capacitors
-        side.box(MET4, fixed_x + gate[0], RAIL[0], VARACTOR_X, RAIL[1])
-        side.box(MET4, UNIT_PITCH + 195, MIM_Y + 3500, width - 2 * UNIT_PITCH + UNIT_MIM - 195, RAIL[0])
-        vcm_x, pin, rail = varactor_side(side, VARACTOR_X, not flip)
-        sign = -1 if flip else 1
-        pins["vmodn" if flip else "vmodp"] = (MET4, (pin[0] + pin[2]) // 2, sign * (pin[1] + pin[3]) // 2)
-        pins[net] = (MET4, fixed_x + gate[0] + 500, sign * (RAIL[0] + RAIL[1]) // 2)
+        # met5 from the fixed capacitors to the fine coupling capacitor, and from the modulation coupling
+        # capacitor over the first dummy to the bank's first unit; met4 joins the plates in between.
+        side.box(MET5, fixed_x + strip - 710, RAIL_Y - RAIL_W // 2, BAND_FINE_EDGE, RAIL_Y + RAIL_W // 2)
+        side.box(MET5, BAND_MOD_EDGE, RAIL_Y - RAIL_W // 2, BANK_X + UNIT_PITCH + UNIT_MIM - 500, RAIL_Y + RAIL_W // 2)
+        pins[net] = (MET5, fixed_x + strip, sign * RAIL_Y)
+        pin, line = varactor_band(side, not flip)
+        pins["vmodn" if flip else "vmodp"] = (MET3, (pin[0] + pin[2]) // 2, sign * 38000)
 
-    # VFINE DECOUPLING ON THE AXIS
-    fine = mim(canvas, VARACTOR_X + FINE_DECAP_X, -15000, 30000, 30000)
-    pins["vfine"] = (MET4, VARACTOR_X + FINE_DECAP_X + 15000, 0)
+    # CHANNEL BESIDE THE FIXED CAPACITORS
+    # vcm and vfine cross the axis here on met3, and a met1 line takes vss to the decoupling capacitors and,
+    # along the axis, to the bank's substrate tie.
+    canvas.box(MET3, VCM_X - 200, -51200, VCM_X + 200, 51200)
+    canvas.box(MET3, VFINE_X - 200, -94500, VFINE_X + 200, 28600)
+    canvas.box(MET1, VSS_X - 350, -127000, VSS_X + 350, 127000)
+    canvas.box(MET1, VSS_X - 350, -200, BANK_X - 600, 200)
+    canvas.box(MET1, BANK_X - 1000, -200, BANK_X - 600, 3310)
+    pins["vss"] = bank_pins["vss"]
 
-    # VCM LINE
-    canvas.box(MET2, vcm_x - 200, -57200, vcm_x + 200, 57200)
+    # VFINE DECOUPLING
+    # one capacitor, on the tankn side outward of its vmod capacitor
+    plate = mim(canvas, 2000, -126000, 30000, 30000)
+    canvas.via(MET3, MET4, VFINE_X - 400, -94500, VFINE_X + 400, -93500)
+    canvas.box(MET4, VFINE_X - 400, -94500, 5000, -93500)
+    canvas.box(MET4, 3000, plate[3] - 300, 5000, -93500)
+    canvas.box(MET3, VSS_X - 350, -110000, 2000, -108000)
+    canvas.via(MET1, MET3, VSS_X - 350, -110000, VSS_X + 350, -108000)
+    pins["vfine"] = (MET4, 17000, -111000)
 
     # SUBSTRATE RAILS
-    # The vfine capacitor's tab leaves its plate square on, because capm needs 1.34 um from any met3 running
-    # beside it that is not its own plate.
-    end = VARACTOR_X + MOD_DECAP_X + 30000
+    end = ACC_X + 62000
     for sign in (1, -1):
-        canvas.box(MET1, width - 1000, sign * 2975, end, sign * 3235)
+        canvas.box(MET1, BANK_END - 1000, sign * 2975, end, sign * 3235)
     canvas.box(MET1, end - 260, -3235, end, 3235)
-    fine_x = VARACTOR_X + FINE_DECAP_X
-    canvas.box(MET3, fine_x - 3000, -1000, fine_x, 1000)
-    canvas.box(MET3, fine_x - 3000, -1000, fine_x - 2000, 3400)
-    canvas.via(MET1, MET3, fine_x - 3000, 2800, fine_x - 2000, 3400)
-    pins["vss"] = bank_pins["vss"]
 
     # DRIVERS AND BIAS
     driver_pins, vdd, voff, ground = drivers(canvas)
@@ -1016,7 +1062,9 @@ def tank(layout):
     bias_cell, bias_pins = acc_bias(layout)
     cell.insert(db.CellInstArray(bias_cell.cell_index(), db.Trans(ACC_X, ACC_Y)))
     pins["ibias"] = (MET4, ACC_X + bias_pins["ibias"][1], ACC_Y + bias_pins["ibias"][2])
-    canvas.box(MET2, ACC_X + bias_pins["vcm"][1], ACC_Y + ACC_VCM_Y - 200, VARACTOR_X + 9255, ACC_Y + ACC_VCM_Y + 200)
+
+    # vcm along the bank to the bias, on the tankp side
+    canvas.box(MET2, line[2] - 500, line[1], ACC_X + bias_pins["vcm"][1], line[3])
 
     # vacc from the bias along the axis to the fixed capacitors' well ties
     canvas.box(MET1, fixed_x + tie[0], -FIXED_Y - tie[3], fixed_x + tie[2], FIXED_Y + tie[3])
@@ -1025,9 +1073,13 @@ def tank(layout):
     canvas.box(MET4, tie_x - 250, -250, ACC_X + bias_pins["vacc"][1] + 200, 250)
 
     # SPINES
-    # ibias and vdd reach the bias from the core past the tankp side; the drivers' vdd spine is drawn in wl_vco.
+    # ibias and vdd reach the bias from the core beside the tankp side's fixed capacitors, vdd the drivers'
+    # well tie beside the tankn side's.
     for y in (IBIAS_Y, VDD_SPINE_Y):
         canvas.box(MET4, fixed_x, y - 250, ACC_X - 1000, y + 250)
+    canvas.box(MET4, fixed_x, -VDD_SPINE_Y - 250, DRIVER_X - 200, -VDD_SPINE_Y + 250)
+    canvas.box(MET4, DRIVER_X - 700, -VDD_SPINE_Y - 250, DRIVER_X - 200, vdd[3])
+    canvas.via(MET1, MET4, DRIVER_X - 700, vdd[1] - 120, DRIVER_X - 200, vdd[3] + 120)
     return cell, pins
 
 
@@ -1054,12 +1106,12 @@ def vco(layout):
                  if name in ("vmodp", "vmodn", "vfine") or name[0] == "b"})
 
     # TANK NODES
-    # The core's met3 ends on the first met3 strip of the fixed capacitors, which already has its via3 to the rail.
-    rail_start = tank_pins["tankp"][1] - 500
+    # The core's met3 ends on the first met3 strip of the fixed capacitors, which has its stack to the rail.
+    strip = tank_pins["tankp"][1]
     for sign, net in ((-1, "tankp"), (1, "tankn")):
         x = sign * CORE_TANK_X
-        canvas.box(MET3, x - 185, core_y + top - 500, x + 185, rail_start + 500)
-        pins[net] = (MET4, sign * (RAIL[0] + RAIL[1]) // 2, rail_start + 1500)
+        canvas.box(MET3, x - 185, core_y + top - 500, x + 185, strip)
+        pins[net] = (MET5, sign * RAIL_Y, strip + 1500)
 
     # SUBSTRATE
     # up the gap on the axis between the two fixed capacitor blocks, clear of the vacc stack
@@ -1072,13 +1124,12 @@ def vco(layout):
     pins["vss"] = (MET2, 600, ground_y + 2000)
 
     # SUPPLY AND IBIAS
-    # The core's rail joins the drivers' well tie on a met4 spine on the tankn side, and the fixed-capacitor
-    # bias on its mirror image on the tankp side. ibias climbs out of the core on met3 and joins its own spine.
+    # The core's rail joins the two vdd spines of wl_tank. ibias climbs out of the core on met3 and joins its own
+    # spine.
     supply_y = core_y + core_pins["vdd"][2]
-    canvas.box(MET4, 18545, supply_y - 500, 19045, DRIVER_X + 650)
-    canvas.via(MET1, MET4, 18545, DRIVER_X + 150, 19045, DRIVER_X + 650)
-    canvas.box(MET4, -VDD_SPINE_Y - 250, supply_y - 500, -VDD_SPINE_Y + 250, tank_bottom + 500)
-    pins["vdd"] = (MET4, 18795, supply_y + 2000)
+    for sign in (1, -1):
+        canvas.box(MET4, sign * VDD_SPINE_Y - 250, supply_y - 500, sign * VDD_SPINE_Y + 250, tank_bottom + 500)
+    pins["vdd"] = (MET4, VDD_SPINE_Y, supply_y + 2000)
     _, x, y = core_pins["ibias_top"]
     x, y = x + core_x, y + core_y
     canvas.via(MET3, MET4, x - 200, y - 400, x + 200, y)

@@ -8,71 +8,77 @@ The picture above is made by `make layout` (layout/wl_vco.py --png).
 
 ## Floorplan
 
-The tank is drawn about a horizontal axis and turned by 90 degrees in wl_vco, so that its axis runs up from the middle of the core's pair. Everything on tankp lies to the left of the axis and its mirror image on tankn to the right. The core sits below the tank.
+The tank is drawn about a horizontal axis and turned by 90 degrees in wl_vco, so that its axis runs up from the middle of the core's pair. Everything on tankp lies to the left of the axis and its mirror image on tankn to the right. The core sits below the tank. From the core upward the tank holds:
+
+- the fixed accumulation capacitors, five rows of 35 fingers a side;
+- the varactor band, with each side's fine and modulation coupling capacitors on the tank rail, the two varactors and their bias resistors outward of them, the vmod decoupling capacitor further out, and the vfine decoupling capacitor on the tankn side;
+- the bank, one column per unit, with the unit's tankp MIM on one side of the axis, its tankn MIM mirrored on the other, the switch on the axis and the two 115 um bias resistors running outward;
+- beyond the bank, the drivers and the bank-level divider with its two capacitors on the tankn side, and the fixed-capacitor bias (cell wl_acc_bias) on the tankp side.
 
 | Cell | Size | Contents |
 |---|---|---|
-| wl_vco | 268 x 528 um | wl_core, wl_tank turned by 90 degrees, the substrate link and the vdd spine |
-| wl_core | 57.3 x 23.1 um (1324 um^2) | tail and reference, enable switch, cross-coupled pair, bias filter |
-| wl_tank | 502 x 268 um | wl_bank, two wl_fixed_half, varactors, drivers, bias ladder |
+| wl_vco | 268 x 447 um (120,055 um^2) | wl_core, wl_tank turned by 90 degrees, the substrate link, the ibias riser and the vdd spines |
+| wl_core | 75.1 x 23.1 um | tail and reference, enable switch, cross-coupled pair, bias filter, and the starts of the ibias and vdd spines |
+| wl_tank | 421 x 268 um | two wl_fixed_half, the varactor band, wl_bank, drivers, bank levels, wl_acc_bias |
 | wl_bank | 276 x 268 um | 31 bank units and two dummy units |
-| wl_fixed_half | 30.9 x 30.7 um | one side's accumulation capacitors, placed twice, the second mirrored |
+| wl_fixed_half | 30.9 x 28.7 um | one side's accumulation capacitors, placed twice, the second mirrored |
+| wl_acc_bias | 68.3 x 113 um | the vacc loop, rdrop and rx, xacomp, xcacc and xccm |
 
-From the core upward the tank holds:
+## Tank nodes
 
-- the fixed accumulation capacitors, five rows of 35 fingers a side, every finger contacted at both ends and the rows sharing their gate bars;
-- the bank, one column per unit, with the unit's tankp MIM on one side of the axis, its tankn MIM mirrored on the other, the switch on the axis and the two 115 um bias resistors running outward;
-- the bank drivers and the bias ladder;
-- the fine and modulation varactors with their coupling capacitors, mirrored, and the decoupling capacitors of vmodp, vmodn and vfine.
+The core's tankp and tankn leave the pair on met3, 12 um either side of its middle, and land on the first gate strip of the fixed capacitors. From there a 1.6 um met5 rail runs to the fine coupling capacitor, a met4 joint joins it to the modulation coupling capacitor, and met5 runs again over the first dummy to the bank's first unit. Along the bank, each unit's top plate joins the next with a 1.5 um met4 joint on its inner edge. Each unit's met3 tab covers only the via from its riser, so the joints pass over no switch node but the riser itself. Why the tank is drawn this way is in doc/notes/tank-wiring.md.
 
-Each tank node has a 2 um met4 rail that joins the fixed capacitors, the bank's plates and the coupling capacitors. The core's tankp and tankn leave the pair on met3, 12 um either side of its middle, and land on the first gate strip of the fixed capacitors.
+The ibias spine (34 um from the axis) and the two vdd spines (35.5 um) run on met4 outside the fixed capacitors and beyond the 8 um fringe halo of the rail. vcm crosses the axis on met3 in the channel between the fixed capacitors and the band, next to vfine, and reaches the bias on a met2 line along the bank.
 
 ## Devices
 
 | Device | Drawn as |
 |---|---|
-| tail and reference | one row of 8 um fingers at 0.5 um, 18 tail fingers and the reference in the left island, 17 tail fingers in the right one |
+| tail and reference | one row of 8 um fingers at 0.5 um, 20 tail fingers and the reference in the left island, 20 tail fingers in the right one |
 | cross-coupled pair | 20 fingers of 4 um in pairs that share a drain, in the order ABBAABBAAB, with a dummy finger at each end tied to tail |
 | enable switch | 6 fingers of 10 um |
-| bank unit | two MIMs of 5.88 um, the switch as 2 fingers of 5 um, two straight res_high_po of 115 um |
-| dummy bank unit | both MIMs with both plates on vss, at each end of the array |
-| accumulation capacitors and varactors | fingers of 5 um (4.5 um for the modulation pair), gates contacted at both ends |
+| accumulation capacitors | fingers of 4.98 um, gates contacted at both ends with the bars 160 nm from the diffusion, each source and drain contacted by one 300 nm stub at the middle of the finger |
+| varactors | fingers of 5 um (4.5 um for the modulation pair), gates contacted at both ends, sources and drains along their full width |
+| bank unit | two MIMs of 6.03 um, the switch as 2 fingers of 5 um, two straight res_high_po of 115 um |
+| dummy bank unit | both MIMs with both plates on vss, the top plate only along the outer edge, at each end of the array |
+| off drivers xds*p | fingers of 8 um (4 um for bits 1 and 0) in one well on voff, apart from the drivers' vdd well |
+| xadn and xasink | 4 fingers of 20 um at 4 um each, interleaved in one island on shared sources |
+| xasrc and xacopy | 4 fingers of 10 um at 2 um each for the schematic's 8 of 5 um, interleaved in one island |
+| rdrop and rx | five straight res_high_po of 17 um side by side, rd1 to rd3 beside rx1 and rx2 |
+| xrlv3 | res_high_po of 5.73 um with ten slot contacts at each end |
 
-The schematic's tail, reference and enable switch were changed to these fingers (doc/notes/wide-fingers.md). The bits are placed symmetrically about the middle column, the LSB at the middle and the MSB at both ends.
+The bits are placed symmetrically about the middle column, the LSB at the middle and the MSB at both ends. The sizes that may still be trimmed are one constant each near the top of their section of the script:
+
+| Constant | Sets |
+|---|---|
+| FIXED_W | width of the accumulation capacitors' fingers (xcfp, xcfn) |
+| UNIT_MIM | side of the bank units' MIMs (xcp, xcn) |
+| LEVEL_DIVIDER | width and length of xrlv1, xrlv2 and xrlv3 |
+| OFF_DRIVERS | finger width and count of xds4p to xds0p |
 
 The DRC and LVS failures met while drawing are kept in doc/notes/drawn-core-checks.md.
 
 ## Checks
 
-Each cell was matched on its own with a scratch configuration under build/ (kind analog, the three corners of wl_vco.limits.toml, the cell's own schematic). All pass KLayout's kit deck, Magic's full rules and the Magic and netgen match:
-
-    signoff run build/check/devices.toml --only drc,lvs    # dev_nfet, dev_pfet, dev_mim, dev_res
-    signoff run build/check/core.toml --only drc,lvs       # wl_core against cells/core.spice
-    signoff run build/check/tank.toml --only drc,lvs       # wl_tank against cells/tank.spice
-    make lvs                                               # wl_vco through signoff/wl_vco.toml
-
-The one-device cells come from `layout/wl_vco.py --devices`.
+`make layout lvs pex` draws the core and runs KLayout's kit deck, Magic's full rules, the Magic and netgen match against cells/vco.spice, and the extraction, through signoff/wl_vco.toml. Each cell can still be matched on its own with a scratch configuration under build/ (kind analog, the cell's own schematic), and the one-device check cells come from `layout/wl_vco.py --devices`.
 
 ## Extracted core
 
-The extracted wl_vco has 706 devices: 417 pfet_01v8 (350 of them in the accumulation capacitors), 141 nfet_01v8, 76 cap_mim_m3_1 and 72 res_high_po. Magic's wiring capacitance on each tank node is about 390 fF, far above the 60 fF a side that the plan budgets:
+The extracted wl_vco has 748 devices: 433 pfet_01v8 (350 of them in the accumulation capacitors), 159 nfet_01v8, 79 cap_mim_m3_1 and 77 res_high_po. `python3 scripts/wiring.py NETLIST tankp tankn` lists the wiring capacitance of the tank nodes by the net at the other end. Before and after the tank was redrawn (the first drawing brought up to the current schematics, then this one):
 
-| Wiring from tankp to | Capacitance |
-|---|---|
-| vacc, inside the accumulation capacitors (gate to source and drain fringe) | 136 fF |
-| vss | 42 fF |
-| the bottom plates of the fine and modulation coupling capacitors | 62 fF |
-| each bank unit's switch node, beside its MIM | 4.1 fF, 127 fF in all |
-| tail, in the pair | 10 fF |
-
-tankn carries 392 fF in the same parts. Each unit's switch node also has 2.6 fF to vss and 1.9 fF to the other switch node. The tank has not been trimmed again on these figures.
-
-The vco bench runs the extracted core alone with wl_inductor, the first divider and the buffer as load, at code 31 and then code 0. Each run took about 6 minutes of one core, against the 2 minutes planned.
-
-| Corner | Swing at code 31 | Swing at code 0 |
+| Wiring from tankp to | Before | After |
 |---|---|---|
-| tt | 0.471 V | 0.744 V |
-| ss_cold | 0.432 V | 0.731 V |
-| ff_hot | 0.498 V | 0.749 V |
+| bank units' switch nodes (31) | 131.7 fF | 111.2 fF |
+| vacc | 136.2 fF | 57.6 fF |
+| finegp | 42.3 fF | 42.5 fF |
+| vss | 35.5 fF | 28.3 fF |
+| modgp | 20.1 fF | 19.9 fF |
+| tail | 10.0 fF | 10.0 fF |
+| ibias and vdd | 9.1 fF | 0.3 fF |
+| tankn | 4.0 fF | 3.7 fF |
+| vcm and other nets | 6.7 fF | 2.0 fF |
+| total | 395.6 fF | 275.5 fF |
 
-These come from `signoff sim signoff/wl_vco.toml vco --corner C --samples 0`, one corner at a time. Note that the swing on the extracted core is about 0.03 V lower than on the schematic (startup bench at tt, 0.500 V), and that extraction is C only, so the poly gate resistance of the capacitor fingers and the resistance of the tank rails are not in these figures.
+tankn carries 396.1 fF before and 277.6 fF after, in the same parts except that it sees the bank's gate buses (2.4 fF) where tankp sees vss. Of the total, 162 fF a side is Magic's count of each MIM's top plate over its own bottom plate (3.27 fF a unit, 41.5 and 19.5 fF on the coupling capacitors), which the device model already holds. The rest, 114 fF a side, is wiring, down from 233 fF.
+
+The tank has not been trimmed again on these figures. The vco bench on this extracted core at tt (`signoff sim signoff/wl_vco.toml vco --corner tt --samples 0`) gives a swing of 0.553 V at code 31 and 0.856 V at code 0, against the 0.4 V row.
