@@ -62,6 +62,13 @@ The DRC and LVS failures met while drawing are kept in doc/notes/drawn-core-chec
 
 `make layout lvs pex` draws the core and runs KLayout's kit deck, Magic's full rules, the Magic and netgen match against cells/vco.spice, and the extraction, through signoff/wl_vco.toml. Each cell can still be matched on its own with a scratch configuration under build/ (kind analog, the cell's own schematic), and the one-device check cells come from `layout/wl_vco.py --devices`.
 
+Two planted faults in signoff/wl_vco.toml show that the checks see a broken drawing. `signoff run signoff/wl_vco.toml --only faults` applies each patch to a copy, runs `make layout` there and expects the named check to fail:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| layout_open_bank_unit | tests/faults/layout_open_bank_unit.patch, an off-by-one that leaves the last bank unit's top plates off the chain of met4 joints | lvs (each plate on a net of its own) |
+| tail_gate_grounded | tests/faults/tail_gate_grounded.patch, the tail's gate strip run on to the vss strap, so the tail is held off | spec:vco_swing (no swing at any corner) |
+
 ## Extracted core
 
 The extracted wl_vco has 748 devices: 433 pfet_01v8 (350 of them in the accumulation capacitors), 159 nfet_01v8, 79 cap_mim_m3_1 and 77 res_high_po. `python3 scripts/wiring.py NETLIST tankp tankn` lists the wiring capacitance of the tank nodes by the net at the other end. Before and after the tank was redrawn (the first drawing brought up to the current schematics, then this one):
@@ -81,4 +88,12 @@ The extracted wl_vco has 748 devices: 433 pfet_01v8 (350 of them in the accumula
 
 tankn carries 396.1 fF before and 277.6 fF after, in the same parts except that it sees the bank's gate buses (2.4 fF) where tankp sees vss. Of the total, 162 fF a side is Magic's count of each MIM's top plate over its own bottom plate (3.27 fF a unit, 41.5 and 19.5 fF on the coupling capacitors), which the device model already holds. The rest, 114 fF a side, is wiring, down from 233 fF.
 
-The tank has not been trimmed again on these figures. The vco bench on this extracted core at tt (`signoff sim signoff/wl_vco.toml vco --corner tt --samples 0`) gives a swing of 0.553 V at code 31 and 0.856 V at code 0, against the 0.4 V row.
+The tank has not been trimmed again on these figures. The vco bench on this extracted core, against the 0.4 V row:
+
+| Corner | Swing at code 31 | Swing at code 0 |
+|---|---|---|
+| tt | 0.553 V | 0.856 V |
+| ss_cold | 0.499 V | 0.824 V |
+| ff_hot | 0.592 V | 0.878 V |
+
+The tt figures come from `signoff sim signoff/wl_vco.toml vco --corner tt --samples 0`, and all three from the clean copy that `signoff run signoff/wl_vco.toml --only faults` simulates before it plants tail_gate_grounded. Under that fault the swing is 0.2 mV at every corner.
