@@ -31,22 +31,24 @@ xrd3 vd2 vacc vss sky130_fd_pr__res_high_po w=0.35 l=17
 xcacc vacc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * BANK LEVELS
-* voff (0.72 vdd) holds off units' switch nodes, von (3% of vdd) on ones, from a
+* voff (0.69 vdd) holds off units' switch nodes, von (6% of vdd) on ones, from a
 * stiff divider with no varactor on it. A code change moves about 2 pC onto them.
 * The pfet threshold is near 1 V at ss and -40 C, so voff sits high enough to give
-* the off drivers 1.17 V of drive at 1.62 V, while an off switch sees under 1.9 V
-* at 1.98 V with its share of the swing.
-xrlv1 vdd voff vss sky130_fd_pr__res_high_po w=0.35 l=1.45   $ 2.2k, 220 uA in the divider
-xrlv2 voff von vss sky130_fd_pr__res_high_po w=0.35 l=4.9   $ 5.4k
-xrlv3 von vss vss sky130_fd_pr__res_high_po w=5.73 l=2.6   $ 220 ohm
+* the off drivers 1.12 V of drive at 1.62 V, while an off switch node, which carries
+* 0.57 V of swing at code 0 and ff_hot, stays under 1.95 V from its gate. An on
+* switch's nodes ripple by 0.1 V below von and its gate rises 30 mV above vdd at
+* ff_hot, so von keeps its gate-source voltage under 1.98 V.
+xrlv1 vdd voff vss sky130_fd_pr__res_high_po w=0.35 l=1.75   $ 2.4k, 220 uA in the divider
+xrlv2 voff von vss sky130_fd_pr__res_high_po w=0.35 l=4.65   $ 5.1k
+xrlv3 von vss vss sky130_fd_pr__res_high_po w=5.73 l=7.25   $ 470 ohm
 xcoff voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcon von vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * FIXED CAPACITANCE
 * pfet accumulation capacitors move by under 1% over the corners, MIM moves by 15%.
 * Their C still moves by 6%/V with bias, so vacc must track vdd exactly.
-xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=4.98 l=0.5 nf=1 m=175 ad=1.44 as=1.44 pd=10.54 ps=10.54   $ 3.7 pF a side at 1.35 V, trimmed for 1.944 GHz at code 0, ss and -40 C
-xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=4.98 l=0.5 nf=1 m=175 ad=1.44 as=1.44 pd=10.54 ps=10.54
+xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=4.55 l=0.5 nf=1 m=175 ad=1.32 as=1.32 pd=9.68 ps=9.68   $ 3.4 pF a side at 1.35 V, trimmed on the extracted core with its 280 fF a side of tank wiring
+xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=4.55 l=0.5 nf=1 m=175 ad=1.32 as=1.32 pd=9.68 ps=9.68
 
 * MODULATION VARACTORS
 * Opposite orientation, so a differential vmod moves both halves the same way and a common-mode move cancels
@@ -80,25 +82,25 @@ xdi4p bb4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xdi4n bb4 b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg4p g4 bb4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdg4n g4 bb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds4p sb4 b4 voff voff sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ charges 32 switch nodes in about 10 ns at ss and -40 C
+xds4p sb4 b4 voff voff sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ charges 32 switch nodes in about 10 ns at ss and -40 C
 xds4n sb4 b4 von vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdi3p bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi3n bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg3p g3 bb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdg3n g3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds3p sb3 b3 voff voff sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xds3p sb3 b3 voff voff sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xds3n sb3 b3 von vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdi2p bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi2n bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg2p g2 bb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdg2n g2 bb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds2p sb2 b2 voff voff sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xds2p sb2 b2 voff voff sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xds2n sb2 b2 von vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdi1p bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi1n bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg1p g1 bb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdg1n g1 bb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds1p sb1 b1 voff voff sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xds1p sb1 b1 voff voff sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xds1n sb1 b1 von vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdi0p bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi0n bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -145,8 +147,8 @@ xu4_15 tankp tankn g4 sb4 vss wl_bank_unit
 * BANK UNIT
 * differential 32 fF when on, the MIM in series through the switch
 .subckt wl_bank_unit tankp tankn g sb vss
-xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=6.03 l=6.03   $ about 73 fF, trimmed for 1.656 GHz at code 31, ff and 85 C
-xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=6.03 l=6.03
+xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1   $ about 75 fF, trimmed on the extracted core, where each switch node carries 2 fF more
+xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 xsw a g b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16   $ about 100 ohm on, Q of the unit near 25; its junctions set the off capacitance
 xra a sb vss sky130_fd_pr__res_high_po w=0.35 l=115   $ 100k, 62 legs in parallel still load the tank by under 2%
 xrb b sb vss sky130_fd_pr__res_high_po w=0.35 l=115

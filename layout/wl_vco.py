@@ -102,20 +102,6 @@ class Canvas:
         self.via(lower, upper, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
 
 
-class Across(Canvas):
-    """Draws on another canvas with x and y exchanged, for a resistor whose body runs along x."""
-
-    def __init__(self, canvas):
-        super().__init__(canvas.layout, canvas.cell)
-        self.target = canvas
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.target.box(layer, y1, x1, y2, x2)
-        x1, x2 = sorted((snap(x1), snap(x2)))
-        y1, y2 = sorted((snap(y1), snap(y2)))
-        return (x1, y1, x2, y2)
-
-
 # DEVICES
 def contact_column(canvas, x, y1, y2):
     """Licon, li, mcon and met1 over a strip of diffusion centred at x."""
@@ -399,7 +385,7 @@ BITS = 5
 BANK_COLUMNS = 2 ** BITS + 1    # 31 units and a dummy at each end
 SWITCH_Y = -2500
 MIM_Y = 4500                    # capm of the tankp row starts here; the tankn row is its mirror image
-UNIT_MIM = 6030                 # trim of the bank unit
+UNIT_MIM = 6100                 # trim of the bank unit
 TAB = (UNIT_MIM + 200, UNIT_PITCH - 1340)    # met3 tab of a plate, kept 1.34 um from the next column's capm
 JOINT_W = 1500
 RISER = sum(TAB) // 2           # x of the a and b risers in a column
@@ -521,7 +507,7 @@ def bank(layout):
 FIXED_Y = 1000
 FIXED_ROWS = 5
 FIXED_FINGERS = 35
-FIXED_W, FIXED_L = 4980, 500   # trim of the accumulation capacitors
+FIXED_W, FIXED_L = 4550, 500   # trim of the accumulation capacitors
 FIXED_GAP = 160                # diffusion to gate bar; every finger runs into both bars, so no end cap needs clearing
 FIXED_STUB = 300
 RAIL_Y = FIXED_Y + FIXED_GAP + BAR + FIXED_W + FIXED_GAP + BAR // 2     # met5 rail of tankp, over the first shared bar
@@ -683,7 +669,7 @@ VSS_X = -650
 # BANK DRIVERS
 VOFF_Y = -21000                 # top of the off drivers, which sit in a well of their own on voff
 VOFF_TAP = -30410
-OFF_DRIVERS = {4: (8000, 4), 3: (8000, 2), 2: (8000, 1), 1: (4000, 1), 0: (4000, 1)}   # xds*p: finger width, fingers
+OFF_DRIVERS = {4: (8000, 8), 3: (8000, 4), 2: (8000, 2), 1: (8000, 1), 0: (4000, 1)}   # xds*p: finger width, fingers
 
 
 def driver_slice(canvas, x, bit):
@@ -827,8 +813,8 @@ def level_divider(canvas, vdd, voff, ground):
 def acc_bias(layout):
     """The loop that holds vacc a set drop below vdd, with its capacitors and the vcm capacitor.
 
-    Drawn with its origin at (ACC_X, ACC_Y) of wl_tank; the ibias and vdd spines arrive at its left edge,
-    vcm at its right edge, and vacc leaves downward to the tank's axis."""
+    Drawn with its origin at (ACC_X, ACC_Y) of wl_tank; the ibias and vdd spines and vcm arrive at its left edge,
+    and vacc leaves downward to the tank's axis."""
     cell = layout.create_cell("wl_acc_bias")
     canvas = Canvas(layout, cell)
     pins = {}
@@ -919,19 +905,16 @@ def acc_bias(layout):
     canvas.box(MET1, first, y - 130, 11250, y + 130)
 
     # vacc: drains of xasink, bottom of rd3, top plate of xcacc, and down to the axis
-    # It leaves on met2, because the tankp rail crosses the bottom of this cell on met4.
     vacc_x = sink[3::4][-1]
     for x in sink[3::4]:
         canvas.via(MET1, MET2, x - 130, 11300, x + 130, 11700)
     canvas.box(MET2, sink[3] - 130, 11300, vacc_x + 200, 11700)
     canvas.via(MET2, MET4, vacc_x - 200, 11300, vacc_x + 200, 11700)
-    canvas.box(MET2, vacc_x - 200, -ACC_Y - 250, vacc_x + 200, 11700)
-    canvas.via(MET2, MET4, vacc_x - 200, -ACC_Y - 250, vacc_x + 200, -ACC_Y + 250)
     y = rd3[0][1] + 70
     canvas.via(MET1, MET2, rd3[0][0], y, rd3[0][2], y + 400)
     canvas.box(MET2, rd3[0][0], y, vacc_x + 200, y + 400)
     canvas.via(MET2, MET4, vacc_x - 200, y, vacc_x + 200, y + 400)
-    canvas.box(MET4, vacc_x - 200, 11300, vacc_x + 200, ACC_CAP_Y + 400)
+    canvas.box(MET4, vacc_x - 200, -ACC_Y - 250, vacc_x + 200, ACC_CAP_Y + 400)
     pins["vacc"] = (MET4, vacc_x, -ACC_Y)
 
     # vss: bottom of rx2 to the vss line at the right edge
@@ -991,7 +974,7 @@ SLICE = 5500
 DRIVER_END = DRIVER_X + BITS * SLICE
 SB_LINE_Y = -7800
 DIVIDER_X = DRIVER_END + 3000
-LEVEL_DIVIDER = [(350, 1450), (350, 4900), (5730, 2600)]       # width and length of xrlv1, xrlv2, xrlv3
+LEVEL_DIVIDER = [(350, 1750), (350, 4650), (5730, 7250)]       # width and length of xrlv1, xrlv2, xrlv3
 VOFF_X = DIVIDER_X + 1750       # met4 of voff down to its capacitor
 VON_X = DIVIDER_X + 4750        # met4 of von from the drivers down to its capacitor
 LEVEL_VSS_X = DIVIDER_X + 14000
@@ -1037,7 +1020,7 @@ def tank(layout):
     canvas.box(MET1, VSS_X - 350, -127000, VSS_X + 350, 127000)
     canvas.box(MET1, VSS_X - 350, -200, BANK_X - 600, 200)
     canvas.box(MET1, BANK_X - 1000, -200, BANK_X - 600, 3310)
-    pins["vss"] = bank_pins["vss"]
+    pins["vss"] = (MET1, BANK_X + bank_pins["vss"][1], bank_pins["vss"][2])
 
     # VFINE DECOUPLING
     # one capacitor, on the tankn side outward of its vmod capacitor
