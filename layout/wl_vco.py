@@ -507,7 +507,7 @@ def bank(layout):
 FIXED_Y = 1000
 FIXED_ROWS = 5
 FIXED_FINGERS = 35
-FIXED_W, FIXED_L = 4550, 500   # trim of the accumulation capacitors
+FIXED_W, FIXED_L = 4580, 500   # trim of the accumulation capacitors
 FIXED_GAP = 160                # diffusion to gate bar; every finger runs into both bars, so no end cap needs clearing
 FIXED_STUB = 300
 RAIL_Y = FIXED_Y + FIXED_GAP + BAR + FIXED_W + FIXED_GAP + BAR // 2     # met5 rail of tankp, over the first shared bar
