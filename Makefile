@@ -38,7 +38,7 @@ sweep-codes:
 # block's shortest bench; results/crossed/README.md reads them.
 CROSSED := ss_cold_hv,ss_hot_lv,ff_hot_lv,ff_cold_lv,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
 crossed: cosim pex
-	for bench in range codestep startup divider; do \
+	for bench in range startup reenable divider codestep; do \
 	  CONFIG=results/crossed/crossed.toml scripts/record.sh results/crossed/$$bench $$bench --corner $(CROSSED) --samples 0 -j 8; \
 	done
 
@@ -70,11 +70,13 @@ layout:
 lvs: layout
 	signoff run $(VCO_CONFIG) --only drc,lvs
 
-# The macro's benches simulate the extracted core with its parallel fingers folded
-# into m, which keeps every device and capacitance but not 700 instance lines.
+# The macro's benches simulate the extracted core less the metal4-over-metal3
+# overlap that Magic counts inside every MIM, with its parallel fingers folded
+# into m, which keeps every device and capacitance but not 750 instance lines.
 pex: layout
 	signoff extract $(VCO_CONFIG) wl_vco
-	$(PYTHON) scripts/fold_parallel.py build/extracted/wl_vco.spice build/extracted/wl_vco_folded.spice
+	$(PYTHON) scripts/mim_overlap.py build/extracted/wl_vco.spice build/extracted/wl_vco_shielded.spice
+	$(PYTHON) scripts/fold_parallel.py build/extracted/wl_vco_shielded.spice build/extracted/wl_vco_folded.spice
 
 # NOT BUILT YET
 model-check:

@@ -147,8 +147,8 @@ xu4_15 tankp tankn g4 sb4 vss wl_bank_unit
 * BANK UNIT
 * differential 32 fF when on, the MIM in series through the switch
 .subckt wl_bank_unit tankp tankn g sb vss
-xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1   $ about 75 fF, trimmed on the extracted core, where each switch node carries 2 fF more
-xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=6.24 l=6.24   $ about 75 fF, trimmed on the extracted core, where each switch node carries 2 fF more
+xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=6.24 l=6.24
 xsw a g b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16   $ about 100 ohm on, Q of the unit near 25; its junctions set the off capacitance
 xra a sb vss sky130_fd_pr__res_high_po w=0.35 l=115   $ 100k, 62 legs in parallel still load the tank by under 2%
 xrb b sb vss sky130_fd_pr__res_high_po w=0.35 l=115

@@ -380,12 +380,12 @@ def core(layout):
 
 
 # BANK
-UNIT_PITCH = 8200
+UNIT_PITCH = 8410
 BITS = 5
 BANK_COLUMNS = 2 ** BITS + 1    # 31 units and a dummy at each end
 SWITCH_Y = -2500
 MIM_Y = 4500                    # capm of the tankp row starts here; the tankn row is its mirror image
-UNIT_MIM = 6100                 # trim of the bank unit
+UNIT_MIM = 6240                 # trim of the bank unit
 TAB = (UNIT_MIM + 200, UNIT_PITCH - 1340)    # met3 tab of a plate, kept 1.34 um from the next column's capm
 JOINT_W = 1500
 RISER = sum(TAB) // 2           # x of the a and b risers in a column
