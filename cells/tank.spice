@@ -31,14 +31,14 @@ xrd3 vd2 vacc vss sky130_fd_pr__res_high_po w=0.35 l=17
 xcacc vacc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * BANK LEVELS
-* voff (0.69 vdd) holds off units' switch nodes, von (6% of vdd) on ones, from a
+* voff (0.66 vdd) holds off units' switch nodes, von (6% of vdd) on ones, from a
 * stiff divider with no varactor on it. A code change moves about 2 pC onto them.
 * The pfet threshold is near 1 V at ss and -40 C, so voff sits high enough to give
-* the off drivers 1.12 V of drive at 1.62 V, while an off switch node, which carries
-* 0.57 V of swing at code 0 and ff_hot, stays under 1.95 V from its gate. An on
+* the off drivers 1.07 V of drive at 1.62 V, while an off switch node, which carries
+* 0.64 V of swing at code 0 and ff_hot, stays under 1.95 V from its gate. An on
 * switch's nodes ripple by 0.1 V below von and its gate rises 30 mV above vdd at
 * ff_hot, so von keeps its gate-source voltage under 1.98 V.
-xrlv1 vdd voff vss sky130_fd_pr__res_high_po w=0.35 l=1.75   $ 2.4k, 220 uA in the divider
+xrlv1 vdd voff vss sky130_fd_pr__res_high_po w=0.35 l=2.15   $ 2.8k, 210 uA in the divider
 xrlv2 voff von vss sky130_fd_pr__res_high_po w=0.35 l=4.65   $ 5.1k
 xrlv3 von vss vss sky130_fd_pr__res_high_po w=5.73 l=7.25   $ 470 ohm
 xcoff voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -221,7 +221,7 @@ def res(canvas, x0, y0, l, w=350):
 
 # CORE
 CORE_TANK_X = 12000             # tankp and tankn leave the core this far either side of the pair's middle
-TAIL_FINGERS = 40
+TAIL_FINGERS = 44
 IBIAS_Y = 34000                 # offset of the ibias spine from the tank's axis, on the tankp side
 VDD_SPINE_Y = 35500             # offset of the vdd spines, one a side, clear of the accumulation capacitors
 
@@ -974,7 +974,7 @@ SLICE = 5500
 DRIVER_END = DRIVER_X + BITS * SLICE
 SB_LINE_Y = -7800
 DIVIDER_X = DRIVER_END + 3000
-LEVEL_DIVIDER = [(350, 1750), (350, 4650), (5730, 7250)]       # width and length of xrlv1, xrlv2, xrlv3
+LEVEL_DIVIDER = [(350, 2150), (350, 4650), (5730, 7250)]       # width and length of xrlv1, xrlv2, xrlv3
 VOFF_X = DIVIDER_X + 1750       # met4 of voff down to its capacitor
 VON_X = DIVIDER_X + 4750        # met4 of von from the drivers down to its capacitor
 LEVEL_VSS_X = DIVIDER_X + 14000
