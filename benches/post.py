@@ -17,7 +17,10 @@ def tank(data):
     return data["time"], data["v(tankp)"] - data["v(tankn)"]
 
 
-STARTUP_WINDOWS = {31: (45e-9, 78e-9), 0: (105e-9, 138e-9)}  # the deck steps from code 31 to code 0 at 80 ns
+# The deck steps from code 31 to code 0 at 80 ns. The code-31 window opens 60 ns after
+# en, the plan's time to full swing, because at ss and 85 C the tank can start after
+# 50 ns and the first divider's free-running edges would enter an earlier count.
+STARTUP_WINDOWS = {31: (65e-9, 78e-9), 0: (105e-9, 138e-9)}
 
 
 def start_and_hold(time, diff, enlogic, en_rise, vdd, window):
