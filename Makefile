@@ -35,12 +35,20 @@ sweep-codes:
 	scripts/record.sh results/sweep-codes codes --samples 0
 
 # Crossed points of supply, temperature and the kit's passives, one run of each
-# block's shortest bench; results/crossed/README.md reads them.
-CROSSED := ss_cold_hv,ss_hot_lv,ff_hot_lv,ff_cold_lv,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
+# block's shortest bench; results/crossed/figures.md is their table. Each group
+# of corners runs at its own supply and temperature, because the rows' own
+# points (such as vdd = 1.62 for range_bottom_lv) would otherwise be swept in.
+CROSSED_GROUPS := ss_cold_hv,ff_rchigh_cold:1.98:-40 ss_hot_lv,ff_hot_lv,ss_rclow_hot:1.62:85 \
+	ff_cold_lv,ss_rclow_cold:1.62:-40 ff_rchigh_hot:1.98:85
 crossed: cosim pex
 	for bench in range startup reenable divider codestep; do \
-	  CONFIG=results/crossed/crossed.toml scripts/record.sh results/crossed/$$bench $$bench --corner $(CROSSED) --samples 0 -j 8; \
+	  for group in $(CROSSED_GROUPS); do \
+	    IFS=: read corners vdd temp <<< "$$group"; \
+	    CONFIG=results/crossed/crossed.toml scripts/record.sh results/crossed/$$bench/$${vdd}V_$${temp}C $$bench \
+	      --corner $$corners --at vdd=$$vdd --at temp=$$temp --samples 0 -j 8; \
+	  done; \
 	done
+	$(PYTHON) scripts/crossed_table.py results/crossed > results/crossed/figures.md
 
 # Range ends with the tank's wiring capacitance scaled to the ends of the spread
 # between Magic's low and high styles, which CI's nominal extraction never sees.
