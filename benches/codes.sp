@@ -28,19 +28,19 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(tankp) v(tankn) v(vdd) v(en) v(vmodp) v(vmodn) v(vfine) v(outp) v(outn)
-+ v(xdut.xvco.xcore.tail) v(xdut.xvco.xcore.taild) v(xdut.xvco.xcore.tailgate)
-+ v(xdut.xvco.xtank.vacc) v(xdut.xvco.xtank.modgp) v(xdut.xvco.xtank.modwn)
-+ v(xdut.xvco.xtank.finegp) v(xdut.xvco.xtank.finegn)
-+ v(xdut.xvco.xtank.g4) v(xdut.xvco.xtank.xu4_0.a) v(xdut.xvco.xtank.xu4_0.b)
-+ v(xdut.xvco.xtank.g0) v(xdut.xvco.xtank.xu0_0.a) v(xdut.xvco.xtank.xu0_0.b)
++ v(xdut.xvco.xcore_tail) v(xdut.xvco.xcore_taild) v(xdut.xvco.xcore_tailgate)
++ v(xdut.xvco.xtank_vacc) v(xdut.xvco.xtank_modgp) v(xdut.xvco.xtank_modwn)
++ v(xdut.xvco.xtank_finegp) v(xdut.xvco.xtank_finegn)
++ v(xdut.xvco.xtank_g4)
++ v(xdut.xvco.xtank_g0) v(xdut.xvco.xtank_xu0_0_a) v(xdut.xvco.xtank_xu0_0_b)
 + v(xdut.xbuf.tail) v(xdut.xdiv1.clkp) v(xdut.xdiv1.ms) v(xdut.xdiv1.mt) v(xdut.xdiv1.mn)
 run
 wrdata codes.dat v(tankp) v(tankn) v(vdd) v(en) v(vmodp) v(vmodn) v(vfine) v(outp) v(outn)
-+ v(xdut.xvco.xcore.tail) v(xdut.xvco.xcore.taild) v(xdut.xvco.xcore.tailgate)
-+ v(xdut.xvco.xtank.vacc) v(xdut.xvco.xtank.modgp) v(xdut.xvco.xtank.modwn)
-+ v(xdut.xvco.xtank.finegp) v(xdut.xvco.xtank.finegn)
-+ v(xdut.xvco.xtank.g4) v(xdut.xvco.xtank.xu4_0.a) v(xdut.xvco.xtank.xu4_0.b)
-+ v(xdut.xvco.xtank.g0) v(xdut.xvco.xtank.xu0_0.a) v(xdut.xvco.xtank.xu0_0.b)
++ v(xdut.xvco.xcore_tail) v(xdut.xvco.xcore_taild) v(xdut.xvco.xcore_tailgate)
++ v(xdut.xvco.xtank_vacc) v(xdut.xvco.xtank_modgp) v(xdut.xvco.xtank_modwn)
++ v(xdut.xvco.xtank_finegp) v(xdut.xvco.xtank_finegn)
++ v(xdut.xvco.xtank_g4)
++ v(xdut.xvco.xtank_g0) v(xdut.xvco.xtank_xu0_0_a) v(xdut.xvco.xtank_xu0_0_b)
 + v(xdut.xbuf.tail) v(xdut.xdiv1.clkp) v(xdut.xdiv1.ms) v(xdut.xdiv1.mt) v(xdut.xdiv1.mn)
 .endc
 .end

@@ -102,31 +102,30 @@ MEASURE = 14e-9
 
 STRESS_PAIRS = [
     # cross-coupled pair, gate-source, gate-drain, drain-source
-    ("core_gs", "v(tankn)", "v(xdut.xvco.xcore.tail)"),
-    ("core_gs", "v(tankp)", "v(xdut.xvco.xcore.tail)"),
+    ("core_gs", "v(tankn)", "v(xdut.xvco.xcore_tail)"),
+    ("core_gs", "v(tankp)", "v(xdut.xvco.xcore_tail)"),
     ("core_gd", "v(tankn)", "v(tankp)"),
-    ("core_ds", "v(tankp)", "v(xdut.xvco.xcore.tail)"),
-    ("core_ds", "v(tankn)", "v(xdut.xvco.xcore.tail)"),
+    ("core_ds", "v(tankp)", "v(xdut.xvco.xcore_tail)"),
+    ("core_ds", "v(tankn)", "v(xdut.xvco.xcore_tail)"),
     # tail and enable switch
-    ("tail_ds", "v(xdut.xvco.xcore.taild)", "0"),
-    ("tail_gd", "v(xdut.xvco.xcore.tailgate)", "v(xdut.xvco.xcore.taild)"),
-    ("enable_gs", "v(en)", "v(xdut.xvco.xcore.taild)"),
-    ("enable_gd", "v(en)", "v(xdut.xvco.xcore.tail)"),
-    ("enable_ds", "v(xdut.xvco.xcore.tail)", "v(xdut.xvco.xcore.taild)"),
+    ("tail_ds", "v(xdut.xvco.xcore_taild)", "0"),
+    ("tail_gd", "v(xdut.xvco.xcore_tailgate)", "v(xdut.xvco.xcore_taild)"),
+    ("enable_gs", "v(en)", "v(xdut.xvco.xcore_taild)"),
+    ("enable_gd", "v(en)", "v(xdut.xvco.xcore_tail)"),
+    ("enable_ds", "v(xdut.xvco.xcore_tail)", "v(xdut.xvco.xcore_taild)"),
     # fixed capacitors and varactors, gate to the joined source, drain and well
-    ("fixed_cap", "v(tankp)", "v(xdut.xvco.xtank.vacc)"),
-    ("fixed_cap", "v(tankn)", "v(xdut.xvco.xtank.vacc)"),
-    ("mod_varactor", "v(xdut.xvco.xtank.modgp)", "v(vmodp)"),
-    ("mod_varactor", "v(vmodn)", "v(xdut.xvco.xtank.modwn)"),
-    ("fine_varactor", "v(xdut.xvco.xtank.finegp)", "v(vfine)"),
-    ("fine_varactor", "v(xdut.xvco.xtank.finegn)", "v(vfine)"),
-    # bank switches, the largest and the smallest bit
-    ("bank_msb_gs", "v(xdut.xvco.xtank.g4)", "v(xdut.xvco.xtank.xu4_0.a)"),
-    ("bank_msb_gd", "v(xdut.xvco.xtank.g4)", "v(xdut.xvco.xtank.xu4_0.b)"),
-    ("bank_msb_ds", "v(xdut.xvco.xtank.xu4_0.a)", "v(xdut.xvco.xtank.xu4_0.b)"),
-    ("bank_lsb_gs", "v(xdut.xvco.xtank.g0)", "v(xdut.xvco.xtank.xu0_0.a)"),
-    ("bank_lsb_gd", "v(xdut.xvco.xtank.g0)", "v(xdut.xvco.xtank.xu0_0.b)"),
-    ("bank_lsb_ds", "v(xdut.xvco.xtank.xu0_0.a)", "v(xdut.xvco.xtank.xu0_0.b)"),
+    ("fixed_cap", "v(tankp)", "v(xdut.xvco.xtank_vacc)"),
+    ("fixed_cap", "v(tankn)", "v(xdut.xvco.xtank_vacc)"),
+    ("mod_varactor", "v(xdut.xvco.xtank_modgp)", "v(vmodp)"),
+    ("mod_varactor", "v(vmodn)", "v(xdut.xvco.xtank_modwn)"),
+    ("fine_varactor", "v(xdut.xvco.xtank_finegp)", "v(vfine)"),
+    ("fine_varactor", "v(xdut.xvco.xtank_finegn)", "v(vfine)"),
+    # bank switch of the single LSB unit. Its gate driver carries one unit, so its gate
+    # rings most; the MSB units' nodes have no name in the extracted core, because
+    # the match cannot tell 16 equal units apart.
+    ("bank_lsb_gs", "v(xdut.xvco.xtank_g0)", "v(xdut.xvco.xtank_xu0_0_a)"),
+    ("bank_lsb_gd", "v(xdut.xvco.xtank_g0)", "v(xdut.xvco.xtank_xu0_0_b)"),
+    ("bank_lsb_ds", "v(xdut.xvco.xtank_xu0_0_a)", "v(xdut.xvco.xtank_xu0_0_b)"),
     # buffer input pair
     ("buffer_gs", "v(tankp)", "v(xdut.xbuf.tail)"),
     ("buffer_gs", "v(tankn)", "v(xdut.xbuf.tail)"),

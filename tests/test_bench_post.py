@@ -280,11 +280,11 @@ def test_codes_table_follows_the_slots(tmp_path, capsys):
 
 # The 3.3 V spike sits 2 ns after a slot end, where the next code is still settling.
 @pytest.mark.parametrize("label, column, code", [
-    pytest.param("tail_gd", "v(xdut.xvco.xcore.tailgate)", 25, id="early-pair-early-slot"),
-    pytest.param("fine_varactor", "v(xdut.xvco.xtank.finegp)", 3, id="late-pair-late-slot"),
+    pytest.param("tail_gd", "v(xdut.xvco.xcore_tailgate)", 25, id="early-pair-early-slot"),
+    pytest.param("fine_varactor", "v(xdut.xvco.xtank_finegp)", 3, id="late-pair-late-slot"),
 ])
 def test_codes_worst_device_pair(tmp_path, capsys, label, column, code):
-    stress = [(column, code, STRESS, -6), ("v(xdut.xvco.xtank.g0)", 10, 3.3, 2)]
+    stress = [(column, code, STRESS, -6), ("v(xdut.xvco.xtank_g0)", 10, 3.3, 2)]
     post.codes(write_codes(tmp_path, stress), VDD)
     printed = capsys.readouterr().out
     assert figures(printed)["max_device_v"] == pytest.approx(STRESS, abs=1e-4)
