@@ -24,6 +24,7 @@ sim: cosim
 corners: cosim
 	scripts/record.sh results/corners cal --samples 0 --at ftarget=1.8e9
 	scripts/record.sh results/corners-startup startup --samples 0
+	scripts/record.sh results/corners-reenable reenable --samples 0
 
 # CORNER=ss names the slow corner of the configuration, ss_cold
 mc:

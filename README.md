@@ -21,13 +21,14 @@ An NMOS cross-coupled pair drives a tank made of a lumped 3 nH differential indu
   (driver input)                   (/2)        (/2)                          |
                                                                              |
   en --> wl_endelay --> enlogic ---------------> wl_cal (SystemVerilog) <-- ref, target[7:0]
+         (tankp, tankn)
                                                    |
                                          code[4:0], done
 ```
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), simulated in ngspice 45 with the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless the row says otherwise, figures come from `.ci/run` (`make test`, whole `signoff run`) in a clean clone of commit 65977ef, whose circuits are the ones committed now. The codes figures come from `make sweep-codes` on the same design (results/sweep-codes), because that CI run's codes bench at tt ran past its 30 minute time-out under the load of other simulations on the machine (it now has 60).
+Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), simulated in ngspice 45 with the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless the row says otherwise, figures come from `.ci/run` (`make test`, whole `signoff run`) in a clean clone of commit 65977ef, whose circuits are the ones committed now except the reset hold. The reset hold now reads the tank through about 2 fF a side, which lowers code 0 by 0.4 to 0.7 MHz. With it, codes at ss_cold and ff_hot gave range_top 1.9454 GHz, range_bottom 1.6565 GHz, code_step 16.38 MHz, swing 0.456 V and device voltage 1.9723 V (results/reset-hold/codes-ss_cold-ff_hot), and cal was not run again. The codes figures come from `make sweep-codes` on the same design (results/sweep-codes), because that CI run's codes bench at tt ran past its 30 minute time-out under the load of other simulations on the machine (it now has 60).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -42,9 +43,10 @@ Every figure below is from the schematic with estimated wire loads (no layout is
 | device voltage on the tank swing (project row) | at most 1.98 V | 1.777 V | 1.595 V | 1.972 V (fixed capacitor, code 0) |
 | modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | 4.57 / 5.53 / 6.60 MHz/V | 6.76 / 7.73 / 8.45 MHz/V (missed at 1.90 GHz) | 2.83 / 3.47 / 4.10 MHz/V (missed at 1.70 GHz) |
 | modulation nonlinearity | at most 5% | 1.67 / 1.83 / 1.16% | 0.51 / 0.46 / 0.37% | 1.98 / 2.00 / 1.98% |
-| divide ratio, code 31 and code 0 (worse one) | 3.96 to 4.04 | 3.99996 | 3.99998 | 4.00004 |
-| divide ratio, 20 mismatch samples at 1.62 V, -40 and 85 C | 3.96 to 4.04 | | 3.9996 to 4.0029 over the 40 runs | |
-| logic held until the tank runs (project row) | margin at least 0 ns | 23.3 ns | 32.4 ns (14.7 ns least over the 40 mismatch runs) | 16.0 ns |
+| divide ratio, code 31 and code 0 (worse one), results/reset-hold | 3.96 to 4.04 | 4.00003 | 4.00007 | 4.00010 |
+| divide ratio, 20 mismatch samples at 1.62 V, -40 and 85 C, results/reset-hold | 3.96 to 4.04 | | 3.99985 to 4.00008 over the 40 runs | |
+| logic held until the tank runs (project row), results/reset-hold | margin at least 0 ns | 5.8 ns (hold 30.9 ns) | 6.9 ns (hold 28.7 ns; 6.4 ns least over the 40 mismatch runs) | 5.6 ns (hold 28.8 ns) |
+| logic held again after en is low for 25 ns (project row), results/reset-hold | margin at least 0 ns | 6.0 ns | 7.0 ns | 6.0 ns |
 | phase noise at 400 kHz, estimate from .noise (stretch) | at most -107 dBc/Hz | -114.8 dBc/Hz | -115.4 dBc/Hz | -114.2 dBc/Hz |
 | model against transistors | 1 code, 8 MHz | not built yet | | |
 | logic bench, reset test, flow timing | 0 failures, slack at least 0 | not built yet | | |
@@ -61,7 +63,7 @@ The project needs the `signoff` command installed on this machine, which is its 
 |---|---|
 | `make sim` | the whole macro with wl_cal in the loop at CORNER (tt) and TARGET (1.80e9); prints the final code and the carrier |
 | `make test` | the project's own tests (pytest), then `signoff run signoff/wrasse_lock.toml`; `.ci/run` calls it |
-| `make corners` | cal at 1.80 GHz and startup at every corner, recorded in results/ |
+| `make corners` | cal at 1.80 GHz, startup and reenable at every corner, recorded in results/ |
 | `make mc SEEDS=20 CORNER=ss VDD=1.62` | the mismatch start-up runs, recorded in results/ |
 | `make sweep-codes` | all 32 codes at every corner, recorded in results/sweep-codes |
 | `make timestep` | codes and cal at tt with the time step halved, recorded in results/ |
@@ -72,7 +74,7 @@ The project needs the `signoff` command installed on this machine, which is its 
 |---|---|
 | cells/ | one SPICE subcircuit a block: core, tank, vco, div2, cml2cmos, buffer, inductor, endelay, and the analog top wrasse_lock |
 | rtl/ | wl_cal.sv and the d_cosim wrapper wl_cal_cosim.v |
-| benches/ | ngspice decks (cal, codes, startup, noise), the kmod command bench, and the measurement code |
+| benches/ | ngspice decks (cal, codes, startup, reenable, noise), the kmod command bench, and the measurement code |
 | signoff/ | the configuration, the locked limits and the list of open items, pending |
 | tests/ | pytest tests of the measurement code and the RTL testbench |
 | doc/ | the design review table and notes on design failures |
