@@ -13,7 +13,7 @@ SHELL := /bin/bash
 
 include mk/rtl.mk
 
-.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check crossed wiring-spread
+.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check crossed wiring-spread supply-pushing
 
 # MAIN JOB
 # The whole macro with wl_cal in the loop at one corner and one carrier.
@@ -56,12 +56,20 @@ crossed: cosim pex
 wiring-spread: pex
 	for factor in 0.85 1.30; do \
 	  $(PYTHON) scripts/scale_wiring.py build/extracted/wl_vco_folded.spice build/extracted/wl_vco_wiring$$factor.spice $$factor tankp tankn || exit 1; \
-	  scripts/record.sh results/wiring-spread/x$$factor range --corner ss_cold,ff_hot --at vdd=1.62,1.98 --samples 0 -D wiring=wiring$$factor -j 4; \
+	  scripts/record.sh results/wiring-spread/x$$factor-ss range --corner ss_cold --at vdd=1.62,1.98 --at temp=-40 --samples 0 -D wiring=wiring$$factor -j 2; \
+	  scripts/record.sh results/wiring-spread/x$$factor-ff range --corner ff_hot --at vdd=1.62,1.98 --at temp=85 --samples 0 -D wiring=wiring$$factor -j 2; \
 	done
+
+# Supply pushing: codes 0 and 31 at both ends of the supply at each locked corner's process and temperature.
+supply-pushing: pex
+	scripts/record.sh results/supply-pushing/tt range --corner tt --at vdd=1.62,1.98 --at temp=27 --samples 0 -j 2
+	scripts/record.sh results/supply-pushing/ss_cold range --corner ss_cold --at vdd=1.62,1.98 --at temp=-40 --samples 0 -j 2
+	scripts/record.sh results/supply-pushing/ff_hot range --corner ff_hot --at vdd=1.62,1.98 --at temp=85 --samples 0 -j 2
 
 timestep: cosim
 	scripts/record.sh results/timestep-codes codes --corner tt --samples 0 --at tstep=3e-12
 	scripts/record.sh results/timestep-cal cal --corner tt --samples 0 --at ftarget=1.8e9 --at tstep=3e-12
+	scripts/record.sh results/timestep-cal-6ps cal --corner tt --samples 0 --at ftarget=1.8e9
 
 # TESTS
 unit: cosim

@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - Trapezoidal integration lowers an LC frequency by (w h)^2/12, 2.4 MHz at 50 points a cycle.
      - Every absolute frequency is measured with a fixed 6 ps step (80 points a cycle at 2.08 GHz). ``kmod`` repeats 0 mV at the end.
-     - ``make timestep``: codes at tt with 3 ps moved every code by 0.61 MHz at most (results/timestep-codes). The cal run at 3 ps aborted before the search ended (results/timestep-cal) and is pending. ``kmod`` prints repeat_khz, which is 6 to 43 kHz, not the 5 kHz planned (pending).
+     - ``make timestep``: codes at tt with 3 ps moved every code by 0.61 MHz at most (results/timestep-codes, first landing's tank). cal at tt and 1.80 GHz with 3 ps, now that the deck merges breakpoints closer than 0.1 fs, ended on the same code as with 6 ps, 0.21 MHz apart (results/timestep-cal and results/timestep-cal-6ps, schematic of commit 01de458). ``kmod`` sweeps its levels in an order that keeps a linear or quadratic drift out of the gain, and prints repeat_khz and drift_khz_per_us.
    * - 9
      - medium
      - The CI estimate left out the planted-fault phase.
@@ -105,13 +105,13 @@ The landed schematic was simulated at the locked corners and at crossed points o
    * - 16
      - high
      - cal takes 30 CPU minutes a run and kmod 15, and extraction writes one line per drawn device, about 700 for the core.
-     - The accumulation capacitors and varactors keep 5 um fingers for their gate Q (doc/notes/wide-fingers.md). The macro's benches simulate the extracted core with parallel fingers folded into m by scripts/fold_parallel.py, which keeps every device and capacitance. Long benches set minutes.
-     - Extracted device count in doc/layout.md; CI wall time in the README.
+     - The tail, reference and enable switch are drawn as 8 and 10 um fingers. The accumulation capacitors and varactors keep 5 um fingers for their gate Q (doc/notes/wide-fingers.md), so the extracted core has 759 devices. The macro's benches simulate it with parallel fingers folded into m by scripts/fold_parallel.py (235 lines), which keeps every device and capacitance. Long benches set minutes.
+     - Extracted device count in doc/layout.md and in the output of ``make pex``; CI wall time in the README.
    * - 17
      - high
      - A re-trim on the extracted core would treat the tank wiring as fixed, while each bank unit adds about 2 fF on its switch node and Magic's wiring moves by -15% to +30% between its styles.
-     - Tank wiring reduced and re-trimmed on the extracted core in both its fixed part and its unit size.
-     - results/wiring-spread (range with the tank wiring scaled by 0.85 and 1.30).
+     - Tank wiring cut from 396 to 121 fF a side once the MIM overlap that Magic counts twice is taken out (doc/notes/tank-wiring.md, signoff/pending row mim_overlap_extraction). Re-trimmed on that netlist in both the fixed part (4.58 um fingers) and the unit (6.24 um).
+     - ``make wiring-spread`` (range with the tank wiring scaled by 0.85 and 1.30), recorded in results/wiring-spread.
    * - 18
      - medium
      - A layout fault aimed at codes voids its run, because codes reads inner nets of wl_vco.

@@ -44,6 +44,7 @@ The project needs the `signoff` command installed on this machine, which is its 
 | `make pex` | the extracted netlist of the drawn core (`signoff extract`), less the MIM overlap that Magic counts twice, with parallel fingers folded: build/extracted/wl_vco_folded.spice, which the macro's benches simulate |
 | `make crossed` | each block's shortest bench at the crossed points of supply, temperature and the kit's passives, recorded in results/crossed |
 | `make wiring-spread` | the range ends with the tank wiring scaled by 0.85 and 1.30, recorded in results/wiring-spread |
+| `make supply-pushing` | codes 0 and 31 at 1.62 and 1.98 V at each locked corner, recorded in results/supply-pushing |
 
 ## Layout of the repository
 

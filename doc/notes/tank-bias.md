@@ -12,8 +12,15 @@ The first tank took every bias from one resistor ladder on vdd: the accumulation
 
 - vcm, the common mode of vmodp and vmodn through 100 kohm a side, biases the tank side of both varactor pairs. It is the one level at the pins that follows neither vdd nor the corner, and nothing draws DC current from it.
 - The fixed capacitors' wells sit at vacc = vdd - 1.35 V. A five-transistor amplifier holds a resistor's top at vcm, so 25 uA flows in it, and a copy of that current flows through 1.5 times the resistance from vdd to vacc. The ratio of two resistors of one kind sets the 1.35 V at every corner. The remaining supply term is the output conductance of the sink at vacc, which sees only 0.27 V at 1.62 V: vdd - vacc moves by about 30 mV over 1.62 to 1.98 V.
-- voff (0.62 vdd) and von (3% of vdd) come from their own 230 uA divider with 1.8 pF on each tap, and bias no varactor. The off drivers are pfets with their well at voff, so they have no back bias and keep about 1 V of drive at 1.62 V.
-- Tail current 4 mA (160 fingers).
-- The fixed capacitors and the bank unit were trimmed again for the new corner spread, which is now set by temperature rather than supply.
+- voff and von come from their own divider (about 210 uA) with 1.8 pF on each tap, and bias no varactor. The off drivers are pfets with their well at voff, so they have no back bias.
+- Tail current 4.4 mA (44 fingers of 8 um).
+- The fixed capacitors and the bank unit were trimmed again for the new corner spread, which is now set by temperature rather than supply, and then on the extracted core.
 
-Runs: `signoff sim signoff/wrasse_lock.toml range` and `codestep` at the corners and crossed points, recorded under results/tank-bias/ and results/crossed/.
+Supply pushing on the range bench is now under 1 MHz at codes 0 and 31 at every locked corner (results/supply-pushing).
+
+## Failures on the way
+
+- The first off drivers, pfets of 4 um with their well at voff = 0.62 vdd, had only 1.0 V of drive at ss, 1.62 V, -40 C, where the pfet threshold is close to 1 V (a w = 8 um pfet passes 18 uA at 1.0 V and 91 uA at 1.13 V there). The bit-4 switch nodes charged in a ramp of 2.3 mV/ns, and code 0 read 5.2 MHz under its settled value 100 ns after the change from code 31 (codestep, ss_cold). voff went up and the off drivers widened to 64 um for bit 4, scaled by the bit.
+- With voff at 0.69 vdd and the tail at 4 mA, the codes bench gave 1.9914 V on the LSB switch at ff_hot. An on switch's nodes ripple about 0.1 V below von, and its gate rises 30 mV above vdd. von went from 3% to 6% of vdd, which gave 1.9347 V.
+- Raising the tail to 4.4 mA for swing at slow and hot (0.419 V at 4 mA on the extracted core) raises an off switch node's swing to about 0.64 V at ff_hot, so voff came down to 0.66 vdd (1.07 V of drive at ss, 1.62 V, -40 C). codestep at ss_cold then gives 0.77 MHz against the 1 MHz row, the thinnest margin of the bank levels.
+- The OTA's tail took its bias from a node called ibias inside wl_tank, which was not a port, so the loop floated and vacc sat 1.06 V below vdd at 1.62 V and 1.69 V at 1.98 V. wl_tank now has the port.
