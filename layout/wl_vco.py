@@ -636,7 +636,7 @@ def varactor_band(canvas, modulation_on_gate):
     canvas.via(MET1, MET3, VSS_X - 350, 74000, VSS_X + 350, 76000)
 
     # VCM
-    # The bias resistors' tops on one met2 line, and the resistor from vmod in the first dummy column's slot.
+    # The bias resistors' tops on one met2 line, and the 115 um resistor from vmod along the band's far edge.
     for heads in (fine_heads, mod_heads):
         canvas.via(MET1, MET2, heads[1][0] - 55, 50800, heads[1][2] + 55, 51200)
     line = canvas.box(MET2, VCM_X - 200, 50800, BAND_VCM_RES_X + 1000, 51200)

@@ -92,8 +92,8 @@ The vco bench on this extracted core, against the 0.4 V row:
 
 | Corner | Swing at code 31 | Swing at code 0 |
 |---|---|---|
-| tt | 0.553 V | 0.856 V |
-| ss_cold | 0.499 V | 0.824 V |
-| ff_hot | 0.592 V | 0.878 V |
+| tt | 0.574 V | 0.926 V |
+| ss_cold | 0.511 V | 0.890 V |
+| ff_hot | 0.616 V | 0.949 V |
 
-The tt figures come from `signoff sim signoff/wl_vco.toml vco --corner tt --samples 0`, and all three from the clean copy that `signoff run signoff/wl_vco.toml --only faults` simulates before it plants tail_gate_grounded. Under that fault the swing is 0.2 mV at every corner.
+These come from the clean copy that `signoff run signoff/wl_vco.toml --only faults` simulates at each corner before it plants tail_gate_grounded. Under that fault the swing is 0.2 mV at every corner.
