@@ -31,14 +31,14 @@ xrd3 vd2 vacc vss sky130_fd_pr__res_high_po w=0.35 l=17
 xcacc vacc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * BANK LEVELS
-* voff (0.69 vdd) holds off units' switch nodes, von (6% of vdd) on ones, from a
+* voff (0.66 vdd) holds off units' switch nodes, von (6% of vdd) on ones, from a
 * stiff divider with no varactor on it. A code change moves about 2 pC onto them.
 * The pfet threshold is near 1 V at ss and -40 C, so voff sits high enough to give
-* the off drivers 1.12 V of drive at 1.62 V, while an off switch node, which carries
-* 0.57 V of swing at code 0 and ff_hot, stays under 1.95 V from its gate. An on
+* the off drivers 1.07 V of drive at 1.62 V, while an off switch node, which carries
+* 0.64 V of swing at code 0 and ff_hot, stays under 1.95 V from its gate. An on
 * switch's nodes ripple by 0.1 V below von and its gate rises 30 mV above vdd at
 * ff_hot, so von keeps its gate-source voltage under 1.98 V.
-xrlv1 vdd voff vss sky130_fd_pr__res_high_po w=0.35 l=1.75   $ 2.4k, 220 uA in the divider
+xrlv1 vdd voff vss sky130_fd_pr__res_high_po w=0.35 l=2.15   $ 2.8k, 210 uA in the divider
 xrlv2 voff von vss sky130_fd_pr__res_high_po w=0.35 l=4.65   $ 5.1k
 xrlv3 von vss vss sky130_fd_pr__res_high_po w=5.73 l=7.25   $ 470 ohm
 xcoff voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -47,8 +47,8 @@ xcon von vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * FIXED CAPACITANCE
 * pfet accumulation capacitors move by under 1% over the corners, MIM moves by 15%.
 * Their C still moves by 6%/V with bias, so vacc must track vdd exactly.
-xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=4.55 l=0.5 nf=1 m=175 ad=1.32 as=1.32 pd=9.68 ps=9.68   $ 3.4 pF a side at 1.35 V, trimmed on the extracted core with its 280 fF a side of tank wiring
-xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=4.55 l=0.5 nf=1 m=175 ad=1.32 as=1.32 pd=9.68 ps=9.68
+xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=4.58 l=0.5 nf=1 m=175 ad=1.33 as=1.33 pd=9.74 ps=9.74   $ 3.4 pF a side at 1.35 V, trimmed on the extracted core with its 280 fF a side of tank wiring
+xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=4.58 l=0.5 nf=1 m=175 ad=1.33 as=1.33 pd=9.74 ps=9.74
 
 * MODULATION VARACTORS
 * Opposite orientation, so a differential vmod moves both halves the same way and a common-mode move cancels
@@ -147,8 +147,8 @@ xu4_15 tankp tankn g4 sb4 vss wl_bank_unit
 * BANK UNIT
 * differential 32 fF when on, the MIM in series through the switch
 .subckt wl_bank_unit tankp tankn g sb vss
-xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1   $ about 75 fF, trimmed on the extracted core, where each switch node carries 2 fF more
-xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=6.24 l=6.24   $ about 75 fF, trimmed on the extracted core, where each switch node carries 2 fF more
+xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=6.24 l=6.24
 xsw a g b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16   $ about 100 ohm on, Q of the unit near 25; its junctions set the off capacitance
 xra a sb vss sky130_fd_pr__res_high_po w=0.35 l=115   $ 100k, 62 legs in parallel still load the tank by under 2%
 xrb b sb vss sky130_fd_pr__res_high_po w=0.35 l=115

@@ -221,7 +221,7 @@ def res(canvas, x0, y0, l, w=350):
 
 # CORE
 CORE_TANK_X = 12000             # tankp and tankn leave the core this far either side of the pair's middle
-TAIL_FINGERS = 40
+TAIL_FINGERS = 44
 IBIAS_Y = 34000                 # offset of the ibias spine from the tank's axis, on the tankp side
 VDD_SPINE_Y = 35500             # offset of the vdd spines, one a side, clear of the accumulation capacitors
 
@@ -380,12 +380,12 @@ def core(layout):
 
 
 # BANK
-UNIT_PITCH = 8200
+UNIT_PITCH = 8410
 BITS = 5
 BANK_COLUMNS = 2 ** BITS + 1    # 31 units and a dummy at each end
 SWITCH_Y = -2500
 MIM_Y = 4500                    # capm of the tankp row starts here; the tankn row is its mirror image
-UNIT_MIM = 6100                 # trim of the bank unit
+UNIT_MIM = 6240                 # trim of the bank unit
 TAB = (UNIT_MIM + 200, UNIT_PITCH - 1340)    # met3 tab of a plate, kept 1.34 um from the next column's capm
 JOINT_W = 1500
 RISER = sum(TAB) // 2           # x of the a and b risers in a column
@@ -507,7 +507,7 @@ def bank(layout):
 FIXED_Y = 1000
 FIXED_ROWS = 5
 FIXED_FINGERS = 35
-FIXED_W, FIXED_L = 4550, 500   # trim of the accumulation capacitors
+FIXED_W, FIXED_L = 4580, 500   # trim of the accumulation capacitors
 FIXED_GAP = 160                # diffusion to gate bar; every finger runs into both bars, so no end cap needs clearing
 FIXED_STUB = 300
 RAIL_Y = FIXED_Y + FIXED_GAP + BAR + FIXED_W + FIXED_GAP + BAR // 2     # met5 rail of tankp, over the first shared bar
@@ -974,7 +974,7 @@ SLICE = 5500
 DRIVER_END = DRIVER_X + BITS * SLICE
 SB_LINE_Y = -7800
 DIVIDER_X = DRIVER_END + 3000
-LEVEL_DIVIDER = [(350, 1750), (350, 4650), (5730, 7250)]       # width and length of xrlv1, xrlv2, xrlv3
+LEVEL_DIVIDER = [(350, 2150), (350, 4650), (5730, 7250)]       # width and length of xrlv1, xrlv2, xrlv3
 VOFF_X = DIVIDER_X + 1750       # met4 of voff down to its capacitor
 VON_X = DIVIDER_X + 4750        # met4 of von from the drivers down to its capacitor
 LEVEL_VSS_X = DIVIDER_X + 14000
