@@ -39,7 +39,7 @@ Every figure below is from the schematic with estimated wire loads (no layout is
 | largest step between codes | at most 20 MHz | 14.95 MHz | 16.38 MHz | 13.18 MHz |
 | smallest fall between codes | above 0 | 8.64 MHz | 8.98 MHz | 7.58 MHz |
 | swing, lowest over the codes | at least 0.4 V peak | 0.497 V | 0.452 V | 0.528 V |
-| swing of the extracted wl_vco alone, lower of codes 31 and 0 (vco bench of `signoff/wl_vco.toml` on the redrawn core, clean copy of its fault run) | at least 0.4 V peak | 0.574 V | 0.511 V | 0.616 V |
+| swing of the extracted wl_vco alone, lower of codes 31 and 0 (vco bench of `signoff/wl_vco.toml` on the redrawn core, clean copy of its fault run) | at least 0.4 V peak | 0.619 V | 0.553 V | 0.667 V |
 | device voltage on the tank swing (project row) | at most 1.98 V | 1.777 V | 1.595 V | 1.972 V (fixed capacitor, code 0) |
 | modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | 4.57 / 5.53 / 6.60 MHz/V | 6.76 / 7.73 / 8.45 MHz/V (missed at 1.90 GHz) | 2.83 / 3.47 / 4.10 MHz/V (missed at 1.70 GHz) |
 | modulation nonlinearity | at most 5% | 1.67 / 1.83 / 1.16% | 0.51 / 0.46 / 0.37% | 1.98 / 2.00 / 1.98% |

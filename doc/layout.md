@@ -17,11 +17,11 @@ The tank is drawn about a horizontal axis and turned by 90 degrees in wl_vco, so
 
 | Cell | Size | Contents |
 |---|---|---|
-| wl_vco | 269 x 447 um (120,117 um^2) | wl_core, wl_tank turned by 90 degrees, the substrate link, the ibias riser and the vdd spines |
-| wl_core | 75.1 x 23.1 um | tail and reference, enable switch, cross-coupled pair, bias filter, and the starts of the ibias and vdd spines |
-| wl_tank | 421 x 268 um | two wl_fixed_half, the varactor band, wl_bank, drivers, bank levels, wl_acc_bias |
-| wl_bank | 276 x 268 um | 31 bank units and two dummy units |
-| wl_fixed_half | 30.9 x 26.6 um | one side's accumulation capacitors, placed twice, the second mirrored |
+| wl_vco | 269 x 454 um (122,106 um^2) | wl_core, wl_tank turned by 90 degrees, the substrate link, the ibias riser and the vdd spines |
+| wl_core | 76.7 x 23.1 um | tail and reference, enable switch, cross-coupled pair, bias filter, and the starts of the ibias and vdd spines |
+| wl_tank | 428 x 269 um | two wl_fixed_half, the varactor band, wl_bank, drivers, bank levels, wl_acc_bias |
+| wl_bank | 283 x 269 um | 31 bank units and two dummy units |
+| wl_fixed_half | 30.9 x 26.7 um | one side's accumulation capacitors, placed twice, the second mirrored |
 | wl_acc_bias | 68.3 x 113 um | the vacc loop, rdrop and rx, xacomp, xcacc and xccm |
 
 ## Tank nodes
@@ -34,12 +34,12 @@ The ibias spine (34 um from the axis) and the two vdd spines (35.5 um) run on me
 
 | Device | Drawn as |
 |---|---|
-| tail and reference | one row of 8 um fingers at 0.5 um, 20 tail fingers and the reference in the left island, 20 tail fingers in the right one |
+| tail and reference | one row of 8 um fingers at 0.5 um, 22 tail fingers and the reference in the left island, 22 tail fingers in the right one |
 | cross-coupled pair | 20 fingers of 4 um in pairs that share a drain, in the order ABBAABBAAB, with a dummy finger at each end tied to tail |
 | enable switch | 6 fingers of 10 um |
-| accumulation capacitors | fingers of 4.55 um, gates contacted at both ends with the bars 160 nm from the diffusion, each source and drain contacted by one 300 nm stub at the middle of the finger |
+| accumulation capacitors | fingers of 4.58 um, gates contacted at both ends with the bars 160 nm from the diffusion, each source and drain contacted by one 300 nm stub at the middle of the finger |
 | varactors | fingers of 5 um (4.5 um for the modulation pair), gates contacted at both ends, sources and drains along their full width |
-| bank unit | two MIMs of 6.1 um, the switch as 2 fingers of 5 um, two straight res_high_po of 115 um |
+| bank unit | two MIMs of 6.24 um at a pitch of 8.41 um, the switch as 2 fingers of 5 um, two straight res_high_po of 115 um |
 | dummy bank unit | both MIMs with both plates on vss, the top plate only along the outer edge, at each end of the array |
 | off drivers xds*p | 8, 4, 2 and 1 fingers of 8 um for bits 4 to 1 and one of 4 um for bit 0, in one well on voff, apart from the drivers' vdd well |
 | xadn and xasink | 4 fingers of 20 um at 4 um each, interleaved in one island on shared sources |
@@ -55,6 +55,8 @@ The bits are placed symmetrically about the middle column, the LSB at the middle
 | UNIT_MIM | side of the bank units' MIMs (xcp, xcn) |
 | LEVEL_DIVIDER | width and length of xrlv1, xrlv2 and xrlv3 |
 | OFF_DRIVERS | finger width and count of xds4p to xds0p |
+| TAIL_FINGERS | fingers of the tail (xmtail's m), split evenly about the reference |
+| UNIT_PITCH | pitch of the bank's columns, which must leave 1.34 um from a unit's tab to the next capm |
 
 The DRC and LVS failures met while drawing are kept in doc/notes/drawn-core-checks.md.
 
@@ -71,29 +73,29 @@ Two planted faults in signoff/wl_vco.toml show that the checks see a broken draw
 
 ## Extracted core
 
-The extracted wl_vco has 755 devices: 440 pfet_01v8 (350 of them in the accumulation capacitors), 159 nfet_01v8, 79 cap_mim_m3_1 and 77 res_high_po. `python3 scripts/wiring.py NETLIST tankp tankn` lists the wiring capacitance of the tank nodes by the net at the other end. Before and after the tank was redrawn (the first drawing brought up to the schematics of that time, with units of 6.03 um and fingers of 4.98 um, then this one):
+The extracted wl_vco has 759 devices: 440 pfet_01v8 (350 of them in the accumulation capacitors), 163 nfet_01v8, 79 cap_mim_m3_1 and 77 res_high_po. `python3 scripts/wiring.py NETLIST tankp tankn` lists the wiring capacitance of the tank nodes by the net at the other end. Before and after the tank was redrawn (the first drawing brought up to the schematics of that time, with units of 6.03 um and fingers of 4.98 um, then this one):
 
 | Wiring from tankp to | Before | After |
 |---|---|---|
-| bank units' switch nodes (31) | 131.7 fF | 113.4 fF |
-| vacc | 136.2 fF | 57.1 fF |
+| bank units' switch nodes (31) | 131.7 fF | 118.2 fF |
+| vacc | 136.2 fF | 57.2 fF |
 | finegp | 42.3 fF | 42.5 fF |
-| vss | 35.5 fF | 28.1 fF |
+| vss | 35.5 fF | 28.6 fF |
 | modgp | 20.1 fF | 19.9 fF |
 | tail | 10.0 fF | 10.0 fF |
 | ibias and vdd | 9.1 fF | 0.3 fF |
 | tankn | 4.0 fF | 3.7 fF |
 | vcm and other nets | 6.7 fF | 1.9 fF |
-| total | 395.6 fF | 276.8 fF |
+| total | 395.6 fF | 282.3 fF |
 
-tankn carries 396.1 fF before and 278.9 fF after, in the same parts except that it sees the bank's gate buses (2.3 fF) where tankp sees vss. Of the total after, 164.6 fF a side is Magic's count of each MIM's top plate over its own bottom plate (3.34 fF a unit, 41.5 and 19.5 fF on the coupling capacitors), which the device model already holds (162.3 fF before, with the smaller units). The rest, 112 fF a side, is wiring, down from 233 fF.
+tankn carries 396.1 fF before and 284.4 fF after, in the same parts except that it sees the bank's gate buses (2.4 fF) where tankp sees vss. Of the total after, 169.2 fF a side is Magic's count of each MIM's top plate over its own bottom plate (3.49 fF a unit, 41.5 and 19.5 fF on the coupling capacitors), which the device model already holds (162.3 fF before, with the smaller units). The rest, 113 fF a side, is wiring, down from 233 fF.
 
 The vco bench on this extracted core, against the 0.4 V row:
 
 | Corner | Swing at code 31 | Swing at code 0 |
 |---|---|---|
-| tt | 0.574 V | 0.926 V |
-| ss_cold | 0.511 V | 0.890 V |
-| ff_hot | 0.616 V | 0.949 V |
+| tt | 0.619 V | 1.011 V |
+| ss_cold | 0.553 V | 0.973 V |
+| ff_hot | 0.667 V | 1.036 V |
 
 These come from the clean copy that `signoff run signoff/wl_vco.toml --only faults` simulates at each corner before it plants tail_gate_grounded. Under that fault the swing is 0.2 mV at every corner.

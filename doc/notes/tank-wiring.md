@@ -24,4 +24,4 @@ A met5 line over a plate of its own net is not free in this extraction either. I
 - The varactors, their coupling capacitors and bias resistors moved into a band between the fixed capacitors and the bank, so the tank runs from the core through the fixed capacitors and coupling capacitors into the bank without the 115 um link past the drivers and the bias, which cost 12.6 fF a side.
 - The rail between those blocks is 1.6 um met5, and the ibias and vdd spines run 34 and 35.5 um from the axis, outside the fixed capacitors and beyond the 8 um fringe halo of the rail.
 
-The tank nodes now carry about 277 fF each, of which 165 fF is the MIM overlap above (with the bank units at 6.1 um) and about 112 fF is wiring (doc/layout.md).
+The tank nodes now carry about 283 fF each, of which 169 fF is the MIM overlap above (with the bank units at 6.24 um) and about 113 fF is wiring (doc/layout.md).
