@@ -26,6 +26,9 @@ def figures_of(folder, bench):
         if not match or match[1] != bench:
             continue
         values = {}
+        if not re.match(r"\w+=", match[3]):
+            found[match[2]] = {"failed": match[3]}  # a run that printed no figures, recorded as a failure
+            continue
         for pair in match[3].split(", "):
             name, _, value = pair.partition("=")
             try:
@@ -38,11 +41,14 @@ def figures_of(folder, bench):
     return found
 
 
-def table(folder):
-    corners, columns, rows = [], [], {}
-    for bench, names in FIGURES.items():
+def table(folder, benches=tuple(FIGURES)):
+    corners, columns, rows, failed = [], [], {}, {}
+    for bench in benches:
+        names = FIGURES[bench]
         found = figures_of(folder / bench, bench)
         for corner, values in found.items():
+            if "failed" in values:
+                failed.setdefault(corner, {})[bench] = "run failed"
             if corner not in corners:
                 corners.append(corner)
             for name in names:
@@ -50,15 +56,16 @@ def table(folder):
         columns += [f"{bench}.{name}" for name in names]
     lines = ["| Corner | " + " | ".join(columns) + " |", "|---" * (len(columns) + 1) + "|"]
     for corner in corners:
-        cells = ["" if rows[corner].get(column) is None else f"{rows[corner][column]:.5g}" for column in columns]
+        cells = [failed.get(corner, {}).get(column.split(".")[0], "") if rows[corner].get(column) is None
+                 else f"{rows[corner][column]:.5g}" for column in columns]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: crossed_table.py RESULTS_FOLDER")
+    if len(sys.argv) < 2 or any(bench not in FIGURES for bench in sys.argv[2:]):
+        sys.exit(f"usage: crossed_table.py RESULTS_FOLDER [{' '.join(FIGURES)}]")
     try:
-        sys.stdout.write(table(Path(sys.argv[1])))
+        sys.stdout.write(table(Path(sys.argv[1]), sys.argv[2:] or tuple(FIGURES)))
     except (OSError, ValueError) as error:
         sys.exit(f"crossed_table: {error}")

@@ -48,3 +48,10 @@ def test_bench_that_printed_nothing_fails(tmp_path):
     write(tmp_path, LINES | {"range": "ngspice error\n"})
     with pytest.raises(ValueError):
         ct.table(tmp_path)
+
+
+def test_a_failed_run_is_shown_as_failed(tmp_path):
+    write(tmp_path, LINES | {"codestep": "codestep ss_hot_lv: ngspice had not finished after 30 minutes\n"
+                                         "codestep ff_hot_lv: settle_mhz=1.3\n"})
+    rows = [line for line in ct.table(tmp_path).splitlines() if line.startswith("| ss_hot_lv")]
+    assert rows[0].endswith("| run failed |")

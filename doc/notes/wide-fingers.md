@@ -20,3 +20,5 @@ The accumulation capacitors hold about 84% of the tank's capacitance at code 0, 
 We therefore widen only the devices that carry DC: the tail and its reference (35 fingers and one of 8 um, down from 140 and 4 of 2 um) and the enable switch (6 fingers of 10 um, down from 12 of 5 um). The accumulation capacitors, both varactor pairs and the cross-coupled pair keep their fingers, and every capacitor finger on the tank is contacted at both ends. The pair's own gate capacitance is about 1% of the tank's, so its fingers are contacted at one end. The startup bench at tt gives the same carrier and swing as before the change (1.9554 and 1.6152 GHz, 0.4996 V, against 1.9550, 1.6149 GHz and 0.4993 V).
 
 The extracted core then has 706 devices, 350 of them in the accumulation capacitors. Fewer lines there need another structure for the fixed capacitance, which is a change to the tank's design rather than to its layout.
+
+Not simulated either: in accumulation the electrons under each gate come from the n-well, not from the p+ source and drain, so they reach the fingers laterally from the well taps at the edges of each block. That well resistance sits in series with most of the tank's capacitance, and neither the C-only extraction nor the kit's model carries it. The Q it costs has not been estimated yet.
