@@ -17,7 +17,7 @@ STEP = 6e-12  # s, tran tmax, over 80 points a carrier cycle
 HYSTERESIS = 0.05  # V, differential, on the tank
 RUNNING = 30e-9  # s, the tank runs from here
 TRIAL_STOP = 45e-9
-SWEEP_START = 150e-9  # s, the varactor bias nodes (20k) have settled after start-up from here
+SWEEP_START = 450e-9  # s, vcm and the varactors it biases settle with about 280 ns after start-up
 TRIAL_CYCLES = 20
 # The sweep visits -35, 70, 0, -70 and 35 mV, so that level and time are
 # uncorrelated and a drift that is linear or quadratic in time leaves the
