@@ -59,7 +59,7 @@ The drawn core is 269 by 454 um (122,106 um^2, `signoff run signoff/wl_vco.toml`
 
 Every capacitor on the tank is now biased from a level that does not follow vdd (doc/notes/tank-bias.md). Code 0 at ss and -40 C moves by 0.8 MHz between 1.62 V (codes in CI, 1.9455 GHz) and 1.98 V (results/crossed, 1.9463 GHz), and code 31 at ff and 85 C by 0.6 MHz between 1.98 V (1.6523 GHz) and 1.62 V (1.6529 GHz), against the 4 MHz the plan allows. `make supply-pushing` records the same at all three locked corners but was not run for this landing. The range is now set by temperature: code 0 is lowest at ss and -40 C, code 31 highest at ff and 85 C. Each block's shortest bench was run once at the crossed points ss at -40 C and 1.98 V, ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C and 1.62 V, and with the kit's passives against the transistors (ss with res and cap low, ff with res and cap high, at both temperatures) by `make crossed`, recorded in results/crossed with their table in results/crossed/figures.md. Every range row held at every crossed point that was run (code 0 lowest at 1.9463 GHz at ss, -40 C, 1.98 V; code 31 highest at 1.6529 GHz at ff, 85 C, 1.62 V; swing lowest at 0.479 V at ss, 85 C, 1.62 V), the divide ratio stayed within 3.9994 to 4.0001 and the reset hold kept 5.0 to 8.3 ns of margin. codestep was not run at the crossed points, and reenable only at two of them (results/crossed/README.md).
 
-`make wiring-spread`, which runs the range ends with the tank wiring scaled by 0.85 and 1.30 (the spread between Magic's low and high styles, which CI does not see), was not run for this landing, so that spread is not shown yet (signoff/pending, row wiring_spread). At 121 fF a side, 30% more tank wiring lowers code 0 by about 8 MHz, more than the 5.5 MHz margin of range_top at ss_cold.
+`make wiring-spread`, which runs the range ends with the tank wiring scaled by 0.85 and 1.30 (the spread between Magic's low and high styles, which CI does not see), was started at the lowest priority beside the CI run, and its runs at 0.85 timed out after 30 minutes (results/wiring-spread, kept as failed runs); the run at 1.30 was stopped. The spread is therefore not shown yet (signoff/pending, row wiring_spread). At 121 fF a side, 30% more tank wiring lowers code 0 by about 8 MHz, more than the 5.5 MHz margin of range_top at ss_cold.
 
 The halved time step was run on the schematic core of commit 01de458, before the core was drawn (results/timestep-cal and results/timestep-cal-6ps): with 3 ps the search at tt and 1.80 GHz ended on code 12 at 1.7976 GHz, and with 6 ps on code 12 at 1.7974 GHz, a move of 0.21 MHz. The codes run with the halved step (results/timestep-codes, at most 0.61 MHz on any code) is from the first landing's tank and was not repeated. The cal deck merges breakpoints closer than 0.1 fs, which is what stopped the 3 ps run at 2.025 us before (doc/notes/timestep-cal-abort.md).
 
