@@ -46,8 +46,8 @@ The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from it
 | swing of wl_vco alone with Magic's own extraction (wl_vco configuration) | at least 0.4 V peak | extracted core | 0.608 V | 0.541 V | 0.657 V |
 | device voltage on the tank swing (project row) | at most 1.98 V | extracted core | 1.831 V | 1.787 V | 1.913 V (LSB switch, code 1) |
 | carrier 100 ns after every bank bit changes, against 370 ns after (project row code_settle) | at most 1 MHz | extracted core | not read before this landing | 0.77 MHz (`signoff sim`, same design) | not read before this landing |
-| modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | extracted core | 4.15 / 4.95 / 5.86 MHz/V | not read before this landing | not read before this landing |
-| modulation nonlinearity, drift taken out | at most 5% | extracted core | 3.99 / 4.65 / 1.77% | not read before this landing | not read before this landing |
+| modulation gain at 1.70 / 1.80 / 1.90 GHz, sweep from 150 ns | 3 to 8 MHz/V | extracted core | 4.15 / 4.95 / 5.86 MHz/V | 6.06 / 6.71 / 7.32 MHz/V | 2.67 / 3.03 / 3.69 MHz/V (missed at 1.70 GHz) |
+| modulation nonlinearity, drift taken out, sweep from 150 ns | at most 5% | extracted core | 3.99 / 4.65 / 1.77% | 1.88 / 1.93 / 1.55% | 5.81 / 4.57 / 2.98% (missed at 1.70 GHz) |
 | divide ratio, code 31 and code 0 (worse one) | 3.96 to 4.04 | extracted core | 3.99997 | 4.00025 | 4.00008 |
 | divide ratio, 20 mismatch samples at 1.62 V, -40 and 85 C | 3.96 to 4.04 | extracted core, schematic mismatch of the rest | | 3.9999 to 4.0003 over the first 15 runs at -40 C; the rest not read before this landing | |
 | logic held until the tank has 90% of its swing, first and second enable (project rows) | margin at least 0 ns | extracted core | 6.8 ns | 8.4 ns | 5.9 ns |
@@ -63,7 +63,7 @@ Every capacitor on the tank is now biased from a level that does not follow vdd 
 
 The halved time step was run on the schematic core of commit 01de458, before the core was drawn (results/timestep-cal and results/timestep-cal-6ps): with 3 ps the search at tt and 1.80 GHz ended on code 12 at 1.7976 GHz, and with 6 ps on code 12 at 1.7974 GHz, a move of 0.21 MHz. The codes run with the halved step (results/timestep-codes, at most 0.61 MHz on any code) is from the first landing's tank and was not repeated. The cal deck merges breakpoints closer than 0.1 fs, which is what stopped the 3 ps run at 2.025 us before (doc/notes/timestep-cal-abort.md).
 
-The modulation gain misses its window, and stands in `signoff/pending` with its three recorded attempts, together with the parts not built yet (the model, the logic bench and flow, two planted faults and the datasheet) and the project's own open finds. The kmod figures at tt above come from the CI run of commit 6bc75bf, whose sweep started 150 ns after en while the varactors' bias vcm was still settling (about 280 ns), so repeat_khz was -285 to -464 kHz and the nonlinearity 4.65% at 1.80 GHz; the sweep now starts at 450 ns, which that run did not test (signoff/pending, row vcm_settling). `.ci/run` in a clean clone of commit 6bc75bf with an empty HOME had passed its tests and signed off the drawn core (SIGNOFF PASS for signoff/wl_vco.toml after about 13 minutes) and was 77 minutes into the macro's run when this was written, with cal, codes, the kmod runs at tt and the first startup runs done: it is over the 60 minutes that the plan allows, set by the five calibration runs (about 48 CPU minutes each on the extracted core) and the nine modulation runs. Figures marked 'not read' were still running then.
+The modulation gain misses its window, and stands in `signoff/pending` with its three recorded attempts, together with the parts not built yet (the model, the logic bench and flow, two planted faults and the datasheet) and the project's own open finds. The kmod figures at tt above come from the CI run of commit 6bc75bf, whose sweep started 150 ns after en while the varactors' bias vcm was still settling (about 280 ns), so repeat_khz was -177 to -464 kHz and the nonlinearity missed its 5% at ff_hot and 1.70 GHz (5.81%), a row met before; the sweep now starts at 450 ns, where about a third of that drift is left, which that run did not test (signoff/pending, row vcm_settling). `.ci/run` in a clean clone of commit 6bc75bf with an empty HOME had passed its tests and signed off the drawn core (SIGNOFF PASS for signoff/wl_vco.toml after about 13 minutes) and was 77 minutes into the macro's run when this was written, with cal, codes, the kmod runs at tt and the first startup runs done: it is over the 60 minutes that the plan allows, set by the five calibration runs (about 48 CPU minutes each on the extracted core) and the nine modulation runs. Figures marked 'not read' were still running then.
 
 ## Using it
 
