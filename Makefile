@@ -75,9 +75,15 @@ timestep: cosim
 unit: cosim
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first fails, and either failing fails make.
+# Both configurations run at once, since the drawn core's checks are mostly
+# single-threaded while the macro's benches fill the cores; the core's report is
+# printed when both have ended, and either failing fails make.
 test: unit pex
-	status=0; signoff run $(VCO_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	status=0; \
+	signoff run $(VCO_CONFIG) > build/wl_vco.signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$core || status=1; \
+	cat build/wl_vco.signoff.log; exit $$status
 
 # DRAWN CORE
 # layout writes build/gds/wl_vco.gds and renders doc/wl_vco.png

@@ -17,7 +17,7 @@ STEP = 6e-12  # s, tran tmax, over 80 points a carrier cycle
 HYSTERESIS = 0.05  # V, differential, on the tank
 RUNNING = 30e-9  # s, the tank runs from here
 TRIAL_STOP = 45e-9
-SWEEP_START = 450e-9  # s, vcm and the varactors it biases settle with about 280 ns after start-up
+SWEEP_START = 200e-9  # s, after start-up; the varactors' bias x is held by the vacc loop, and vcm settles in 40 ns
 TRIAL_CYCLES = 20
 # The sweep visits -35, 70, 0, -70 and 35 mV, so that level and time are
 # uncorrelated and a drift that is linear or quadratic in time leaves the

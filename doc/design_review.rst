@@ -90,12 +90,12 @@ The landed schematic was simulated at the locked corners and at crossed points o
    * - 13
      - high
      - Code 31 until 80 ns, then code 0. At ss_cold the pfet passing vmid to the bit-4 switch nodes had its body at vdd and stayed off, so code 0 read 11 MHz under the same code biased from the operating point. At tt and ff_hot vmid sagged when 16 units turned off, and the carrier climbed for 600 ns.
-     - voff and von come from their own 220 uA divider with 1.8 pF on each tap and bias no varactor. The off drivers are pfets with their well at voff, sized for the pfet threshold of about 1 V at ss and -40 C, and voff sits at 0.72 vdd to give them drive (doc/notes/tank-bias.md).
+     - voff and von come from their own 220 uA divider with 1.8 pF on each tap and bias no varactor. The off drivers are low-threshold pfets with their well at voff, because the standard pfet's threshold of about 1 V at ss and -40 C is close to the 1.07 V of drive that voff (0.66 vdd) leaves them (doc/notes/tank-bias.md, doc/notes/off-driver-threshold.md).
      - ``codestep`` (31 to 0 at 80 ns, 0 to 31 at 480 ns), project row code_settle: at most 1 MHz between 100 ns and 370 ns after each change, at every corner.
    * - 14
      - high
      - Every capacitor on the tank was biased from vdd. At ff, 85 C, 1.62 V code 31 gave 1.672 GHz, and at ss, -40 C, 1.98 V code 0 gave 1.9225 GHz.
-     - The varactors' tank sides sit at vcm, the common mode of vmodp and vmodn. The fixed capacitors' wells sit at vdd - 1.35 V, set by a loop that holds a resistor at vcm and copies its current into 1.5 times the resistance from vdd. Bank trimmed again for the new corner spread.
+     - The varactors' tank sides sit at vcm, the common mode of vmodp and vmodn, copied onto a low-impedance node by the bias loop (doc/notes/vcm-drift.md). The fixed capacitors' wells sit at vdd - 1.35 V, set by a loop that holds a resistor at vcm and copies its current into 1.5 times the resistance from vdd. Bank trimmed again for the new corner spread.
      - ``range`` (codes 0 and 31 held) with project rows range_top_hv (ss_cold at 1.98 V) and range_bottom_lv (ff_hot at 1.62 V); supply pushing recorded in results/supply-pushing; crossed points in results/crossed.
    * - 15
      - high

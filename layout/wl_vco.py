@@ -27,6 +27,7 @@ CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
+LVTN = (125, 44)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
 # RULES
@@ -507,7 +508,7 @@ def bank(layout):
 FIXED_Y = 1000
 FIXED_ROWS = 5
 FIXED_FINGERS = 35
-FIXED_W, FIXED_L = 4580, 500   # trim of the accumulation capacitors
+FIXED_W, FIXED_L = 4555, 500   # trim of the accumulation capacitors, centred on the tank wiring's spread
 FIXED_GAP = 160                # diffusion to gate bar; every finger runs into both bars, so no end cap needs clearing
 FIXED_STUB = 300
 RAIL_Y = FIXED_Y + FIXED_GAP + BAR + FIXED_W + FIXED_GAP + BAR // 2     # met5 rail of tankp, over the first shared bar
@@ -586,7 +587,8 @@ def varactor_band(canvas, modulation_on_gate):
 
     The coupling capacitors sit on the tank rail; the varactors, their bias resistors, the vmod decoupling
     capacitor and the vcm resistor lie outward of them. On the tankp side the modulation varactor's gate faces the
-    tank, on the tankn side its well does. Returns the met3 of the modulation pin and the met2 of the vcm line.
+    tank, on the tankn side its well does. Returns the met3 of the modulation pin and the met2 of the bias line,
+    which carries x, the loop's copy of vcm.
     """
 
     # COUPLING CAPACITORS ON THE RAIL
@@ -635,8 +637,10 @@ def varactor_band(canvas, modulation_on_gate):
     canvas.box(MET3, VSS_X - 350, 74000, 2000, 76000)
     canvas.via(MET1, MET3, VSS_X - 350, 74000, VSS_X + 350, 76000)
 
-    # VCM
-    # The bias resistors' tops on one met2 line, and the 115 um resistor from vmod along the band's far edge.
+    # BIAS LINE AND VCM
+    # The bias resistors' tops on one met2 line (x), and the 115 um resistor from vmod along the band's far edge,
+    # whose vcm end runs on met2 from the axis, where it meets the other side's, up to the vcm line along the bank,
+    # which passes under the bias line. No met3 fits between the band's and the bank's capacitors.
     for heads in (fine_heads, mod_heads):
         canvas.via(MET1, MET2, heads[1][0] - 55, 50800, heads[1][2] + 55, 51200)
     line = canvas.box(MET2, VCM_X - 200, 50800, BAND_VCM_RES_X + 1000, 51200)
@@ -645,7 +649,7 @@ def varactor_band(canvas, modulation_on_gate):
     x = BAND_VCM_RES_X + 800
     canvas.via(MET1, MET2, heads[0][0] - 55, heads[0][1], heads[0][2] + 55, heads[0][1] + 500)
     canvas.box(MET2, heads[0][0] - 55, heads[0][1], x + 200, heads[0][1] + 500)
-    canvas.box(MET2, x - 200, heads[0][1], x + 200, 51200)
+    canvas.box(MET2, x - 200, -200, x + 200, VCM_LINE_Y + 200)
     y = heads[1][3] - 500
     canvas.via(MET1, MET4, heads[1][0] - 200, y - 500, heads[1][2] + 200, y)
     canvas.box(MET4, 36000, y - 500, heads[1][2] + 200, y)
@@ -661,6 +665,7 @@ BAND_FINE_RES_X = 21200
 BAND_MOD_RES_X = 35300
 BAND_VCM_RES_X = 40500
 VCM_RES_L = 115000
+VCM_LINE_Y = 50000              # vcm along the bank, under the bias line at 51 um
 VCM_X = -3000                   # met3 lines in the channel between the fixed capacitors and the band
 VFINE_X = -2000
 VSS_X = -650
@@ -669,7 +674,8 @@ VSS_X = -650
 # BANK DRIVERS
 VOFF_Y = -21000                 # top of the off drivers, which sit in a well of their own on voff
 VOFF_TAP = -30410
-OFF_DRIVERS = {4: (8000, 8), 3: (8000, 4), 2: (8000, 2), 1: (8000, 1), 0: (4000, 1)}   # xds*p: finger width, fingers
+OFF_DRIVERS = {4: (8000, 7), 3: (8000, 4), 2: (8000, 2), 1: (8000, 1), 0: (4000, 1)}   # xds*p: finger width, fingers
+OFF_L = 350                     # the low-threshold pfet's shortest gate
 
 
 def driver_slice(canvas, x, bit):
@@ -708,9 +714,10 @@ def driver_slice(canvas, x, bit):
     canvas.via(MET1, MET3, gate[1] - 250, bus - 250, gate[1] + 250, bus + 250)
 
     # OFF DRIVER
-    # Its first drain column lines up with the on driver's drain, so that sb rises on one met2 line.
+    # A low-threshold pfet under the band of lvtn that drivers() draws over all five. Its first drain column lines
+    # up with the on driver's drain, so that sb rises on one met2 line.
     width, fingers = OFF_DRIVERS[bit]
-    off, _, off_bars = mos(canvas, level_x - 440, VOFF_Y - width, "p", width, 150, "t" * fingers)
+    off, _, off_bars = mos(canvas, level_x - OFF_L - 290, VOFF_Y - width, "p", width, OFF_L, "t" * fingers)
     middle = VOFF_Y - width // 2
     drains = off[1::2]
     for column in drains:
@@ -749,6 +756,11 @@ def drivers(canvas):
         bit = BITS - 1 - slot
         line = driver_slice(canvas, DRIVER_X + slot * SLICE, bit)
         pins[f"b{bit}"] = (MET4, (line[0] + line[2]) // 2, -15515)
+
+    # LOW THRESHOLD
+    # one lvtn band over the five off drivers, 180 nm beyond their gates, since two of them lie 730 nm apart
+    left = DRIVER_X + 3000 - OFF_L - 290
+    canvas.box(LVTN, left - 180, VOFF_Y - max(w for w, _ in OFF_DRIVERS.values()) - 180, DRIVER_END, VOFF_Y + 180)
 
     # RAILS OF THE DRIVERS
     canvas.box(NWELL, DRIVER_X - 1000, -19180, DRIVER_END, -15850)
@@ -814,7 +826,7 @@ def acc_bias(layout):
     """The loop that holds vacc a set drop below vdd, with its capacitors and the vcm capacitor.
 
     Drawn with its origin at (ACC_X, ACC_Y) of wl_tank; the ibias and vdd spines and vcm arrive at its left edge,
-    and vacc leaves downward to the tank's axis."""
+    x leaves there for the varactors' bias line, and vacc leaves downward to the tank's axis."""
     cell = layout.create_cell("wl_acc_bias")
     canvas = Canvas(layout, cell)
     pins = {}
@@ -900,9 +912,13 @@ def acc_bias(layout):
     canvas.via(MET1, MET2, rx1[0][0], x_y - 200, rx1[0][2], x_y + 200)
     canvas.via(MET2, MET3, 10800, x_y - 200, 11200, x_y + 200)
     _, first, last, y = pair_bars[0]
-    canvas.box(MET3, 10800, y - 200, 11200, x_y + 200)
+    canvas.box(MET3, 10800, y - 200, 11200, ACC_BIAS_Y + 200)
     canvas.via(MET1, MET3, 10750, y - 200, 11250, y + 200)
     canvas.box(MET1, first, y - 130, 11250, y + 130)
+    # and out at the left edge on met2 to the varactors' bias line
+    canvas.via(MET2, MET3, 10800, ACC_BIAS_Y - 200, 11200, ACC_BIAS_Y + 200)
+    canvas.box(MET2, -1500, ACC_BIAS_Y - 200, 11200, ACC_BIAS_Y + 200)
+    pins["x"] = (MET2, -1000, ACC_BIAS_Y)
 
     # vacc: drains of xasink, bottom of rd3, top plate of xcacc, and down to the axis
     vacc_x = sink[3::4][-1]
@@ -985,7 +1001,8 @@ ACC_RES_L = 17000
 ACC_RES_X = [35000, 37500, 40000, 42500, 45000]                 # rd1, rd2, rd3, rx1, rx2
 ACC_CAP_Y = 50000
 ACC_VCM_Y = 47000
-ACC_VCM_LEFT_Y = 41000          # the band's vcm line at y 51 um of wl_tank
+ACC_BIAS_Y = 41000              # x, on the bands' bias line at y 51 um of wl_tank
+ACC_VCM_LEFT_Y = VCM_LINE_Y - ACC_Y
 
 
 def tank(layout):
@@ -1046,8 +1063,10 @@ def tank(layout):
     cell.insert(db.CellInstArray(bias_cell.cell_index(), db.Trans(ACC_X, ACC_Y)))
     pins["ibias"] = (MET4, ACC_X + bias_pins["ibias"][1], ACC_Y + bias_pins["ibias"][2])
 
-    # vcm along the bank to the bias, on the tankp side
-    canvas.box(MET2, line[2] - 500, line[1], ACC_X + bias_pins["vcm"][1], line[3])
+    # the bias line (x) and vcm along the bank to the bias, on the tankp side
+    canvas.box(MET2, line[2] - 500, line[1], ACC_X + bias_pins["x"][1], line[3])
+    x = BAND_VCM_RES_X + 800
+    canvas.box(MET2, x - 200, VCM_LINE_Y - 200, ACC_X + bias_pins["vcm"][1], VCM_LINE_Y + 200)
 
     # vacc from the bias along the axis to the fixed capacitors' well ties
     canvas.box(MET1, fixed_x + tie[0], -FIXED_Y - tie[3], fixed_x + tie[2], FIXED_Y + tie[3])

@@ -28,7 +28,7 @@ The tank is drawn about a horizontal axis and turned by 90 degrees in wl_vco, so
 
 The core's tankp and tankn leave the pair on met3, 12 um either side of its middle, and land on the first gate strip of the fixed capacitors. From there a 1.6 um met5 rail runs to the fine coupling capacitor, a met4 joint joins it to the modulation coupling capacitor, and met5 runs again over the first dummy to the bank's first unit. Along the bank, each unit's top plate joins the next with a 1.5 um met4 joint on its inner edge. Each unit's met3 tab covers only the via from its riser, so the joints pass over no switch node but the riser itself. Why the tank is drawn this way is in doc/notes/tank-wiring.md.
 
-The ibias spine (34 um from the axis) and the two vdd spines (35.5 um) run on met4 outside the fixed capacitors and beyond the 8 um fringe halo of the rail. vcm crosses the axis on met3 in the channel between the fixed capacitors and the band, next to vfine, and reaches the bias on a met2 line along the bank.
+The ibias spine (34 um from the axis) and the two vdd spines (35.5 um) run on met4 outside the fixed capacitors and beyond the 8 um fringe halo of the rail. The varactors' bias line (x, the bias loop's copy of vcm) crosses the axis on met3 in the channel between the fixed capacitors and the band, next to vfine, and reaches the bias on a met2 line along the bank at 51 um from the axis. vcm, from the two 100 kohm resistors at the band's far edge, joins across the axis on met2 beside the first dummy, where no met3 fits between the band's and the bank's capacitors, and reaches the bias on its own met2 line 1 um nearer the axis.
 
 ## Devices
 
@@ -41,7 +41,7 @@ The ibias spine (34 um from the axis) and the two vdd spines (35.5 um) run on me
 | varactors | fingers of 5 um (4.5 um for the modulation pair), gates contacted at both ends, sources and drains along their full width |
 | bank unit | two MIMs of 6.24 um at a pitch of 8.41 um, the switch as 2 fingers of 5 um, two straight res_high_po of 115 um |
 | dummy bank unit | both MIMs with both plates on vss, the top plate only along the outer edge, at each end of the array |
-| off drivers xds*p | 8, 4, 2 and 1 fingers of 8 um for bits 4 to 1 and one of 4 um for bit 0, in one well on voff, apart from the drivers' vdd well |
+| off drivers xds*p | pfet_01v8_lvt of l = 0.35 um: 7, 4, 2 and 1 fingers of 8 um for bits 4 to 1 and one of 4 um for bit 0, in one well on voff, apart from the drivers' vdd well, under one lvtn band |
 | xadn and xasink | 4 fingers of 20 um at 4 um each, interleaved in one island on shared sources |
 | xasrc and xacopy | 4 fingers of 10 um at 2 um each for the schematic's 8 of 5 um, interleaved in one island |
 | rdrop and rx | five straight res_high_po of 17 um side by side, rd1 to rd3 beside rx1 and rx2 |

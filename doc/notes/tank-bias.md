@@ -10,9 +10,9 @@ The first tank took every bias from one resistor ladder on vdd: the accumulation
 
 ## Fix
 
-- vcm, the common mode of vmodp and vmodn through 100 kohm a side, biases the tank side of both varactor pairs. It is the one level at the pins that follows neither vdd nor the corner, and nothing draws DC current from it.
+- vcm, the common mode of vmodp and vmodn through 100 kohm a side, biases the tank side of both varactor pairs through x, the bias loop's copy of it (below, and doc/notes/vcm-drift.md). It is the one level at the pins that follows neither vdd nor the corner, and nothing draws DC current from it.
 - The fixed capacitors' wells sit at vacc = vdd - 1.35 V. A five-transistor amplifier holds a resistor's top at vcm, so 25 uA flows in it, and a copy of that current flows through 1.5 times the resistance from vdd to vacc. The ratio of two resistors of one kind sets the 1.35 V at every corner. The remaining supply term is the output conductance of the sink at vacc, which sees only 0.27 V at 1.62 V: vdd - vacc moves by about 30 mV over 1.62 to 1.98 V.
-- voff and von come from their own divider (about 210 uA) with 1.8 pF on each tap, and bias no varactor. The off drivers are pfets with their well at voff, so they have no back bias.
+- voff and von come from their own divider (about 210 uA) with 1.8 pF on each tap, and bias no varactor. The off drivers are pfets with their well at voff, so they have no back bias, and low-threshold ones (doc/notes/off-driver-threshold.md).
 - Tail current 4.4 mA (44 fingers of 8 um).
 - The fixed capacitors and the bank unit were trimmed again for the new corner spread, which is now set by temperature rather than supply, and then on the extracted core.
 
