@@ -41,15 +41,21 @@ sweep-codes:
 # points (such as vdd = 1.62 for range_bottom_lv) would otherwise be swept in.
 CROSSED_GROUPS := ss_cold_hv,ff_rchigh_cold:1.98:-40 ss_hot_lv,ff_hot_lv,ss_rclow_hot:1.62:85 \
 	ff_cold_lv,ss_rclow_cold:1.62:-40 ff_rchigh_hot:1.98:85
+# The four groups of a bench run at once, two cores each; each run's output is
+# in its folder, and a failed run fails make once the table is written.
 crossed: cosim pex
+	status=0; \
 	for bench in range startup reenable divider codestep; do \
+	  pids=""; \
 	  for group in $(CROSSED_GROUPS); do \
 	    IFS=: read corners vdd temp <<< "$$group"; \
 	    CONFIG=results/crossed/crossed.toml scripts/record.sh results/crossed/$$bench/$${vdd}V_$${temp}C $$bench \
-	      --corner $$corners --at vdd=$$vdd --at temp=$$temp --samples 0 -j 8; \
+	      --corner $$corners --at vdd=$$vdd --at temp=$$temp --samples 0 -j 2 > /dev/null & pids="$$pids $$!"; \
 	  done; \
-	done
-	$(PYTHON) scripts/crossed_table.py results/crossed > results/crossed/figures.md
+	  for pid in $$pids; do wait $$pid || status=1; done; \
+	done; \
+	$(PYTHON) scripts/crossed_table.py results/crossed > results/crossed/figures.md || status=1; \
+	exit $$status
 
 # Range ends with the tank's wiring capacitance scaled to the ends of the spread
 # between Magic's low and high styles, which CI's nominal extraction never sees.

@@ -105,13 +105,13 @@ The landed schematic was simulated at the locked corners and at crossed points o
    * - 16
      - high
      - cal takes 30 CPU minutes a run and kmod 15, and extraction writes one line per drawn device, about 700 for the core.
-     - The tail, reference and enable switch are drawn as 8 and 10 um fingers. The accumulation capacitors and varactors keep 5 um fingers for their gate Q (doc/notes/wide-fingers.md), so the extracted core has 759 devices. The macro's benches simulate it with parallel fingers folded into m by scripts/fold_parallel.py (235 lines), which keeps every device and capacitance. Long benches set minutes.
-     - Extracted device count in doc/layout.md and in the output of ``make pex``; CI wall time in the README.
+     - The tail, reference and enable switch are drawn as 8 and 10 um fingers. The accumulation capacitors and varactors keep 5 um fingers for their gate Q (doc/notes/wide-fingers.md), so the extracted core has 758 devices. The macro's benches simulate it with parallel fingers folded into m by scripts/fold_parallel.py (235 lines), which keeps every device and capacitance. Long benches set minutes.
+     - Extracted device count in doc/layout.md and in the output of ``make pex``; CI wall time in the README (101 minutes in the clean-clone run of commit 7f18e72, over the plan's 60: signoff/pending row ci_time).
    * - 17
      - high
      - A re-trim on the extracted core would treat the tank wiring as fixed, while each bank unit adds about 2 fF on its switch node and Magic's wiring moves by -15% to +30% between its styles.
-     - Tank wiring cut from 396 to 121 fF a side once the MIM overlap that Magic counts twice is taken out (doc/notes/tank-wiring.md, signoff/pending row mim_overlap_extraction). Re-trimmed on that netlist in both the fixed part (4.58 um fingers) and the unit (6.24 um).
-     - ``make wiring-spread`` (range with the tank wiring scaled by 0.85 and 1.30), recorded in results/wiring-spread.
+     - Tank wiring cut from 396 to 121 fF a side once the MIM overlap that Magic counts twice is taken out (doc/notes/tank-wiring.md, signoff/pending row mim_overlap_extraction). Re-trimmed on that netlist in both the fixed part and the unit (6.24 um), and the fixed part again to centre the range rows on the wiring's spread (4.555 um fingers, doc/notes/wiring-spread-trim.md).
+     - ``make wiring-spread`` (range with the tank wiring scaled by 0.85 and 1.30), recorded in results/wiring-spread: code 0 at ss, -40 C is 1.9428 GHz at x1.30 and code 31 at ff, 85 C is 1.6578 GHz at x0.85.
    * - 18
      - medium
      - A layout fault aimed at codes voids its run, because codes reads inner nets of wl_vco.

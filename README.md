@@ -2,7 +2,7 @@
 
 wrasse-lock is a 1.8 GHz LC VCO hard macro on SKY130 for the phase path of a polar transmitter. From enable it calibrates its 5-bit capacitor bank onto any carrier from 1.70 to 1.90 GHz within 30 MHz in under 2.5 us, from a 1.62 to 1.98 V supply over -40 to 85 C.
 
-An NMOS cross-coupled pair drives a tank made of a lumped 3 nH differential inductor, fixed pfet accumulation capacitance, two pfet varactor pairs and a binary-weighted MIM bank. The modulation pair is wired in opposite orientation on the two tank halves, so a differential voltage on vmodp and vmodn moves both halves the same way and a common-mode move cancels. Its gain does not depend on the fine voltage, and scales with the cube of the carrier. Two CML dividers and a CML-to-CMOS converter clock the SystemVerilog calibration logic at a quarter of the carrier. It counts that clock over one 400 ns reference period and binary-searches the bank, MSB first. Every capacitor on the tank is biased by a level that does not move with the supply: the varactors from the common mode of vmodp and vmodn, the fixed capacitors 1.35 V below the tank's common mode, and the bank's off and on levels from their own divider.
+An NMOS cross-coupled pair drives a tank made of a lumped 3 nH differential inductor, fixed pfet accumulation capacitance, two pfet varactor pairs and a binary-weighted MIM bank. The modulation pair is wired in opposite orientation on the two tank halves, so a differential voltage on vmodp and vmodn moves both halves the same way and a common-mode move cancels. Its gain does not depend on the fine voltage, and scales with the cube of the carrier. Two CML dividers and a CML-to-CMOS converter clock the SystemVerilog calibration logic at a quarter of the carrier. It counts that clock over one 400 ns reference period and binary-searches the bank, MSB first. Every capacitor on the tank is biased by a level that does not move with the supply: the varactors from the common mode of vmodp and vmodn, copied onto a low-impedance node by the loop that also sets the fixed capacitors 1.35 V below the tank's common mode, and the bank's off and on levels from their own divider.
 
 ```
              vdd (centre tap)
@@ -27,43 +27,49 @@ An NMOS cross-coupled pair drives a tank made of a lumped 3 nH differential indu
 
 ## Results
 
-The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from its layout, through Magic's extraction with the MIM overlap that Magic counts twice taken out (signoff/pending, row mim_overlap_extraction); the rest of the macro is the schematic with estimated wire loads between blocks. Everything runs in ngspice 45 on the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless a row says otherwise, the figures come from `.ci/run` in a clean clone of commit 6bc75bf with an empty HOME.
+The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from its layout, through Magic's extraction with the MIM overlap that Magic counts twice taken out (signoff/pending, row mim_overlap_extraction); the rest of the macro is the schematic with estimated wire loads between blocks. signoff's tables call every macro row "on the schematic", since its layout key covers wl_vco only. Everything runs in ngspice 45 on the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless a row says otherwise, the figures come from `.ci/run` in a clean clone of commit 7f18e72 with an empty HOME, which ended SIGNOFF PASS for signoff/wl_vco.toml and SIGNOFF OPEN for signoff/wrasse_lock.toml (the one row missed is the modulation gain, listed in signoff/pending).
 
 ![wl_vco](doc/wl_vco.png)
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| carrier error at 1.70 / 1.80 / 1.90 GHz | within 30 MHz | extracted core | +4.0 / -4.2 / +3.2 MHz (codes 20, 12, 4) | 1.80 GHz: -0.1 MHz (code 9) | 1.80 GHz: -1.9 MHz (code 15) |
-| settling time, worst reference phase | at most 2.5 us | extracted core | 2.443 / 2.442 / 2.441 us | 2.440 us | 2.440 us |
-| power after calibration, 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | extracted core | 18.4 / 18.4 / 18.4 mW | 15.3 mW, not judged | 21.7 mW, not judged |
-| code 0 (range top) | at least 1.94 GHz | extracted core | 1.9643 GHz | 1.9455 GHz | 1.9806 GHz |
-| code 31 (range bottom) | at most 1.66 GHz | extracted core | 1.6007 GHz | 1.5481 GHz | 1.6523 GHz |
-| code 0 at ss, -40 C, 1.98 V / code 31 at ff, 85 C, 1.62 V (project rows range_top_hv, range_bottom_lv) | at least 1.94 / at most 1.66 GHz | extracted core | | 1.9463 (results/crossed) GHz | 1.6529 (results/crossed) GHz |
-| largest step between codes | at most 20 MHz | extracted core | 15.89 MHz | 18.02 MHz | 13.89 MHz |
-| smallest fall between codes | above 0 | extracted core | 8.49 MHz | 8.92 MHz | 7.99 MHz |
-| swing, lowest over the codes | at least 0.4 V peak | extracted core | 0.626 V | 0.557 V | 0.678 V |
-| swing at ss, 85 C, 1.62 V, codes 0 and 31 (project row swing_slow_hot) | at least 0.4 V peak | extracted core | | 0.479 (results/crossed) V | |
-| swing of wl_vco alone with Magic's own extraction (wl_vco configuration) | at least 0.4 V peak | extracted core | 0.608 V | 0.541 V | 0.657 V |
-| device voltage on the tank swing (project row) | at most 1.98 V | extracted core | 1.831 V | 1.787 V | 1.913 V (LSB switch, code 1) |
-| carrier 100 ns after every bank bit changes, against 370 ns after (project row code_settle) | at most 1 MHz | extracted core | not read before this landing | 0.77 MHz (`signoff sim`, same design) | not read before this landing |
-| modulation gain at 1.70 / 1.80 / 1.90 GHz, sweep from 150 ns | 3 to 8 MHz/V | extracted core | 4.15 / 4.95 / 5.86 MHz/V | 6.06 / 6.71 / 7.32 MHz/V | 2.67 / 3.03 / 3.69 MHz/V (missed at 1.70 GHz) |
-| modulation nonlinearity, drift taken out, sweep from 150 ns | at most 5% | extracted core | 3.99 / 4.65 / 1.77% | 1.88 / 1.93 / 1.55% | 5.81 / 4.57 / 2.98% (missed at 1.70 GHz) |
-| divide ratio, code 31 and code 0 (worse one) | 3.96 to 4.04 | extracted core | 3.99997 | 4.00025 | 4.00008 |
-| divide ratio, 20 mismatch samples at 1.62 V, -40 and 85 C | 3.96 to 4.04 | extracted core, schematic mismatch of the rest | | 3.9999 to 4.0003 over the first 15 runs at -40 C; the rest not read before this landing | |
-| logic held until the tank has 90% of its swing, first and second enable (project rows) | margin at least 0 ns | extracted core | 6.8 ns | 8.4 ns | 5.9 ns |
-| phase noise at 400 kHz, estimate from .noise (stretch) | at most -107 dBc/Hz | extracted core | not read before this landing | not read before this landing | not read before this landing |
+| carrier error at 1.70 / 1.80 / 1.90 GHz | within 30 MHz | extracted core | -3.2 / -0.8 / -7.4 MHz (codes 21, 12, 5) | 1.80 GHz: +3.5 MHz (code 9) | 1.80 GHz: +1.7 MHz (code 15) |
+| settling time, worst reference phase | at most 2.5 us | extracted core | 2.441 / 2.440 / 2.441 us | 2.442 us | 2.439 us |
+| power after calibration, 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | extracted core | 18.3 / 18.4 / 18.4 mW | 15.3 mW, not judged | 21.7 mW, not judged |
+| code 0 (range top) | at least 1.94 GHz | extracted core | 1.9686 GHz | 1.9497 GHz | 1.9850 GHz |
+| code 31 (range bottom) | at most 1.66 GHz | extracted core | 1.6029 GHz | 1.5501 GHz | 1.6547 GHz |
+| code 0 at ss, -40 C, 1.98 V / code 31 at ff, 85 C, 1.62 V (project rows range_top_hv, range_bottom_lv) | at least 1.94 / at most 1.66 GHz | extracted core | | 1.9499 GHz | 1.6553 GHz |
+| the same with the tank wiring 30% high / 15% low (`make wiring-spread`) | at least 1.94 / at most 1.66 GHz | extracted core, wiring scaled | | 1.9428 GHz (results/wiring-spread) | 1.6578 GHz (results/wiring-spread) |
+| largest step between codes | at most 20 MHz | extracted core | 15.96 MHz | 18.09 MHz | 13.96 MHz |
+| smallest fall between codes | above 0 | extracted core | 8.48 MHz | 8.95 MHz | 7.99 MHz |
+| swing, lowest over the codes | at least 0.4 V peak | extracted core | 0.628 V | 0.558 V | 0.681 V |
+| swing at ss, 85 C, 1.62 V, codes 0 and 31 (project row swing_slow_hot) | at least 0.4 V peak | extracted core | | 0.481 V | |
+| swing of wl_vco alone with Magic's own extraction (wl_vco configuration) | at least 0.4 V peak | extracted core | 0.610 V | 0.542 V | 0.659 V |
+| device voltage on the tank swing (project row) | at most 1.98 V | extracted core | 1.833 V | 1.791 V | 1.913 V (LSB switch, code 1) |
+| carrier 100 ns after every bank bit changes, against 370 ns after (project row code_settle) | at most 1 MHz | extracted core | 0.12 MHz | 0.24 MHz | 0.04 MHz |
+| modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | extracted core | 4.12 / 5.00 / 5.91 MHz/V | 6.14 / 6.80 / 7.39 MHz/V | 2.68 / 2.98 / 3.73 MHz/V (missed at 1.70 and 1.80 GHz) |
+| modulation nonlinearity, drift taken out | at most 5% | extracted core | 2.35 / 1.48 / 1.38% | 0.47 / 0.69 / 0.65% | 3.53 / 1.95 / 2.27% |
+| 0 mV repeated at the end of the modulation sweep (plan: within 5 kHz) | not a row | extracted core | +64 / -55 / +55 kHz | +65 / +78 / +89 kHz | -90 / -32 / +17 kHz |
+| divide ratio, code 31 and code 0 (worse one) | 3.96 to 4.04 | extracted core | 4.00003 | 4.00018 | 3.99989 |
+| divide ratio, 20 mismatch samples at 1.62 V, -40 and 85 C | 3.96 to 4.04 | extracted core, schematic mismatch of the rest | | 3.99989 to 4.00023 over the 40 runs | |
+| logic held until the tank has 90% of its swing, first / second enable (project rows reset_hold, reset_rehold) | margin at least 0 ns | extracted core | 6.8 / 6.6 ns | 8.5 / 8.2 ns | 5.7 / 6.0 ns |
+| phase noise at 400 kHz, estimate from .noise (stretch) | at most -107 dBc/Hz | extracted core | -116.6 dBc/Hz | -117.1 dBc/Hz | -116.0 dBc/Hz |
 | model against transistors | 1 code, 8 MHz | | not built yet | | |
 | logic bench, reset test, flow timing | 0 failures, slack at least 0 | | not built yet | | |
 
-The drawn core is 269 by 454 um (122,106 um^2, `signoff run signoff/wl_vco.toml`, figure wl_vco.area_um2). It passes KLayout's kit deck, Magic's full rules and the LVS match, and its two planted faults (a bank unit left off the tank's plate joints, and the tail's gate run onto vss) are caught by lvs and by vco_swing. The extracted core has 759 devices, which `make pex` folds into 235 lines for the macro's benches. After the MIM overlap is taken out, each tank node carries about 121 fF of wiring, against the 60 fF a side of the plan (doc/notes/tank-wiring.md).
+The drawn core is 269 by 454 um (122,106 um^2, `signoff run signoff/wl_vco.toml`, figure wl_vco.area_um2). It passes KLayout's kit deck, Magic's full rules and the LVS match, and its two planted faults (a bank unit left off the tank's plate joints, and the tail's gate run onto vss) are caught by lvs and by vco_swing. The extracted core has 758 devices, which `make pex` folds into 235 lines for the macro's benches. After the MIM overlap is taken out, each tank node carries about 121 fF of wiring, against the 60 fF a side of the plan (doc/notes/tank-wiring.md).
 
-Every capacitor on the tank is now biased from a level that does not follow vdd (doc/notes/tank-bias.md). Code 0 at ss and -40 C moves by 0.8 MHz between 1.62 V (codes in CI, 1.9455 GHz) and 1.98 V (results/crossed, 1.9463 GHz), and code 31 at ff and 85 C by 0.6 MHz between 1.98 V (1.6523 GHz) and 1.62 V (1.6529 GHz), against the 4 MHz the plan allows. `make supply-pushing` records the same at all three locked corners but was not run for this landing. The range is now set by temperature: code 0 is lowest at ss and -40 C, code 31 highest at ff and 85 C. Each block's shortest bench was run once at the crossed points ss at -40 C and 1.98 V, ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C and 1.62 V, and with the kit's passives against the transistors (ss with res and cap low, ff with res and cap high, at both temperatures) by `make crossed`, recorded in results/crossed with their table in results/crossed/figures.md. Every range row held at every crossed point that was run (code 0 lowest at 1.9463 GHz at ss, -40 C, 1.98 V; code 31 highest at 1.6529 GHz at ff, 85 C, 1.62 V; swing lowest at 0.479 V at ss, 85 C, 1.62 V), the divide ratio stayed within 3.9994 to 4.0001 and the reset hold kept 5.0 to 8.3 ns of margin. codestep was not run at the crossed points, and reenable only at two of them (results/crossed/README.md).
+Every capacitor on the tank is biased from a level that does not follow vdd (doc/notes/tank-bias.md). The varactors' bias is the common mode of vmodp and vmodn, copied by the loop that sets the fixed capacitors' wells, so that it settles within 40 ns of start-up (doc/notes/vcm-drift.md). The bank's off drivers are low-threshold pfets, because the 1.07 V of drive that voff leaves them is close to a standard pfet's threshold at ss and -40 C (doc/notes/off-driver-threshold.md). Code 0 at ss and -40 C moves by 0.2 MHz between 1.62 V (1.9497 GHz) and 1.98 V (1.9499 GHz), and code 31 at ff and 85 C by 0.6 MHz between 1.98 V (1.6547 GHz) and 1.62 V (1.6553 GHz), against the 4 MHz the plan allows. `make supply-pushing` records the same at all three locked corners but was not run for this landing. The range is set by temperature: code 0 is lowest at ss and -40 C, code 31 highest at ff and 85 C.
 
-`make wiring-spread`, which runs the range ends with the tank wiring scaled by 0.85 and 1.30 (the spread between Magic's low and high styles, which CI does not see), was started at the lowest priority beside the CI run, and its runs at 0.85 timed out after 30 minutes (results/wiring-spread, kept as failed runs); the run at 1.30 was stopped. The spread is therefore not shown yet (signoff/pending, row wiring_spread). At 121 fF a side, 30% more tank wiring lowers code 0 by about 8 MHz, more than the 5.5 MHz margin of range_top at ss_cold.
+`make wiring-spread` runs the range ends with the tank wiring scaled by 0.85 and 1.30, the spread between Magic's low and high extraction styles, which CI does not see (results/wiring-spread). On the nominal trim code 0 at ss, -40 C missed range_top with the wiring 30% high (1.9386 GHz); the accumulation capacitors' fingers went from 4.58 to 4.555 um, after which both ends hold with 2.8 and 2.2 MHz to spare (doc/notes/wiring-spread-trim.md). Those runs came before the off drivers became low-threshold pfets and were not repeated.
+
+Each block's shortest bench (range, startup, reenable, divider, codestep) was run at the eight crossed points of supply, temperature and the kit's passives by `make crossed` on the extracted core of commit 7f18e72, recorded in results/crossed with its table in results/crossed/figures.md. No block stopped working and no row was missed: code 0 is lowest at 1.9499 GHz (ss, -40 C, 1.98 V), code 31 highest at 1.6553 GHz (ff, 85 C, 1.62 V), the swing lowest at 0.481 V (ss, 85 C, 1.62 V), the divide ratio 3.9994 to 4.0001, the reset hold and re-hold margins 5.4 to 8.3 ns, and code_settle at most 0.254 MHz.
 
 The halved time step was run on the schematic core of commit 01de458, before the core was drawn (results/timestep-cal and results/timestep-cal-6ps): with 3 ps the search at tt and 1.80 GHz ended on code 12 at 1.7976 GHz, and with 6 ps on code 12 at 1.7974 GHz, a move of 0.21 MHz. The codes run with the halved step (results/timestep-codes, at most 0.61 MHz on any code) is from the first landing's tank and was not repeated. The cal deck merges breakpoints closer than 0.1 fs, which is what stopped the 3 ps run at 2.025 us before (doc/notes/timestep-cal-abort.md).
 
-The modulation gain misses its window, and stands in `signoff/pending` with its three recorded attempts, together with the parts not built yet (the model, the logic bench and flow, two planted faults and the datasheet) and the project's own open finds. The kmod figures at tt above come from the CI run of commit 6bc75bf, whose sweep started 150 ns after en while the varactors' bias vcm was still settling (about 280 ns), so repeat_khz was -177 to -464 kHz and the nonlinearity missed its 5% at ff_hot and 1.70 GHz (5.81%), a row met before; the sweep now starts at 450 ns, where about a third of that drift is left, which that run did not test (signoff/pending, row vcm_settling). `.ci/run` in a clean clone of commit 6bc75bf with an empty HOME had passed its tests and signed off the drawn core (SIGNOFF PASS for signoff/wl_vco.toml after about 13 minutes) and was 77 minutes into the macro's run when this was written, with cal, codes, the kmod runs at tt and the first startup runs done: it is over the 60 minutes that the plan allows, set by the five calibration runs (about 48 CPU minutes each on the extracted core) and the nine modulation runs. Figures marked 'not read' were still running then.
+The modulation gain misses its window at ff_hot below 1.90 GHz, and stands in `signoff/pending` with its three recorded attempts, together with the parts not built yet (the model, the logic bench and flow, two planted faults and the datasheet) and the project's own open finds. With the varactors' bias settled, kmod's nonlinearity is 0.47 to 3.53% at the nine points; the 0 mV repeat is still -90 to +89 kHz, a drift that decays over a few hundred nanoseconds after start-up and is not yet traced (signoff/pending, row kmod_repeat). The sweep order keeps it out of the gain.
+
+CI took 6067 s (101 minutes) in that clean clone, against the 60 minutes of the plan: the drawn core's configuration (22 minutes) now runs beside the macro's, whose benches took 100 minutes (5995 s). Read from the run folders' file times, the five calibration runs took about 50 minutes each there (35.5 CPU minutes when one runs alone, tt at 1.80 GHz, ngspice's `rusage`), the nine modulation runs about 31, the three codes runs 27, the 43 start-up runs about 2 and the three codestep runs 11: about 770 minutes of runs on 8 cores (signoff/pending, row ci_time).
 
 ## Using it
 

@@ -73,7 +73,7 @@ Two planted faults in signoff/wl_vco.toml show that the checks see a broken draw
 
 ## Extracted core
 
-The extracted wl_vco has 759 devices: 440 pfet_01v8 (350 of them in the accumulation capacitors), 163 nfet_01v8, 79 cap_mim_m3_1 and 77 res_high_po. `python3 scripts/wiring.py NETLIST tankp tankn` lists the wiring capacitance of the tank nodes by the net at the other end. Before and after the tank was redrawn (the first drawing brought up to the schematics of that time, with units of 6.03 um and fingers of 4.98 um, then this one):
+The extracted wl_vco has 758 devices (`make pex` on commit 7f18e72): 424 pfet_01v8 (350 of them in the accumulation capacitors), 15 pfet_01v8_lvt (the bank's off drivers), 163 nfet_01v8, 79 cap_mim_m3_1 and 77 res_high_po. `python3 scripts/wiring.py NETLIST tankp tankn` lists the wiring capacitance of the tank nodes by the net at the other end. Before and after the tank was redrawn (the first drawing brought up to the schematics of that time, with units of 6.03 um and fingers of 4.98 um, then this one):
 
 | Wiring from tankp to | Before | After |
 |---|---|---|

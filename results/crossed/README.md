@@ -1,6 +1,6 @@
 # Crossed corners
 
-Each block's shortest bench was run once at the crossed points of the specification's supply and temperature range and with the kit's passives against its transistors, on the extracted core (commit e9c444c's layout with the 4.4 mA tail and voff at 0.66 vdd, as `make pex` builds it). The corners are defined in crossed.toml; each folder holds the command, its output and signoff's table. figures.md is made from the outputs by scripts/crossed_table.py.
+Each block's shortest bench was run once at the crossed points of the specification's supply and temperature range and with the kit's passives against its transistors, on the extracted core of commit 7f18e72 as `make pex` builds it (varactors biased from the bias loop's x, accumulation fingers of 4.555 um, low-threshold off drivers), by `make crossed`, which runs the four groups of a bench at once. The corners are defined in crossed.toml; each folder holds the command, its output, signoff's table and the post logs. figures.md is made from the outputs by scripts/crossed_table.py.
 
 | Corner | Process | Supply | Temperature | Res and cap |
 |---|---|---|---|---|
@@ -13,10 +13,12 @@ Each block's shortest bench was run once at the crossed points of the specificat
 
 What was run and what it showed:
 
-- range (codes 0 and 31 held): every point meets the range rows. Code 0 is lowest at ss_cold_hv (1.9463 GHz), code 31 highest at ff_hot_lv (1.6529 GHz), and the swing lowest at ss_hot_lv (0.479 V).
-- startup: the divide ratio is 3.9994 to 4.0001 at every point, and the logic is held until the tank has 90% of its swing with 5.0 to 8.3 ns to spare. The slowest start is 38.7 ns at ss_hot_lv.
+- range (codes 0 and 31 held): every point meets the range rows. Code 0 is lowest at ss_cold_hv (1.9499 GHz), code 31 highest at ff_hot_lv (1.6553 GHz), and the swing lowest at ss_hot_lv (0.481 V).
+- startup: the divide ratio is 3.9999 to 4.0001 at every point, and the logic is held until the tank has 90% of its swing with 5.5 to 8.3 ns to spare. The slowest start is 37.3 ns at ss_hot_lv.
+- reenable (en low for 25 ns once the tank runs): the logic is held again with 5.4 to 8.1 ns to spare at all eight points.
 - divider (the divider chain alone at 2.15 GHz): ratio 3.9994 to 4.0001, duty 49.2 to 51.1%.
-- reenable: run at ss_cold_hv and ff_rchigh_cold (margins 8.1 and 7.0 ns). At ss_hot_lv, ff_hot_lv and ss_rclow_hot the runs were stopped by their 30 minute time-out, because they ran at the lowest priority beside a whole CI run; they are failures of the run, not of the circuit, and were not repeated. ff_cold_lv, ss_rclow_cold and ff_rchigh_hot were not run.
-- codestep was not run at the crossed points, for lack of time. It runs in CI at the locked corners.
+- codestep (31 to 0 and back): the carrier 100 ns after every bank bit changes is within 0.024 to 0.254 MHz of its value 370 ns after, against the 1 MHz of code_settle; the most at ss_hot_lv.
 
-No block stopped working and no row was missed at a crossed point that was run.
+No block stopped working and no row was missed at any crossed point.
+
+The records of the earlier design (the varactors on vcm, 4.58 um fingers, standard off drivers) were replaced by these.
