@@ -642,11 +642,11 @@ def varactor_band(canvas, modulation_on_gate):
     # whose vcm end runs on met2 from the axis, where it meets the other side's, up to the vcm line along the bank,
     # which passes under the bias line. No met3 fits between the band's and the bank's capacitors.
     for heads in (fine_heads, mod_heads):
-        canvas.via(MET1, MET2, heads[1][0] - 55, 50800, heads[1][2] + 55, 51200)
-    line = canvas.box(MET2, VCM_X - 200, 50800, BAND_VCM_RES_X + 1000, 51200)
-    canvas.via(MET2, MET3, VCM_X - 200, 50800, VCM_X + 200, 51200)
+        canvas.via(MET1, MET2, heads[1][0] - 55, BIAS_LINE_Y - 200, heads[1][2] + 55, BIAS_LINE_Y + 200)
+    line = canvas.box(MET2, VCM_X - 200, BIAS_LINE_Y - 200, BAND_VCM_RES_X + 1000, BIAS_LINE_Y + 200)
+    canvas.via(MET2, MET3, VCM_X - 200, BIAS_LINE_Y - 200, VCM_X + 200, BIAS_LINE_Y + 200)
     heads = res(canvas, BAND_VCM_RES_X - 175, 14000, VCM_RES_L)
-    x = BAND_VCM_RES_X + 800
+    x = VCM_RISER_X
     canvas.via(MET1, MET2, heads[0][0] - 55, heads[0][1], heads[0][2] + 55, heads[0][1] + 500)
     canvas.box(MET2, heads[0][0] - 55, heads[0][1], x + 200, heads[0][1] + 500)
     canvas.box(MET2, x - 200, -200, x + 200, VCM_LINE_Y + 200)
@@ -665,7 +665,9 @@ BAND_FINE_RES_X = 21200
 BAND_MOD_RES_X = 35300
 BAND_VCM_RES_X = 40500
 VCM_RES_L = 115000
-VCM_LINE_Y = 50000              # vcm along the bank, under the bias line at 51 um
+BIAS_LINE_Y = 51000             # the bands' bias line (x) and its run along the bank
+VCM_LINE_Y = 50000              # vcm along the bank, under the bias line
+VCM_RISER_X = BAND_VCM_RES_X + 800  # vcm's met2 from the axis, beside the vcm resistor
 VCM_X = -3000                   # met3 lines in the channel between the fixed capacitors and the band
 VFINE_X = -2000
 VSS_X = -650
@@ -676,13 +678,15 @@ VOFF_Y = -21000                 # top of the off drivers, which sit in a well of
 VOFF_TAP = -30410
 OFF_DRIVERS = {4: (8000, 7), 3: (8000, 4), 2: (8000, 2), 1: (8000, 1), 0: (4000, 1)}   # xds*p: finger width, fingers
 OFF_L = 350                     # the low-threshold pfet's shortest gate
+LEVEL_X = 3000                  # the on driver's place in a slice
+OFF_X = LEVEL_X - OFF_L - 290   # the off driver's, so that its first drain lines up with the on driver's
 
 
 def driver_slice(canvas, x, bit):
     """Inverter to bb, inverter to the switch gate g, and the pair that sets sb to voff or von, for one bit.
 
     Returns the met4 of the bit's input."""
-    invert_x, gate_x, level_x = x, x + 1500, x + 3000
+    invert_x, gate_x, level_x = x, x + 1500, x + LEVEL_X
     for x0 in (invert_x, gate_x, level_x):
         mos(canvas, x0, -15000, "n", 1000, 150, "b")
     invert = [invert_x + 145, invert_x + 585]
@@ -717,7 +721,7 @@ def driver_slice(canvas, x, bit):
     # A low-threshold pfet under the band of lvtn that drivers() draws over all five. Its first drain column lines
     # up with the on driver's drain, so that sb rises on one met2 line.
     width, fingers = OFF_DRIVERS[bit]
-    off, _, off_bars = mos(canvas, level_x - OFF_L - 290, VOFF_Y - width, "p", width, OFF_L, "t" * fingers)
+    off, _, off_bars = mos(canvas, x + OFF_X, VOFF_Y - width, "p", width, OFF_L, "t" * fingers)
     middle = VOFF_Y - width // 2
     drains = off[1::2]
     for column in drains:
@@ -759,8 +763,7 @@ def drivers(canvas):
 
     # LOW THRESHOLD
     # one lvtn band over the five off drivers, 180 nm beyond their gates, since two of them lie 730 nm apart
-    left = DRIVER_X + 3000 - OFF_L - 290
-    canvas.box(LVTN, left - 180, VOFF_Y - max(w for w, _ in OFF_DRIVERS.values()) - 180, DRIVER_END, VOFF_Y + 180)
+    canvas.box(LVTN, DRIVER_X + OFF_X - 180, VOFF_Y - max(w for w, _ in OFF_DRIVERS.values()) - 180, DRIVER_END, VOFF_Y + 180)
 
     # RAILS OF THE DRIVERS
     canvas.box(NWELL, DRIVER_X - 1000, -19180, DRIVER_END, -15850)
@@ -1001,7 +1004,7 @@ ACC_RES_L = 17000
 ACC_RES_X = [35000, 37500, 40000, 42500, 45000]                 # rd1, rd2, rd3, rx1, rx2
 ACC_CAP_Y = 50000
 ACC_VCM_Y = 47000
-ACC_BIAS_Y = 41000              # x, on the bands' bias line at y 51 um of wl_tank
+ACC_BIAS_Y = BIAS_LINE_Y - ACC_Y
 ACC_VCM_LEFT_Y = VCM_LINE_Y - ACC_Y
 
 
@@ -1032,7 +1035,7 @@ def tank(layout):
     # CHANNEL BESIDE THE FIXED CAPACITORS
     # vcm and vfine cross the axis here on met3, and a met1 line takes vss to the decoupling capacitors and,
     # along the axis, to the bank's substrate tie.
-    canvas.box(MET3, VCM_X - 200, -51200, VCM_X + 200, 51200)
+    canvas.box(MET3, VCM_X - 200, -BIAS_LINE_Y - 200, VCM_X + 200, BIAS_LINE_Y + 200)
     canvas.box(MET3, VFINE_X - 200, -94500, VFINE_X + 200, 28600)
     canvas.box(MET1, VSS_X - 350, -127000, VSS_X + 350, 127000)
     canvas.box(MET1, VSS_X - 350, -200, BANK_X - 600, 200)
@@ -1065,8 +1068,7 @@ def tank(layout):
 
     # the bias line (x) and vcm along the bank to the bias, on the tankp side
     canvas.box(MET2, line[2] - 500, line[1], ACC_X + bias_pins["x"][1], line[3])
-    x = BAND_VCM_RES_X + 800
-    canvas.box(MET2, x - 200, VCM_LINE_Y - 200, ACC_X + bias_pins["vcm"][1], VCM_LINE_Y + 200)
+    canvas.box(MET2, VCM_RISER_X - 200, VCM_LINE_Y - 200, ACC_X + bias_pins["vcm"][1], VCM_LINE_Y + 200)
 
     # vacc from the bias along the axis to the fixed capacitors' well ties
     canvas.box(MET1, fixed_x + tie[0], -FIXED_Y - tie[3], fixed_x + tie[2], FIXED_Y + tie[3])
