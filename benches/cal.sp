@@ -45,6 +45,9 @@ xbuf0 c0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 * so a reference edge one ulp from a step of the start-up current was kept as
 * two breakpoints and the step after the first fell below delmin.
 .option minbreak=1e-16
+* KLU factors the matrix in a fifth less time than Sparse 1.3, with the same
+* carrier to a few Hz (doc/notes/ci-time.md). It is not used for .noise.
+.option klu
 .tran {tstep} 2560n 0 {tstep}
 .control
 set wr_singlescale

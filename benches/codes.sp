@@ -22,6 +22,9 @@ xbuf0 c0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 xlogic div4 0 0 vdd vdd div4b sky130_fd_sc_hd__inv_1
 cdiv4b div4b 0 2f
 
+* KLU factors the matrix in a fifth less time than Sparse 1.3, with the same
+* carrier to a few Hz (doc/notes/ci-time.md). It is not used for .noise.
+.option klu
 .tran {tstep} 1310n 0 {tstep}
 .control
 set wr_singlescale

@@ -25,7 +25,7 @@ TRIAL_CYCLES = 20
 LEVELS = (0.0, -0.035, 0.070, 0.0, -0.070, 0.035, 0.0)  # V, differential vmod in order
 SWEEP = slice(1, 6)  # the five levels of the fit
 CENTRE = 3  # the 0 mV point inside the sweep, also its middle in time
-SETTLE = 40e-9
+SETTLE = 20e-9  # s, after each vmod step: vmod reaches the varactors through 1 kohm in about 1 ns
 CYCLES = 200
 MARGIN = 1.05  # window length over CYCLES periods at the target
 EDGE = 1e-9
@@ -163,8 +163,9 @@ def check_level(data, times, level):
 # DECKS
 
 def deck(setup, name, code, stop, probes, alters=()):
-    bits = "\n".join(f"vcode{bit} c{bit} 0 {'{vdd}' if code >> bit & 1 else 0}\n"
-                     f"xbuf{bit} c{bit} 0 0 vdd vdd b{bit} sky130_fd_sc_hd__buf_2" for bit in reversed(range(BITS)))
+    # The held code drives the bank's pins directly, since the bank buffers them
+    # with its own inverters and kit buffers would add 30 MOSFETs to every point.
+    bits = "\n".join(f"vcode{bit} b{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in reversed(range(BITS)))
     return f"""wrasse-lock modulation gain, code {code}
 .include "{setup['header']}"
 .include "{setup['netlist']}"
@@ -174,6 +175,9 @@ def deck(setup, name, code, stop, probes, alters=()):
 
 * CODE
 {bits}
+
+* KLU, as in the decks (doc/notes/ci-time.md)
+.option klu
 
 .control
 set num_threads=1

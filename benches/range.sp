@@ -5,16 +5,22 @@ wrasse-lock range ends: code 31, then code 0, each held from the operating point
 
 * CODE
 vcode code 0 {vdd}
-xbuf4 code 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
-xbuf3 code 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
-xbuf2 code 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
-xbuf1 code 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
-xbuf0 code 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+* The code drives the bank's pins directly. The bank buffers them with its own
+* inverters, and the logic's kit output buffers, kept where codes change under
+* the search (cal, codes, codestep), would add 30 MOSFETs to every time point.
+vb4 b4 code 0
+vb3 b3 code 0
+vb2 b2 code 0
+vb1 b1 code 0
+vb0 b0 code 0
 
 * DIV4 LOAD
 xlogic div4 0 0 vdd vdd div4b sky130_fd_sc_hd__inv_1
 cdiv4b div4b 0 2f
 
+* KLU factors the matrix in a fifth less time than Sparse 1.3, with the same
+* carrier to a few Hz (doc/notes/ci-time.md). It is not used for .noise.
+.option klu
 .tran {tstep} {tstop} 0 {tstep}
 .control
 set wr_singlescale

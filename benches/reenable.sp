@@ -8,16 +8,22 @@ wrasse-lock reset hold when en falls for 25 ns once the tank runs and rises agai
 .param enhigh=95n enperiod=120n
 
 * CODE 31
-xbuf4 vdd 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
-xbuf3 vdd 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
-xbuf2 vdd 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
-xbuf1 vdd 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
-xbuf0 vdd 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+* The code drives the bank's pins directly. The bank buffers them with its own
+* inverters, and the logic's kit output buffers, kept where codes change under
+* the search (cal, codes, codestep), would add 30 MOSFETs to every time point.
+vb4 b4 vdd 0
+vb3 b3 vdd 0
+vb2 b2 vdd 0
+vb1 b1 vdd 0
+vb0 b0 vdd 0
 
 * DIV4 LOAD
 xlogic div4 0 0 vdd vdd div4b sky130_fd_sc_hd__inv_1
 cdiv4b div4b 0 2f
 
+* KLU factors the matrix in a fifth less time than Sparse 1.3, with the same
+* carrier to a few Hz (doc/notes/ci-time.md). It is not used for .noise.
+.option klu
 .tran {tstep} 218n 0 {tstep}
 .control
 set wr_singlescale

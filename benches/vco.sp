@@ -3,7 +3,7 @@ wrasse-lock drawn core alone: tank swing at code 31, then at code 0
 .include ../cells/div2.spice
 .include ../cells/buffer.spice
 * 10 ps steps are enough, because only the swing is judged here
-.param vdd=1.8 tstep=10p ten=5n noise_rms=1.1u
+.param vdd=1.8 tstep=10p ten=5n noise_rms=0.92u
 
 * SOURCES
 vsup vdd 0 {vdd}
@@ -20,11 +20,13 @@ rfi vfi vfine 10k
 
 * CODE 31, THEN CODE 0 ONCE THE TANK RUNS
 vcode code 0 pwl(0 {vdd} 80n {vdd} 80.1n 0)
-xbuf4 code 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
-xbuf3 code 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
-xbuf2 code 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
-xbuf1 code 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
-xbuf0 code 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+* The code drives the bank's pins directly; the bank buffers them with its own
+* inverters.
+vb4 b4 code 0
+vb3 b3 code 0
+vb2 b2 code 0
+vb1 b1 code 0
+vb0 b0 code 0
 
 * DRAWN CORE, INDUCTOR AND LOADS
 * The first divider and the buffer load the tank as in the macro and mirror their tails from
@@ -45,8 +47,11 @@ cwib ibias 0 50f
 
 * START-UP CURRENT
 * the seeded source of the macro benches, 15 pA/rtHz across the tank
-inz tankp tankn trrandom(2 100p 0 {noise_rms} 0)
+inz tankp tankn trrandom(2 200p 0 {noise_rms} 0)
 
+* KLU factors the matrix in a fifth less time than Sparse 1.3, with the same
+* carrier to a few Hz (doc/notes/ci-time.md). It is not used for .noise.
+.option klu
 .tran {tstep} 140n 0 {tstep}
 .control
 set wr_singlescale

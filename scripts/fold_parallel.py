@@ -6,12 +6,20 @@ Magic writes a line for every drawn gate, finger and plate, so the drawn core's
 same model, the same nets (drain and source in either order) and the same
 sizes are one device in ngspice with m set, and their junction areas and
 perimeters are averaged, so every junction capacitance is kept.
+
+Only the kit's MOS devices and MIM capacitors are folded, because ngspice
+applies an instance's m to them. The fixed-width poly resistors
+(res_high_po_0p35 and the like) are a subcircuit inside a subcircuit, and an
+instance's m does not reach the resistor: sixteen parallel copies folded into
+m=16 simulated as one (tt, 1 V across l = 115 um: the same 8.67 uA with and
+without m). Their copies stay as lines of their own.
 """
 import re
 import sys
 from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
+FOLDS = re.compile(r"sky130_fd_pr__([np]fet_|cap_mim_m3_)")  # models that take an instance's m
 JUNCTIONS = {"ad": "as", "pd": "ps"}  # drain side, source side
 
 
@@ -72,6 +80,9 @@ def fold(text):
             order.append(line)
             continue
         name, nets, model, parameters = parse_device(line, number)
+        if not FOLDS.match(model):
+            order.append(line)
+            continue
         key, junctions = canonical(nets, model, parameters, number)
         if key not in groups:
             groups[key] = {"name": name, "junctions": [], "count": 0}

@@ -19,6 +19,7 @@ X4 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=3 l=0.15
 X5 a vss sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X6 a vss sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X7 a c vss sky130_fd_pr__res_high_po_0p35 l=10
+X8 a c vss sky130_fd_pr__res_high_po_0p35 l=10
 C0 a vss 1.5f
 .ends cell
 """
@@ -47,9 +48,16 @@ def test_parallel_fingers_fold_with_their_junctions():
 def test_other_gate_or_size_stays_apart():
     folded = devices(fp.fold(NETLIST))
     names = [fields[0] for fields in folded]
-    assert names == ["X0", "X3", "X4", "X5", "X7"]
+    assert names == ["X0", "X3", "X4", "X5", "X7", "X8"]
     assert "m" not in params(folded[1]) and "m" not in params(folded[2])
     assert params(folded[3])["m"] == "2"
+
+
+def test_parallel_resistors_stay_apart_since_m_does_not_reach_them():
+    folded = devices(fp.fold(NETLIST))
+    resistors = [fields for fields in folded if fields[4] == "sky130_fd_pr__res_high_po_0p35"]
+    assert [fields[0] for fields in resistors] == ["X7", "X8"]
+    assert all("m" not in params(fields) for fields in resistors)
 
 
 def test_other_lines_kept_in_order():

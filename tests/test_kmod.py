@@ -97,7 +97,7 @@ def test_schedule_windows(target):
     assert [segment.level for segment in segments] == list(kmod.LEVELS)
     assert segments[0].step >= 30e-9
     for segment in segments:
-        assert segment.start - segment.step == pytest.approx(40e-9)
+        assert segment.start - segment.step == pytest.approx(20e-9)
         assert (segment.stop - segment.start) * target >= kmod.CYCLES + 5
     for before, after in zip(segments, segments[1:]):
         assert after.step >= before.stop
@@ -297,7 +297,7 @@ def setup_in(folder):
 def test_deck_code_bits_and_step(tmp_path):
     text = kmod.deck(setup_in(tmp_path), "kmod_trial13", 13, 45e-9, ["tankp", "tankn"])
     assert text.splitlines()[0].startswith("wrasse-lock")
-    levels = dict(re.findall(r"(?m)^vcode(\d) c\d 0 (\S+)$", text))
+    levels = dict(re.findall(r"(?m)^vcode(\d) b\d 0 (\S+)$", text))
     assert levels == {"4": "0", "3": "{vdd}", "2": "{vdd}", "1": "0", "0": "{vdd}"}
     assert re.search(r"(?m)^tran 6e-12 4\.5e-08 0 6e-12$", text)
     assert re.search(r"(?m)^wrdata kmod_trial13\.dat v\(tankp\) v\(tankn\)$", text)
