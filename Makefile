@@ -13,7 +13,7 @@ SHELL := /bin/bash
 
 include mk/rtl.mk
 
-.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check crossed wiring-spread supply-pushing
+.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check crossed wiring-spread supply-pushing logic
 
 # MAIN JOB
 # The whole macro with wl_cal in the loop at one corner and one carrier.
@@ -80,6 +80,10 @@ timestep: cosim
 # TESTS
 unit: cosim
 	$(PYTHON) -m pytest -q tests
+
+# wl_cal in the loop of the real-number model, and its reset test, under Icarus
+logic:
+	$(PYTHON) benches/logic.py
 
 # Both configurations run at once, since the drawn core's checks are mostly
 # single-threaded while the macro's benches fill the cores; the core's report is
