@@ -13,7 +13,7 @@ SHELL := /bin/bash
 
 include mk/rtl.mk
 
-.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check crossed wiring-spread supply-pushing logic
+.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check model-sweep crossed wiring-spread supply-pushing logic record-ci plots
 
 # MAIN JOB
 # The whole macro with wl_cal in the loop at one corner and one carrier.
@@ -95,6 +95,23 @@ test: unit pex
 	wait $$core || status=1; \
 	cat build/wl_vco.signoff.log; exit $$status
 
+# DATASHEET
+# record-ci keeps the datasheet's inputs from the last signoff run of the macro
+# (make test); plots draws them into doc/plots (needs matplotlib).
+SPEC_RUNS := build/signoff/wrasse_lock/spec
+record-ci:
+	mkdir -p results/ci
+	for corner in tt ss_cold ff_hot; do cp $(SPEC_RUNS)/codes/$$corner/post.log results/ci/codes-$$corner.log || exit 1; done
+	for target in 17 18 19; do \
+	  cp $(SPEC_RUNS)/kmod/tt_ftarget_$${target}00000000.0/command.log results/ci/kmod-tt-$$target.log || exit 1; \
+	done
+	$(PYTHON) scripts/cal_trace.py $(SPEC_RUNS)/cal/tt_ftarget_1800000000.0/cal.dat 1.8 results/ci/cal-trace.csv
+	cp $(SPEC_RUNS)/values.csv $(SPEC_RUNS)/table.md results/ci/
+	echo "make record-ci after make test at commit $$(git rev-parse --short HEAD): copies of $(SPEC_RUNS)/codes/*/post.log, kmod/tt_*/command.log, values.csv and table.md, and scripts/cal_trace.py on cal/tt_ftarget_1800000000.0/cal.dat" > results/ci/command.txt
+
+plots:
+	$(PYTHON) scripts/plots.py results/ci doc/plots
+
 # DRAWN CORE
 # layout writes build/gds/wl_vco.gds and renders doc/wl_vco.png
 layout:
@@ -111,6 +128,15 @@ pex: layout
 	$(PYTHON) scripts/mim_overlap.py build/extracted/wl_vco.spice build/extracted/wl_vco_shielded.spice
 	$(PYTHON) scripts/fold_parallel.py build/extracted/wl_vco_shielded.spice build/extracted/wl_vco_folded.spice
 
-# NOT BUILT YET
-model-check:
-	@echo "make $@: the model is not built yet (signoff/pending)"; exit 1
+# MODEL
+# The model bench at one corner on the netlist of make pex: the transistors'
+# search and held codes, the model fitted to them, and the two figures with the
+# codes and carriers behind them. It fails when a model row is missed.
+model-check: cosim
+	signoff sim $(CONFIG) model --corner $(CORNER) --at ftarget=$(TARGET) --out build/model-check | tee build/model-check.log
+
+# Every target from 1.70 to 1.90 GHz and the modulation line at each carrier, on
+# the model with the parameters that the model bench fits at each corner.
+model-sweep: cosim
+	scripts/record.sh results/model-sweep/runs model --samples 0 -j 3
+	$(PYTHON) scripts/model_sweep.py build/record/results-model-sweep-runs/spec/model results/model-sweep

@@ -13,7 +13,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import wlmeasure as wm  # noqa: E402
 
 BITS = 5
-STEP = 6e-12  # s, tran tmax, over 80 points a carrier cycle
+STEP = 6e-12  # s, tran tmax of the code search, over 80 points a carrier cycle
+# The sweep measures differences of the carrier. The trapezoidal rule lowers a
+# frequency by the factor 1 - (w h)^2 / 12, which scales the gain by
+# 1 - (w h)^2 / 4, 0.3% at 10 ps and 1.8 GHz, and leaves its linearity alone.
+SWEEP_STEP = 10e-12
 HYSTERESIS = 0.05  # V, differential, on the tank
 RUNNING = 30e-9  # s, the tank runs from here
 TRIAL_STOP = 45e-9
@@ -162,7 +166,7 @@ def check_level(data, times, level):
 
 # DECKS
 
-def deck(setup, name, code, stop, probes, alters=()):
+def deck(setup, name, code, stop, probes, alters=(), step=STEP):
     # The held code drives the bank's pins directly, since the bank buffers them
     # with its own inverters and kit buffers would add 30 MOSFETs to every point.
     bits = "\n".join(f"vcode{bit} b{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in reversed(range(BITS)))
@@ -186,14 +190,14 @@ set wr_vecnames
 option numdgt=12
 save {' '.join(probes)}
 {chr(10).join(alters)}
-tran {STEP:.6g} {stop:.12g} 0 {STEP:.6g}
+tran {step:.6g} {stop:.12g} 0 {step:.6g}
 wrdata {name}.dat {' '.join(f'v({probe})' for probe in probes)}
 .endc
 .end
 """
 
 
-def simulate(setup, name, text, stop):
+def simulate(setup, name, text, stop, step=STEP):
     folder = setup["folder"]
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
@@ -208,7 +212,7 @@ def simulate(setup, name, text, stop):
         data = wm.read_wrdata(folder / f"{name}.dat")
     except ValueError as error:
         raise BenchError(str(error)) from None
-    if data["time"][-1] < stop - STEP:
+    if data["time"][-1] < stop - step:
         raise BenchError(f"{name} stopped at {data['time'][-1]:.4g} s of {stop:.4g} s, see {log}")
     return data
 
@@ -223,8 +227,8 @@ def sweep_carriers(setup, code, segments):
     alters = [f"alter @vmp[pwl] = {pwl_vector(pwl(segments, 1))}",
               f"alter @vmn[pwl] = {pwl_vector(pwl(segments, -1))}"]
     stop = segments[-1].stop + 1e-9
-    text = deck(setup, "kmod_sweep", code, stop, ["tankp", "tankn", "vmodp", "vmodn"], alters)
-    data = simulate(setup, "kmod_sweep", text, stop)
+    text = deck(setup, "kmod_sweep", code, stop, ["tankp", "tankn", "vmodp", "vmodn"], alters, SWEEP_STEP)
+    data = simulate(setup, "kmod_sweep", text, stop, SWEEP_STEP)
     carriers = []
     for segment in segments:
         times = crossings(data, segment.start, segment.stop, CYCLES)
@@ -239,14 +243,19 @@ def sweep_carriers(setup, code, segments):
 
 # MAIN
 
+def signoff_setup():
+    """Run folder, header, netlist and kit cell library of a command bench; KeyError names a missing variable."""
+    return {
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "library": Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+    }
+
+
 def main():
     try:
-        setup = {
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "library": Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-        }
+        setup = signoff_setup()
         target = float(os.environ["SIGNOFF_FTARGET"])
     except KeyError as error:
         sys.exit(f"kmod: {error.args[0]} is not set")

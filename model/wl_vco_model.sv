@@ -16,7 +16,8 @@ module wl_vco_model #(
   parameter real C_BIT4     = 571.643e-15,
   parameter real C_FINE     = 110.0e-15,    // F at vfine = 0.9 V
   parameter real FINE_SLOPE = -113.913e-15, // F/V
-  parameter real MOD_SLOPE  = -14.2391e-15  // F/V, against vmodp - vmodn
+  parameter real MOD_SLOPE  = -14.2391e-15, // F/V, against vmodp - vmodn
+  parameter real EN_HOLD    = 25.0e-9       // s, wl_endelay's hold at tt (startup bench, reset_hold_ns)
 ) (
   input  logic       en,
   input  logic       \ref ,
@@ -40,7 +41,9 @@ module wl_vco_model #(
   real c_fine     = C_FINE;
   real fine_slope = FINE_SLOPE;
   real mod_slope  = MOD_SLOPE;
+  real en_hold    = EN_HOLD;
   bit  loaded     = 1'b0;
+  logic en_logic;
 
   // TANK
   function automatic real tank_frequency(input logic [4:0] bank);
@@ -88,13 +91,14 @@ module wl_vco_model #(
       else if (name == "c_fine")     c_fine = value;
       else if (name == "fine_slope") fine_slope = value;
       else if (name == "mod_slope")  mod_slope = value;
+      else if (name == "en_hold")    en_hold = value;
       else
         $fatal(1, "wl_vco_model: %s:%0d: unknown parameter %s", path, line_number, name);
     end
     $fclose(file);
 
-    if (!(l_tank > 0.0) || !(c_fixed > 0.0))
-      $fatal(1, "wl_vco_model: %s: l_tank and c_fixed must be positive", path);
+    if (!(l_tank > 0.0) || !(c_fixed > 0.0) || en_hold < 0.0)
+      $fatal(1, "wl_vco_model: %s: l_tank and c_fixed must be positive, en_hold not negative", path);
   endtask
 
   initial begin
@@ -125,10 +129,23 @@ module wl_vco_model #(
   always @(negedge en)
     disable divider;
 
+  // RESET HOLD
+  // As wl_endelay does, the logic's en rises en_hold after en, while div4
+  // already runs, and falls with en at once.
+  always @(posedge en) begin : hold
+    #(en_hold * 1.0e12) en_logic = 1'b1;
+  end
+
+  always @(en)
+    if (en !== 1'b1) begin
+      disable hold;
+      en_logic = en;
+    end
+
   // CALIBRATION LOGIC
   wl_cal cal (
     .clk    (div4),
-    .en     (en),
+    .en     (en_logic),
     .\ref   (\ref ),
     .target (target),
     .code   (code),

@@ -10,6 +10,7 @@ module tb_logic;
   localparam real EN_LOW      = 100000.0;
   localparam real EN_DELAY    = 100000.0;   // after a ref rise, the normal case
   localparam real COUNT       = 10.0e6;     // Hz, one div4 cycle in a window
+  localparam real PI          = 3.14159265358979;
   localparam int  PHASES      = 16;
   localparam int  PHASE_GOAL  = 180;
   localparam int  DROP_GOAL   = 175;
@@ -194,6 +195,28 @@ module tb_logic;
       raise_en(EN_DELAY, run_start);
       check_run(goal, run_start, -1, what);
       judge($sformatf("target %0d", goal), what);
+    end
+
+    // ONE COUNT FROM THE THRESHOLD
+    // The fixed capacitance is moved so that code 12 sits half a count below
+    // 1.80 GHz. Its window then holds 179 or 180 cycles by the phase of ref
+    // against div4, and either decision must end on an accepted code.
+    begin : threshold
+      real saved;
+      real wanted;
+      real present;
+      saved = dut.c_fixed;
+      wanted = 1.0 / (4.0 * PI * PI * (180 * COUNT - COUNT / 2.0) * (180 * COUNT - COUNT / 2.0) * dut.l_tank);
+      present = 1.0 / (4.0 * PI * PI * dut.tank_frequency(5'd12) * dut.tank_frequency(5'd12) * dut.l_tank);
+      dut.c_fixed = saved + wanted - present;
+      for (int phase = 0; phase < 4; phase++) begin
+        what = "";
+        start_case(180);
+        raise_en(EN_DELAY + phase * REF_PERIOD / 4.0, run_start);
+        check_run(180, run_start, -1, what);
+        judge($sformatf("code 12 half a count below 1.80 GHz, en %0d/4 period later", phase), what);
+      end
+      dut.c_fixed = saved;
     end
 
     // REFERENCE PHASE
