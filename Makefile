@@ -13,7 +13,7 @@ SHELL := /bin/bash
 
 include mk/rtl.mk
 
-.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check crossed wiring-spread supply-pushing
+.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check crossed wiring-spread supply-pushing flow
 
 # MAIN JOB
 # The whole macro with wl_cal in the loop at one corner and one carrier.
@@ -106,6 +106,13 @@ pex: layout
 	signoff extract $(VCO_CONFIG) wl_vco
 	$(PYTHON) scripts/mim_overlap.py build/extracted/wl_vco.spice build/extracted/wl_vco_shielded.spice
 	$(PYTHON) scripts/fold_parallel.py build/extracted/wl_vco_shielded.spice build/extracted/wl_vco_folded.spice
+
+# CALIBRATION LOGIC
+# wl_cal placed and routed by the stock ORFS flow on sky130hd, with its work
+# under build/flow. It prints the worst slack of the slow and fast corners and
+# the detailed router's violations.
+flow:
+	$(PYTHON) flow/run.py
 
 # NOT BUILT YET
 model-check:

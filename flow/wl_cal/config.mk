@@ -1,0 +1,41 @@
+export DESIGN_NAME = wl_cal
+export PLATFORM    = sky130hd
+
+WL_CAL_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+WL_CAL_ROOT := $(abspath $(WL_CAL_FLOW)/../..)
+
+# SOURCES
+export VERILOG_FILES = $(WL_CAL_ROOT)/rtl/wl_cal.sv
+export SDC_FILE      = $(WL_CAL_FLOW)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# The RTL's clock gates are a latch and an AND each. This hook maps every pair
+# to the kit's ICG before synthesis, so that CTS and STA see gated clocks.
+export SYNTH_CANONICALIZE_TCL = $(WL_CAL_FLOW)/clock_gates.tcl
+export WL_CAL_CLOCK_GATE = $(WL_CAL_FLOW)/clock_gate.v
+
+# CORNERS
+# Fast is the ff -40 C 1.95 V view, the kit's fastest and the nearest to the
+# macro's top supply of 1.98 V, so hold is repaired where it is shortest.
+WL_CAL_LIBS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WL_CAL_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(WL_CAL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN
+export DIE_AREA  = 0 0 105 105
+export CORE_AREA = 5 5 100 100
+export PLACE_DENSITY = 0.55
+
+# TIMING REPAIR
+# Port delays count from the mean clock arrival at the registers, which is
+# known only once the tree is built, so the stock repair after CTS is replaced
+# by post_cts.tcl, which reads the SDC again first.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL   = $(WL_CAL_FLOW)/post_cts.tcl
+export WL_CAL_SDC     = $(SDC_FILE)
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN  = 0.05
+
+# ROUTING
+export DETAILED_ROUTE_END_ITERATION = 20
