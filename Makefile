@@ -13,7 +13,7 @@ SHELL := /bin/bash
 
 include mk/rtl.mk
 
-.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check model-sweep crossed wiring-spread supply-pushing logic record-ci plots
+.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check model-sweep crossed wiring-spread supply-pushing logic record-ci plots flow
 
 # MAIN JOB
 # The whole macro with wl_cal in the loop at one corner and one carrier.
@@ -140,3 +140,10 @@ model-check: cosim
 model-sweep: cosim
 	scripts/record.sh results/model-sweep/runs model --samples 0 -j 3
 	$(PYTHON) scripts/model_sweep.py build/record/results-model-sweep-runs/spec/model results/model-sweep
+
+# CALIBRATION LOGIC
+# wl_cal placed and routed by the stock ORFS flow on sky130hd, with its work
+# under build/flow. It prints the worst slack of the slow and fast corners and
+# the detailed router's violations.
+flow:
+	$(PYTHON) flow/run.py
