@@ -25,8 +25,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 3
      - high
      - The model row allows 8 MHz, less than one code step, and one count of ref-to-div4 phase flips a code in about a third of runs.
-     - model.carrier_error_mhz is to compare the model's frequency at the transistors' code with the transistors' carrier, and model.code_error keeps the one-code allowance.
-     - Not built yet: the model bench (rows model_code, model_carrier) and the logic bench case one edge from the threshold are pending.
+     - model.carrier_error_mhz compares the model's frequency at the transistors' code with the transistors' carrier, and model.code_error keeps the one-code allowance. The model's own search replays the cal run's reference phase.
+     - ``model`` at tt, ss_cold and ff_hot (rows model_code and model_carrier); ``logic`` puts code 12 half a count below 1.80 GHz and raises en at four phases, which end on code 12 and on code 11, both accepted; ``make model-check`` catches the planted fault top_bank_bits_swapped through model_carrier.
    * - 4
      - high
      - A registered end-state detector behind a flag makes reached mean target + 1 or + 2 edges, so 1.80 GHz can end 31.8 MHz high.
@@ -46,16 +46,16 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - A dead tank leaves the first divider self-oscillating, and its kickback makes zero crossings read div_ratio 4.00.
      - ``startup`` counts tank cycles from differential crossings with 50 mV of hysteresis, so a dead tank gives no frequency and the run fails.
-     - The measurement's dead-tank test in tests/test_wlmeasure.py. The planted fault that holds the tail off is not built yet (pending).
+     - The measurement's dead-tank test in tests/test_wlmeasure.py, and the planted fault tail_gate_grounded of signoff/wl_vco.toml, caught by vco_swing.
    * - 8
      - medium
      - Trapezoidal integration lowers an LC frequency by (w h)^2/12, 2.4 MHz at 50 points a cycle.
-     - Every absolute frequency is measured with a fixed 6 ps step (80 points a cycle at 2.08 GHz). ``kmod`` repeats 0 mV at the end.
-     - ``make timestep``: codes at tt with 3 ps moved every code by 0.61 MHz at most (results/timestep-codes, first landing's tank). cal at tt and 1.80 GHz with 3 ps, now that the deck merges breakpoints closer than 0.1 fs, ended on the same code as with 6 ps, 0.21 MHz apart (results/timestep-cal and results/timestep-cal-6ps, schematic of commit 01de458). ``kmod`` sweeps its levels in an order that keeps a linear or quadratic drift out of the gain, and prints repeat_khz and drift_khz_per_us.
+     - Every absolute frequency is measured with a fixed 6 ps step (80 points a cycle at 2.08 GHz). ``kmod`` searches its code at 6 ps and sweeps vmod at 10 ps, since the gain is a difference of carriers, which the step scales by only 1 - (w h)^2 / 4. ``kmod`` repeats 0 mV at the end.
+     - ``make timestep``: codes at tt with 3 ps moved every code by 0.61 MHz at most (results/timestep-codes, first landing's tank). cal at tt and 1.80 GHz with 3 ps, now that the deck merges breakpoints closer than 0.1 fs, ended on the same code as with 6 ps, 0.21 MHz apart (results/timestep-cal and results/timestep-cal-6ps, schematic of commit 01de458). ``kmod`` sweeps its levels in an order that keeps a linear or quadratic drift out of the gain, and prints repeat_khz and drift_khz_per_us. Its sweep at 10 ps against 6 ps moved the gain by -0.04% at tt, 1.80 GHz and -0.4% at ff_hot, 1.70 GHz (results/kmod-step).
    * - 9
      - medium
      - The CI estimate left out the planted-fault phase.
-     - The faults are not built yet. CI's wall time is recorded in the README at each landing.
+     - The faults run after every other check. The one that moves a model figure (top_bank_bits_swapped) is caught by ``make model-check`` at tt alone, and the logic fault (logic_decision_inverted) reruns only the Icarus bench. CI's wall time is recorded in the README at each landing.
      - README, CI wall time.
    * - 10
      - high
@@ -106,7 +106,7 @@ The landed schematic was simulated at the locked corners and at crossed points o
      - high
      - cal takes 30 CPU minutes a run and kmod 15, and extraction writes one line per drawn device, about 700 for the core.
      - The tail, reference and enable switch are drawn as 8 and 10 um fingers. The accumulation capacitors and varactors keep 5 um fingers for their gate Q (doc/notes/wide-fingers.md), so the extracted core has 758 devices. The macro's benches simulate it with parallel fingers folded into m by scripts/fold_parallel.py (235 lines), which keeps every device and capacitance. Long benches set minutes.
-     - Extracted device count in doc/layout.md and in the output of ``make pex``; CI wall time in the README (101 minutes in the clean-clone run of commit 7f18e72, over the plan's 60: signoff/pending row ci_time).
+     - Extracted device count in doc/layout.md and in the output of ``make pex``; CI wall time in the README: 101 minutes at commit 7f18e72, 3579 s at 2ad8aec after KLU, the 200 ps start-up current and the direct code drive (doc/notes/ci-time.md), 3928 s at 67367fc with the model and logic benches and their faults, still over the plan's 60 (signoff/pending row ci_time).
    * - 17
      - high
      - A re-trim on the extracted core would treat the tank wiring as fixed, while each bank unit adds about 2 fF on its switch node and Magic's wiring moves by -15% to +30% between its styles.

@@ -27,53 +27,57 @@ An NMOS cross-coupled pair drives a tank made of a lumped 3 nH differential indu
 
 ## Results
 
-The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from its layout, through Magic's extraction with the MIM overlap that Magic counts twice taken out (signoff/pending, row mim_overlap_extraction); the rest of the macro is the schematic with estimated wire loads between blocks. signoff's tables call every macro row "on the schematic", since its layout key covers wl_vco only. Everything runs in ngspice 45 on the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless a row says otherwise, the figures come from `.ci/run` in a clean clone of commit 7f18e72 with an empty HOME, which ended SIGNOFF PASS for signoff/wl_vco.toml and SIGNOFF OPEN for signoff/wrasse_lock.toml (the one row missed is the modulation gain, listed in signoff/pending).
+The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from its layout, through Magic's extraction with the MIM overlap that Magic counts twice taken out (signoff/pending, row mim_overlap_extraction); the rest of the macro is the schematic with estimated wire loads between blocks. signoff's tables call every macro row "on the schematic", since its layout key covers wl_vco only. Everything runs in ngspice 45 on the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless a row says otherwise, the figures come from `.ci/run` in a clean clone of commit 67367fc with an empty HOME, which ended SIGNOFF PASS for signoff/wl_vco.toml and SIGNOFF OPEN for signoff/wrasse_lock.toml (the rows left open are the modulation gain and the flow, listed in signoff/pending; both planted faults of the macro were caught). doc/datasheet.md gives the same figures for a designer who places the macro, with its plots.
 
 ![wl_vco](doc/wl_vco.png)
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| carrier error at 1.70 / 1.80 / 1.90 GHz | within 30 MHz | extracted core | -3.2 / -0.8 / -7.4 MHz (codes 21, 12, 5) | 1.80 GHz: +3.5 MHz (code 9) | 1.80 GHz: +1.7 MHz (code 15) |
-| settling time, worst reference phase | at most 2.5 us | extracted core | 2.441 / 2.440 / 2.441 us | 2.442 us | 2.439 us |
-| power after calibration, 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | extracted core | 18.3 / 18.4 / 18.4 mW | 15.3 mW, not judged | 21.7 mW, not judged |
+| carrier error at 1.70 / 1.80 / 1.90 GHz | within 30 MHz | extracted core | -3.2 / -0.8 / +7.2 MHz (codes 21, 12, 4) | 1.80 GHz: +3.5 MHz (code 9) | 1.80 GHz: +1.7 MHz (code 15) |
+| settling time, worst reference phase | at most 2.5 us | extracted core | 2.442 / 2.441 / 2.440 us | 2.440 us | 2.439 us |
+| power after calibration, 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | extracted core | 18.35 / 18.37 / 18.39 mW | | |
 | code 0 (range top) | at least 1.94 GHz | extracted core | 1.9686 GHz | 1.9497 GHz | 1.9850 GHz |
-| code 31 (range bottom) | at most 1.66 GHz | extracted core | 1.6029 GHz | 1.5501 GHz | 1.6547 GHz |
+| code 31 (range bottom) | at most 1.66 GHz | extracted core | 1.6028 GHz | 1.5501 GHz | 1.6547 GHz |
 | code 0 at ss, -40 C, 1.98 V / code 31 at ff, 85 C, 1.62 V (project rows range_top_hv, range_bottom_lv) | at least 1.94 / at most 1.66 GHz | extracted core | | 1.9499 GHz | 1.6553 GHz |
 | the same with the tank wiring 30% high / 15% low (`make wiring-spread`) | at least 1.94 / at most 1.66 GHz | extracted core, wiring scaled | | 1.9428 GHz (results/wiring-spread) | 1.6578 GHz (results/wiring-spread) |
-| largest step between codes | at most 20 MHz | extracted core | 15.96 MHz | 18.09 MHz | 13.96 MHz |
-| smallest fall between codes | above 0 | extracted core | 8.48 MHz | 8.95 MHz | 7.99 MHz |
-| swing, lowest over the codes | at least 0.4 V peak | extracted core | 0.628 V | 0.558 V | 0.681 V |
+| largest step between codes | at most 20 MHz | extracted core | 15.95 MHz | 18.08 MHz | 13.97 MHz |
+| smallest fall between codes | above 0 | extracted core | 8.49 MHz | 8.92 MHz | 8.00 MHz |
+| swing, lowest over the codes | at least 0.4 V peak | extracted core | 0.628 V | 0.558 V | 0.680 V |
 | swing at ss, 85 C, 1.62 V, codes 0 and 31 (project row swing_slow_hot) | at least 0.4 V peak | extracted core | | 0.481 V | |
 | swing of wl_vco alone with Magic's own extraction (wl_vco configuration) | at least 0.4 V peak | extracted core | 0.610 V | 0.542 V | 0.659 V |
 | device voltage on the tank swing (project row) | at most 1.98 V | extracted core | 1.833 V | 1.791 V | 1.913 V (LSB switch, code 1) |
 | carrier 100 ns after every bank bit changes, against 370 ns after (project row code_settle) | at most 1 MHz | extracted core | 0.12 MHz | 0.24 MHz | 0.04 MHz |
-| modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | extracted core | 4.12 / 5.00 / 5.91 MHz/V | 6.14 / 6.80 / 7.39 MHz/V | 2.68 / 2.98 / 3.73 MHz/V (missed at 1.70 and 1.80 GHz) |
-| modulation nonlinearity, drift taken out | at most 5% | extracted core | 2.35 / 1.48 / 1.38% | 0.47 / 0.69 / 0.65% | 3.53 / 1.95 / 2.27% |
-| 0 mV repeated at the end of the modulation sweep (plan: within 5 kHz) | not a row | extracted core | +64 / -55 / +55 kHz | +65 / +78 / +89 kHz | -90 / -32 / +17 kHz |
-| divide ratio, code 31 and code 0 (worse one) | 3.96 to 4.04 | extracted core | 4.00003 | 4.00018 | 3.99989 |
-| divide ratio, 20 mismatch samples at 1.62 V, -40 and 85 C | 3.96 to 4.04 | extracted core, schematic mismatch of the rest | | 3.99989 to 4.00023 over the 40 runs | |
-| logic held until the tank has 90% of its swing, first / second enable (project rows reset_hold, reset_rehold) | margin at least 0 ns | extracted core | 6.8 / 6.6 ns | 8.5 / 8.2 ns | 5.7 / 6.0 ns |
+| modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | extracted core | 4.11 / 5.02 / 5.85 MHz/V | 6.08 / 6.77 / 7.34 MHz/V | 2.69 / 2.97 / 3.70 MHz/V (missed at 1.70 and 1.80 GHz) |
+| modulation nonlinearity, drift taken out | at most 5% | extracted core | 2.55 / 2.10 / 1.52% | 1.00 / 0.90 / 1.16% | 2.34 / 2.94 / 2.14% |
+| 0 mV repeated at the end of the modulation sweep (plan: within 5 kHz) | not a row | extracted core | +75 / +74 / +84 kHz | +74 / +98 / +133 kHz | +48 / +56 / +39 kHz |
+| divide ratio, code 31 and code 0 (worse one) | 3.96 to 4.04 | extracted core | 4.00004 | 3.99995 | 4.00003 |
+| divide ratio, 20 mismatch samples at 1.62 V, -40 and 85 C | 3.96 to 4.04 | extracted core, schematic mismatch of the rest | | 3.99991 to 4.00020 over the 40 runs | |
+| logic held until the tank has 90% of its swing, first / second enable (project rows reset_hold, reset_rehold) | margin at least 0 ns | extracted core | 6.9 / 6.8 ns | 8.4 / 8.5 ns | 6.0 / 6.0 ns |
 | phase noise at 400 kHz, estimate from .noise (stretch) | at most -107 dBc/Hz | extracted core | -116.6 dBc/Hz | -117.1 dBc/Hz | -116.0 dBc/Hz |
-| model against transistors | 1 code, 8 MHz | | not built yet | | |
-| logic bench, reset test, flow timing | 0 failures, slack at least 0 | | not built yet | | |
+| model code less transistors' code at 1.80 GHz | within 1 | model and extracted core | +1 (12 against 11) | 0 (9) | 0 (15) |
+| model carrier at the transistors' code less their carrier | within 8 MHz | model and extracted core | +0.08 MHz | -0.43 MHz | +1.77 MHz |
+| logic bench around the model / reset test (Icarus) | 0 failures / 0 unknowns | model with the RTL | 0 of 52 cases / 0 of 12,350 samples | | |
+| flow timing and routing of wl_cal | period 1.8182 ns, derate 5%, slack and violations | | not in CI yet (signoff/pending) | | |
 
-The drawn core is 269 by 454 um (122,106 um^2, `signoff run signoff/wl_vco.toml`, figure wl_vco.area_um2). It passes KLayout's kit deck, Magic's full rules and the LVS match, and its two planted faults (a bank unit left off the tank's plate joints, and the tail's gate run onto vss) are caught by lvs and by vco_swing. The extracted core has 758 devices, which `make pex` folds into 235 lines for the macro's benches. After the MIM overlap is taken out, each tank node carries about 121 fF of wiring, against the 60 fF a side of the plan (doc/notes/tank-wiring.md).
+The drawn core is 269 by 454 um (122,106 um^2, `signoff run signoff/wl_vco.toml`, figure wl_vco.area_um2). It passes KLayout's kit deck, Magic's full rules and the LVS match. The extracted core has 758 devices, which `make pex` folds into 235 lines for the macro's benches. After the MIM overlap is taken out, each tank node carries about 121 fF of wiring, against the 60 fF a side of the plan (doc/notes/tank-wiring.md).
+
+The four planted faults are caught: a bank unit left off the tank's plate joints (layout, by lvs of wl_vco), the tail's gate run onto vss (circuit, by vco_swing), the logic keeping a trial bit whose window fell short (logic, by the logic bench) and the top wiring code bits 4 and 3 to the core's b3 and b4 (circuit, by `make model-check` through model_carrier, -19.6 MHz when it was planted by hand at tt).
 
 Every capacitor on the tank is biased from a level that does not follow vdd (doc/notes/tank-bias.md). The varactors' bias is the common mode of vmodp and vmodn, copied by the loop that sets the fixed capacitors' wells, so that it settles within 40 ns of start-up (doc/notes/vcm-drift.md). The bank's off drivers are low-threshold pfets, because the 1.07 V of drive that voff leaves them is close to a standard pfet's threshold at ss and -40 C (doc/notes/off-driver-threshold.md). Code 0 at ss and -40 C moves by 0.2 MHz between 1.62 V (1.9497 GHz) and 1.98 V (1.9499 GHz), and code 31 at ff and 85 C by 0.6 MHz between 1.98 V (1.6547 GHz) and 1.62 V (1.6553 GHz), against the 4 MHz the plan allows. `make supply-pushing` records the same at all three locked corners but was not run for this landing. The range is set by temperature: code 0 is lowest at ss and -40 C, code 31 highest at ff and 85 C.
 
 `make wiring-spread` runs the range ends with the tank wiring scaled by 0.85 and 1.30, the spread between Magic's low and high extraction styles, which CI does not see (results/wiring-spread). On the nominal trim code 0 at ss, -40 C missed range_top with the wiring 30% high (1.9386 GHz); the accumulation capacitors' fingers went from 4.58 to 4.555 um, after which both ends hold with 2.8 and 2.2 MHz to spare (doc/notes/wiring-spread-trim.md). Those runs came before the off drivers became low-threshold pfets and were not repeated.
 
-Each block's shortest bench (range, startup, reenable, divider, codestep) was run at the eight crossed points of supply, temperature and the kit's passives by `make crossed` on the extracted core of commit 7f18e72, recorded in results/crossed with its table in results/crossed/figures.md. No block stopped working and no row was missed: code 0 is lowest at 1.9499 GHz (ss, -40 C, 1.98 V), code 31 highest at 1.6553 GHz (ff, 85 C, 1.62 V), the swing lowest at 0.481 V (ss, 85 C, 1.62 V), the divide ratio 3.9994 to 4.0001, the reset hold and re-hold margins 5.4 to 8.3 ns, and code_settle at most 0.254 MHz.
+Each block's shortest bench (range, startup, reenable, divider, codestep) was run at the eight crossed points of supply, temperature and the kit's passives by `make crossed` on the extracted core of commit 7f18e72, recorded in results/crossed with its table in results/crossed/figures.md. No block stopped working and no row was missed: code 0 is lowest at 1.9499 GHz (ss, -40 C, 1.98 V), code 31 highest at 1.6553 GHz (ff, 85 C, 1.62 V), the swing lowest at 0.481 V (ss, 85 C, 1.62 V), the divide ratio 3.9994 to 4.0001, the reset hold and re-hold margins 5.4 to 8.3 ns, and code_settle at most 0.254 MHz. The benches changed after that run only in their solver, the start-up current's step and the code drive of the held-code benches (doc/notes/ci-time.md), and the crossed points were not run again.
 
-The halved time step was run on the schematic core of commit 01de458, before the core was drawn (results/timestep-cal and results/timestep-cal-6ps): with 3 ps the search at tt and 1.80 GHz ended on code 12 at 1.7976 GHz, and with 6 ps on code 12 at 1.7974 GHz, a move of 0.21 MHz. The codes run with the halved step (results/timestep-codes, at most 0.61 MHz on any code) is from the first landing's tank and was not repeated. The cal deck merges breakpoints closer than 0.1 fs, which is what stopped the 3 ps run at 2.025 us before (doc/notes/timestep-cal-abort.md).
+The halved time step was run on the schematic core of commit 01de458, before the core was drawn (results/timestep-cal and results/timestep-cal-6ps): with 3 ps the search at tt and 1.80 GHz ended on code 12 at 1.7976 GHz, and with 6 ps on code 12 at 1.7974 GHz, a move of 0.21 MHz. The codes run with the halved step (results/timestep-codes, at most 0.61 MHz on any code) is from the first landing's tank and was not repeated. The cal deck merges breakpoints closer than 0.1 fs, which is what stopped the 3 ps run at 2.025 us before (doc/notes/timestep-cal-abort.md). kmod sweeps vmod at 10 ps, because its gain is a difference of carriers: against 6 ps the gain moved by -0.04% at tt, 1.80 GHz and -0.4% at ff_hot, 1.70 GHz (results/kmod-step).
 
-The modulation gain misses its window at ff_hot below 1.90 GHz, and stands in `signoff/pending` with its three recorded attempts, together with the parts not built yet (the model, the logic bench and flow, two planted faults and the datasheet) and the project's own open finds. With the varactors' bias settled, kmod's nonlinearity is 0.47 to 3.53% at the nine points; the 0 mV repeat is still -90 to +89 kHz, a drift that decays over a few hundred nanoseconds after start-up and is not yet traced (signoff/pending, row kmod_repeat). The sweep order keeps it out of the gain.
+The modulation gain misses its window at ff_hot below 1.90 GHz, and stands in `signoff/pending` with its three recorded attempts, together with the flow, which is written (`make flow`) but is not yet a bench of the configuration, and the project's own open finds. kmod's nonlinearity is 0.90 to 2.94% at the nine points; the 0 mV repeat is +39 to +133 kHz, a drift that decays over a few hundred nanoseconds after start-up and is not yet traced (signoff/pending, row kmod_repeat). The sweep order keeps it out of the gain.
 
-CI took 6067 s (101 minutes) in that clean clone, against the 60 minutes of the plan: the drawn core's configuration (22 minutes) now runs beside the macro's, whose benches took 100 minutes (5995 s). Read from the run folders' file times, the five calibration runs took about 50 minutes each there (35.5 CPU minutes when one runs alone, tt at 1.80 GHz, ngspice's `rusage`), the nine modulation runs about 31, the three codes runs 27, the 43 start-up runs about 2 and the three codestep runs 11: about 770 minutes of runs on 8 cores (signoff/pending, row ci_time).
+CI took 3928 s in that clean clone, against the 60 minutes of the plan (aim 30): the macro's benches took 3436 s and its two planted faults 421 s after them, beside the drawn core's configuration. The run of commit 2ad8aec, before the model and logic benches and their faults, took 3579 s. From 101 minutes at commit 7f18e72 the runs got cheaper by KLU in every transient deck, the start-up current held for 200 ps, held codes driven straight onto the bank, and kmod's vmod sweep at 10 ps (doc/notes/ci-time.md). The five cal runs (35 to 40 minutes each under the full load) and the codestep runs, which signoff starts last, set the length; signoff/pending keeps the row ci_time.
 
 ## Using it
 
-The project needs the `signoff` command installed on this machine, which is its sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. It also needs ngspice 45, Verilator, Icarus Verilog, the sky130A PDK under PDK_ROOT, Python 3 with numpy and pytest, a Python with the klayout module (PYTHON_EXE) for the layout, and GNU make.
+The project needs the `signoff` command installed on this machine, which is its sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. It also needs ngspice 45, Verilator, Icarus Verilog, the sky130A PDK under PDK_ROOT, Python 3 with numpy, pytest and matplotlib (for the datasheet's plots), a Python with the klayout module (PYTHON_EXE) for the layout, GNU make, and for `make flow` the OpenROAD flow scripts under FLOW_HOME.
 
 | Command | What it does |
 |---|---|
@@ -89,6 +93,11 @@ The project needs the `signoff` command installed on this machine, which is its 
 | `make crossed` | each block's shortest bench at the crossed points of supply, temperature and the kit's passives, recorded in results/crossed |
 | `make wiring-spread` | the range ends with the tank wiring scaled by 0.85 and 1.30, recorded in results/wiring-spread |
 | `make supply-pushing` | codes 0 and 31 at 1.62 and 1.98 V at each locked corner, recorded in results/supply-pushing |
+| `make logic` | the logic's self-checking bench around the model and its reset test, in Icarus |
+| `make model-check TARGET=1.80e9 CORNER=tt` | the model bench at one corner: the transistors' code and carrier, the model's, and the two figures; it fails when a model row is missed (needs `make pex` first) |
+| `make model-sweep` | every target from 1.70 to 1.90 GHz and the modulation line at each carrier on the model fitted at each corner, recorded in results/model-sweep |
+| `make flow` | wl_cal through the stock ORFS flow on sky130hd (slow and fast corners, 550 MHz, 5% derate), with its work in build/flow; not yet a bench of the configuration |
+| `make record-ci`, `make plots` | after `make test`, keep the datasheet's inputs in results/ci, and draw them into doc/plots |
 
 ## Layout of the repository
 
@@ -96,10 +105,12 @@ The project needs the `signoff` command installed on this machine, which is its 
 |---|---|
 | cells/ | one SPICE subcircuit a block: core, tank, vco, div2, cml2cmos, buffer, inductor, endelay, and the analog top wrasse_lock |
 | rtl/ | wl_cal.sv and the d_cosim wrapper wl_cal_cosim.v |
-| benches/ | ngspice decks (cal, codes, range, codestep, startup, reenable, noise, vco), the kmod command bench, and the measurement code |
+| model/ | wl_vco_model.sv, the real-number model of the macro with wl_cal inside, and tb_model_run.sv, one calibration or one held code |
+| flow/ | the ORFS configuration, constraints and script for wl_cal |
+| benches/ | ngspice decks (cal, codes, range, codestep, startup, reenable, noise, vco), the kmod and model command benches, the logic bench (benches/logic) and the measurement code |
 | layout/ | wl_vco.py, the klayout.db script that draws the VCO core (doc/layout.md) |
 | signoff/ | the configurations of the macro and of the drawn core, their locked limits and the list of open items, pending |
 | tests/ | pytest tests of the measurement code and the scripts, the RTL testbench, and the planted faults (tests/faults) |
-| doc/ | the design review table and notes on design failures |
+| doc/ | the datasheet and its plots, the design review table and notes on design failures |
 | results/ | recorded sweeps, each with the command that made it |
-| scripts/ | recording, the netlist steps of `make pex` (mim_overlap.py, fold_parallel.py), scale_wiring.py and the crossed-corner table |
+| scripts/ | recording, the netlist steps of `make pex` (mim_overlap.py, fold_parallel.py), scale_wiring.py, the crossed-corner table, the model sweep and the datasheet's trace and plots |

@@ -2,7 +2,7 @@
 
 wrasse-lock is a 1.8 GHz LC VCO hard macro on SKY130 for the phase path of a polar transmitter. When en rises it calibrates its 5-bit capacitor bank against a 2.5 MHz reference, so that the carrier lands within 30 MHz of a target between 1.70 and 1.90 GHz in under 2.5 us. A differential modulation input then moves the carrier by 3 to 8 MHz/V, and a fine input, held at 0.9 V during the search, is left for a later fine-tuning loop.
 
-Every figure below names its source: extracted (the drawn VCO core from its layout, with the rest of the macro as schematic with estimated wire loads between blocks), schematic, or model (the real-number model wl_vco_model fitted at the same corner). Unless a line says otherwise it comes from the CI run named in the README's results section.
+Every figure below names its source: extracted (the drawn VCO core from its layout, with the rest of the macro as schematic with estimated wire loads between blocks), schematic, or model (the real-number model wl_vco_model fitted at the same corner). Unless a line says otherwise it comes from `.ci/run` in a clean clone of commit 67367fc, the run recorded in results/ci by `make record-ci`.
 
 ## Pins
 
@@ -45,7 +45,79 @@ The time from en to a settled code is at most the arming time plus one reference
 | Quantity | Figure | Source |
 |---|---|---|
 | arming after en | 27 to 29 ns | schematic logic, extracted core, cal |
-| settle time, worst reference phase | 2.436 to 2.442 us at 1.70, 1.80 and 1.90 GHz | extracted, cal |
-| settle time over 16 reference phases and every target | at most 2.44 us | model with the RTL, logic bench |
+| settle time, worst reference phase | 2.439 to 2.442 us at 1.70, 1.80 and 1.90 GHz and every corner | extracted, cal |
+| settle time over 16 reference phases, every target and the one-count case | at most 2.5 us, checked in each case | model with the RTL, logic bench |
 
-FIGURES
+![calibration](plots/calibration.png)
+
+The plot shows the cal run at tt onto 1.80 GHz (results/ci/cal-trace.csv): the carrier over 20 ns slices and the code, with done dashed. The first window opens at the reference rise at 425 ns, 420 ns after en, because ref was already high when the logic armed.
+
+## Performance
+
+| Quantity | Condition | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| carrier error after calibration | 1.70 / 1.80 / 1.90 GHz | within 30 MHz | -3.2 / -0.8 / +7.2 MHz | 1.80 GHz: +3.5 MHz | 1.80 GHz: +1.7 MHz | extracted, cal |
+| settle time from en, worst reference phase | 1.70 / 1.80 / 1.90 GHz | at most 2.5 us | 2.442 / 2.441 / 2.440 us | 2.440 us | 2.439 us | extracted, cal |
+| supply power after calibration, logic clock gated | 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | 18.35 / 18.37 / 18.39 mW | | | extracted, cal |
+| code 0 | vfine 0.9 V | at least 1.94 GHz | 1.9686 GHz | 1.9497 GHz (1.9499 GHz at 1.98 V) | 1.9850 GHz | extracted, codes and range |
+| code 31 | vfine 0.9 V | at most 1.66 GHz | 1.6028 GHz | 1.5501 GHz | 1.6547 GHz (1.6553 GHz at 1.62 V) | extracted, codes and range |
+| largest step between adjacent codes | | at most 20 MHz | 15.95 MHz | 18.08 MHz | 13.97 MHz | extracted, codes |
+| smallest fall between adjacent codes | | above 0 | 8.49 MHz | 8.92 MHz | 8.00 MHz | extracted, codes |
+| differential swing, peak, lowest code | | at least 0.4 V | 0.628 V | 0.558 V (0.481 V at 85 C) | 0.680 V | extracted, codes and range |
+| carrier 100 ns after every bank bit changes, against 370 ns after | | at most 1 MHz | 0.12 MHz | 0.24 MHz | 0.04 MHz | extracted, codestep |
+| divide ratio after start-up | code 31 and code 0 | 3.96 to 4.04 | 4.00004 | 3.99995 | 4.00003 | extracted, startup |
+| divide ratio, 20 mismatch samples | ss, 1.62 V, -40 and 85 C | 3.96 to 4.04 | | 3.99991 to 4.00020 | | extracted core, schematic mismatch of the rest, startup |
+| logic held until the tank has 90% of its swing | first / second enable | margin at least 0 | 6.9 / 6.8 ns | 8.4 / 8.5 ns | 6.0 / 6.0 ns | extracted, startup and reenable |
+| largest device voltage on the tank swing | all codes | at most 1.98 V | 1.833 V | 1.791 V | 1.913 V | extracted, codes |
+| phase noise at 400 kHz from 1.80 GHz | estimate from .noise, linear time-invariant | stretch: at most -107 dBc/Hz | -116.6 dBc/Hz | -117.1 dBc/Hz | -116.0 dBc/Hz | extracted, noise (an estimate) |
+
+![codes](plots/codes.png)
+
+## Modulation
+
+The gain is measured by the kmod bench at the code that its own search finds for each target, from seven 200-cycle windows of vmod at 0, -35, 70, 0, -70, 35 and 0 mV. The order keeps a drift that is linear or quadratic in time out of the gain, and the drift between the 0 mV windows is taken out before the straight-line fit.
+
+| Target | tt: code, gain, nonlinearity | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| 1.70 GHz | 20, 4.11 MHz/V, 2.55% | 16, 6.08 MHz/V, 1.00% | 25, 2.69 MHz/V, 2.34% | extracted, kmod |
+| 1.80 GHz | 11, 5.02 MHz/V, 2.10% | 9, 6.77 MHz/V, 0.90% | 15, 2.97 MHz/V, 2.94% | extracted, kmod |
+| 1.90 GHz | 4, 5.85 MHz/V, 1.52% | 2, 7.34 MHz/V, 1.16% | 6, 3.70 MHz/V, 2.14% | extracted, kmod |
+
+The specification asks for 3 to 8 MHz/V and 5% of full scale. The gain is missed at ff_hot below 1.90 GHz (2.69 and 2.97 MHz/V), because the varactors' C-V slope falls by half from ss_cold to ff_hot, more than the cube law leaves room for (signoff/pending). The 0 mV point repeats within +39 to +133 kHz at the end of the sweep, against the 5 kHz planned: a drift that decays over a few hundred nanoseconds after start-up, which the sweep order keeps out of the gain. The model's line is straighter than the transistors' (0.04 to 0.14%, results/model-sweep), since it holds the modulation capacitance linear in vmod.
+
+![modulation](plots/modulation.png)
+
+## Model
+
+The model, wl_vco_model, computes the carrier as 1/(2 pi sqrt(L C)) from a fixed capacitance, five bank bits, the fine pair against vfine and the modulation pair against vmod, divides it by 4 and runs the real wl_cal on it. The model bench fits it at each corner from held-code transistor runs (codes 0, 16 and 31, vfine at 1.0 V and vmod at +-70 mV), finds the transistors' code at 1.80 GHz with the logic's rule in short held-code runs, and runs the model's own search with the cal run's reference phase.
+
+| Corner | transistors' code and carrier | model's code | model at the transistors' code | code error (within 1) | carrier error (within 8 MHz) | Source |
+|---|---|---|---|---|---|---|
+| tt | 11, 1.8122 GHz | 12 | 1.8123 GHz | +1 | +0.08 MHz | model and extracted, model bench |
+| ss_cold | 9, 1.8042 GHz | 9 | 1.8038 GHz | 0 | -0.43 MHz | model and extracted, model bench |
+| ff_hot | 15, 1.8020 GHz | 15 | 1.8038 GHz | 0 | +1.77 MHz | model and extracted, model bench |
+
+At tt code 12 sits 0.25 MHz below the target (1.79975 GHz), a fortieth of a count, so a window holds 179 or 180 cycles by phase: the transistors' rule clears the bit, and the model's search with the cal phase keeps it, as the cal run does. Over every target from 1.70 to 1.90 GHz the model's worst carrier error is 11.3 MHz at tt, 13.5 MHz at ss_cold and 7.6 MHz at ff_hot (`make model-sweep`, results/model-sweep).
+
+## Logic
+
+| Check | Result | Source |
+|---|---|---|
+| self-checking bench around the model: every target, 16 reference phases, en dropped in each window, en raised with ref high, targets beyond code 0 and code 31, ref stuck low and high, the clock gate after done, and code 12 half a count below 1.80 GHz at four phases | 52 cases, 0 failures | model with the RTL, logic bench (Icarus) |
+| reset test, en low from power-up and again after done | 0 unknown samples of 12,350 | RTL, logic bench (Icarus) |
+| place and route on sky130hd at 550 MHz with a 5% derate | not in CI yet (signoff/pending) | `make flow` |
+
+## Area
+
+The drawn VCO core wl_vco is 269 by 454 um (122,106 um^2, figure wl_vco.area_um2 of `signoff run signoff/wl_vco.toml`). It passes KLayout's kit DRC deck, Magic's full rules and LVS. The inductor is a lumped model outside the drawn core, and the dividers, converter, buffer, reset hold and logic are not drawn yet, so no macro outline is given.
+
+![wl_vco](wl_vco.png)
+
+## Open rows
+
+| Row | Best figure | Reason |
+|---|---|---|
+| modulation gain, 3 to 8 MHz/V | 2.69 MHz/V at ff_hot, 1.70 GHz; 2.97 MHz/V at ff_hot, 1.80 GHz | the varactors' slope at ff_hot; three recorded attempts in doc/notes/kmod-gain-low.md |
+| flow period, derate, setup and hold slack, route violations | not measured in CI | the flow script (`make flow`) is written but not yet a bench of signoff/wrasse_lock.toml |
+
+Also open, outside the specification's rows: the converter's output reaches 2.05 V for a moment at ff_hot, and its load in the benches is still a kit inverter rather than the routed logic's clock pin; and Magic's nominal extraction counts the MIM's metal4 over metal3 as wiring, which `make pex` takes out (signoff/pending).

@@ -29,6 +29,6 @@ Fix:
 - `.option klu` in every transient deck and in kmod's decks. The noise bench keeps Sparse 1.3, since KLU gives wrong .noise results.
 - The start-up current is held for 200 ps steps at 0.92 uA rms, which gives 14.7 pA/rtHz at 1.8 GHz as 1.1 uA held for 100 ps did, and stays within 0.5 dB of it from 1.6 to 2.0 GHz (benches/fixture.spice).
 - The held-code benches drive the bank's pins directly. cal, codes and codestep, where codes change under the logic or a PWL, keep the kit buffers.
-- kmod settles 20 ns after each vmod step, and it is listed right after cal, so that the longest runs start first.
+- kmod settles 20 ns after each vmod step, and sweeps vmod at 10 ps while its code search stays at 6 ps, since the gain is a difference of carriers (results/kmod-step: -0.04% and -0.4% against 6 ps). Listing kmod right after cal did not change signoff's order, which follows the rows.
 
-Result: see the README's CI line and signoff/pending.
+Result: `.ci/run` took 3579 s in a clean clone of commit 2ad8aec, and 3928 s in one of commit 67367fc, which adds the model bench at three corners, the logic bench and two planted faults run after every other check (421 s). That is still over the 60 minutes, so signoff/pending keeps the row ci_time. Every bench started by the 51st minute; the last codestep run then ends at about 57 and the faults follow.
