@@ -23,19 +23,25 @@ export SLOW_LIB_FILES = $(WL_CAL_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(WL_CAL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
+# About 5,600 um^2 of cells after repair fill 63% of this core. A 100 um die
+# (71%) also routed clean, but its detailed routing took twice as long.
 export DIE_AREA  = 0 0 105 105
 export CORE_AREA = 5 5 100 100
 export PLACE_DENSITY = 0.55
 
 # TIMING REPAIR
-# Port delays count from the mean clock arrival at the registers, which is
+# Output delays count from the mean clock arrival at the registers, which is
 # known only once the tree is built, so the stock repair after CTS is replaced
 # by post_cts.tcl, which reads the SDC again first.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL   = $(WL_CAL_FLOW)/post_cts.tcl
 export WL_CAL_SDC     = $(SDC_FILE)
+
+# The flow times both corners in one session, and its slack can differ from
+# that of one corner a session by some 25 ps, so repair aims 50 ps beyond zero.
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.05
 
 # ROUTING
+# Bounds the detailed router's run. Violations it leaves are counted by run.py.
 export DETAILED_ROUTE_END_ITERATION = 20
