@@ -105,7 +105,7 @@ At tt code 12 sits 0.25 MHz below the target (1.79975 GHz), a fortieth of a coun
 |---|---|---|
 | self-checking bench around the model: every target, 16 reference phases, en dropped in each window, en raised with ref high, targets beyond code 0 and code 31, ref stuck low and high, the clock gate after done, and code 12 half a count below 1.80 GHz at four phases | 52 cases, 0 failures | model with the RTL, logic bench (Icarus) |
 | reset test, en low from power-up and again after done | 0 unknown samples of 12,350 | RTL, logic bench (Icarus) |
-| place and route on sky130hd at 550 MHz with a 5% derate | not in CI yet (signoff/pending) | `make flow` |
+| place and route on sky130hd at 550 MHz with a 5% derate | setup slack -1.455 ns at the slow corner, hold +0.160 ns, 0 route violations; setup is missed because the clock gates' enables come from registers clocked below them in the tree | `make flow`, not in CI yet (flow/README.md) |
 
 ## Area
 
@@ -118,6 +118,6 @@ The drawn VCO core wl_vco is 269 by 454 um (122,106 um^2, figure wl_vco.area_um2
 | Row | Best figure | Reason |
 |---|---|---|
 | modulation gain, 3 to 8 MHz/V | 2.69 MHz/V at ff_hot, 1.70 GHz; 2.97 MHz/V at ff_hot, 1.80 GHz | the varactors' slope at ff_hot; three recorded attempts in doc/notes/kmod-gain-low.md |
-| flow period, derate, setup and hold slack, route violations | not measured in CI | the flow script (`make flow`) is written but not yet a bench of signoff/wrasse_lock.toml |
+| flow setup slack, at least 0 | -1.455 ns at the slow corner (`make flow`) | the clock gates' enables come from registers below them in the clock tree; the flow is not yet a bench of signoff/wrasse_lock.toml, so none of its rows is judged in CI |
 
 Also open, outside the specification's rows: the converter's output reaches 2.05 V for a moment at ff_hot, and its load in the benches is still a kit inverter rather than the routed logic's clock pin; and Magic's nominal extraction counts the MIM's metal4 over metal3 as wiring, which `make pex` takes out (signoff/pending).
