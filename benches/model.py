@@ -20,7 +20,6 @@ MOD_STOP = 100e-9  # s, longer runs for the modulation points, whose carriers di
 MOD_CYCLES = 100
 WINDOW_NS = 400  # the logic's window, one reference period
 DIVIDE = 4
-FIXED_CODES = (0, 16, 31)
 MODEL_SOURCES = ("model/wl_vco_model.sv", "rtl/wl_cal.sv", "model/tb_model_run.sv")
 REF_PHASE_NS = 25  # first reference rise, as in the cal deck (tref)
 PRINTED = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$", re.M)
