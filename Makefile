@@ -126,9 +126,11 @@ lvs: layout
 # into m, which keeps every device and capacitance but not 750 instance lines,
 # and its coupling capacitors under 2% of both of their nets grounded, which
 # keeps every net's capacitance and took a seventh off a run measured three at
-# a time, far less under CI's full load (doc/notes/ci-time.md).
+# a time, far less under CI's full load (doc/notes/ci-time.md). The drawn core's
+# own configuration simulates Magic's extraction as it is, folded alone.
 pex: layout
-	signoff extract $(VCO_CONFIG) wl_vco
+	signoff extract $(VCO_CONFIG) wl_vco -D netlist=
+	$(PYTHON) scripts/fold_parallel.py build/extracted/wl_vco.spice build/extracted/wl_vco_magic_folded.spice
 	$(PYTHON) scripts/mim_overlap.py build/extracted/wl_vco.spice build/extracted/wl_vco_shielded.spice
 	$(PYTHON) scripts/fold_parallel.py build/extracted/wl_vco_shielded.spice build/extracted/wl_vco_folded.spice
 	$(PYTHON) scripts/ground_coupling.py build/extracted/wl_vco_folded.spice build/extracted/wl_vco_reduced.spice --keep tankp,tankn

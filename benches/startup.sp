@@ -23,11 +23,12 @@ cdiv4b div4b 0 2f
 * KLU factors the matrix in a fifth less time than Sparse 1.3, with the same
 * carrier to a few Hz (doc/notes/ci-time.md). It is not used for .noise.
 .option klu
-.tran {tstep} 140n 0 {tstep}
+.tran {tstep} 122n 0 {tstep}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+save v(tankp) v(tankn) v(div4) v(en) v(enlogic)
 run
 wrdata startup.dat v(tankp) v(tankn) v(div4) v(en) v(enlogic)
 .endc

@@ -53,11 +53,12 @@ xstart tankp tankn wl_startup_current
 * KLU factors the matrix in a fifth less time than Sparse 1.3, with the same
 * carrier to a few Hz (doc/notes/ci-time.md). It is not used for .noise.
 .option klu
-.tran {tstep} 140n 0 {tstep}
+.tran {tstep} 122n 0 {tstep}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+save v(tankp) v(tankn)
 run
 wrdata vco.dat v(tankp) v(tankn)
 .endc

@@ -472,8 +472,8 @@ def test_deck_writes_the_columns(deck, columns):
 
 
 @pytest.mark.parametrize("deck, stop", [
-    ("startup.sp", 138 * NS),
-    ("vco.sp", 138 * NS),
+    ("startup.sp", post.STARTUP_WINDOWS[0][1]),
+    ("vco.sp", post.STARTUP_WINDOWS[0][1]),
     ("reenable.sp", post.REENABLE_WINDOW[1]),
     ("codes.sp", max(post.SLOT_END.values())),
 ])
