@@ -106,7 +106,7 @@ The landed schematic was simulated at the locked corners and at crossed points o
      - high
      - cal takes 30 CPU minutes a run and kmod 15, and extraction writes one line per drawn device, about 700 for the core.
      - The tail, reference and enable switch are drawn as 8 and 10 um fingers. The accumulation capacitors and varactors keep 5 um fingers for their gate Q (doc/notes/wide-fingers.md), so the extracted core has 758 devices. The macro's benches simulate it with parallel fingers folded into m by scripts/fold_parallel.py (235 lines), which keeps every device and capacitance, and with the coupling capacitors under 2% of both of their nets grounded by scripts/ground_coupling.py (882 capacitors into 549, every net's total kept; results/pex-reduction). Long benches set minutes.
-     - Extracted device count in doc/layout.md and in the output of ``make pex``; CI wall time in the README: 101 minutes at commit 7f18e72, 3579 s at 2ad8aec after KLU, the 200 ps start-up current and the direct code drive (doc/notes/ci-time.md), 3928 s at 67367fc with the model and logic benches and their faults; 3523 s at 86d8bb4 and 3851 s at 534eefa (comments only) after grounding the small coupling capacitors, stopping the start-up current after 100 ns and running the model bench's search three trials at a time: at the plan's 60 minutes, not reliably under them (signoff/pending row ci_time).
+     - Extracted device count in doc/layout.md and in the output of ``make pex``; CI wall time in the README: 101 minutes at commit 7f18e72, 3579 s at 2ad8aec after KLU, the 200 ps start-up current and the direct code drive (doc/notes/ci-time.md), 3928 s at 67367fc with the model and logic benches and their faults; 3523 s at 86d8bb4 and 3851 s at 534eefa (comments only) after grounding the small coupling capacitors, stopping the start-up current after 100 ns and running the model bench's search three trials at a time; 2926 s at 3021e38 (row 23).
    * - 17
      - high
      - A re-trim on the extracted core would treat the tank wiring as fixed, while each bank unit adds about 2 fF on its switch node and Magic's wiring moves by -15% to +30% between its styles.
@@ -115,10 +115,50 @@ The landed schematic was simulated at the locked corners and at crossed points o
    * - 18
      - medium
      - A layout fault aimed at codes voids its run, because codes reads inner nets of wl_vco.
-     - The layout fault aims at lvs of wl_vco, and the drawn tail fault at vco_swing, whose bench reads only top-level nets.
+     - The layout fault aims at lvs of wl_vco, and the tail fault, the same slip in the schematic and the drawing so that LVS passes, at vco_swing, whose bench reads only top-level nets.
      - [[fault]] entries of signoff/wl_vco.toml.
    * - 19
      - medium
      - The reset hold was an RC of a poly resistor and a MIM: about 33 ns with ss devices and res and cap low at 1.62 V, against about 40 ns for the slowest mismatch start; and a 25 ns low on en released the logic 0.2 ns after en returned.
      - wl_endelay releases the logic on the tank's own amplitude, through a peak detector that trips far above a dead tank's divider kickback, and a short ramp that en clears at once.
      - ``startup`` (row reset_hold, with mismatch) and ``reenable`` (row reset_rehold); results/reset-hold and results/crossed.
+
+Review of the drawn core, the model and the routed logic
+--------------------------------------------------------
+
+Held with the core drawn, the model built and the logic routed. Cases the benches do not name were simulated on the extracted core, the modulation varactor's C-V curve was run at the three corners, and the RTL, flow and tank were read against the kit's Liberty tables for faults at limits, mode changes and budgets. Rows 20 to 24 keep those cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - 20
+     - high
+     - Routed wl_cal at 550 MHz had -1.455 ns of setup slack at ss, -40 C, 1.60 V on 30 endpoints. Its three clock gates are cascaded, and each takes its enable from registers clocked below it: done reaches the gclk gate 3.67 ns after the clock port against 2.21 ns required, because 2.03 ns of tree lie between that gate and done's register.
+     - Not built yet. One clock gate, first in the tree, enabled by done as a two-cycle path with its reason in the SDC; the LFSR runs freely with a sticky end flag, so no enable reaches a gate inside the tree. The RTL is unchanged so far.
+     - Not built yet: the flow bench in ``signoff/wrasse_lock.toml`` (rows flow_setup, flow_hold and flow_route, in ``signoff/pending`` with the figures of the last ``make flow``); the logic bench's case of edges after done.
+   * - 21
+     - high
+     - kmod_gain is 2.67 MHz/V at ff_hot and 1.70 GHz and 7.35 MHz/V at ss_cold and 1.90 GHz. The modulation pair sits at the foot of its accumulation edge, where the varactor's slope averaged over the swing moves by 2.4 over the corners, while the cube law leaves room for 1.9.
+     - Not built yet. The pair is to be biased on the edge, about 0.2 V into accumulation, from a ratio of resistors times vcm, and shrunk by about a third.
+     - Not built yet: ``kmod`` at every corner (rows kmod_gain and kmod_linearity; kmod_gain is in ``signoff/pending`` with its three attempts in doc/notes/kmod-gain-low.md) and a C-V deck of the varactor at the three corners.
+   * - 22
+     - high
+     - An enable mux in place of the SAR's clock gate does not fit at the slow corner: a flop's falling Q, an a21o, a mux2 and setup take 2.50 ns with the 5% derate, against the 1.818 ns period.
+     - Not built yet. Every path is budgeted from the slow Liberty tables, with one and-or gate, one xor2, or a nand and a nor after a flop, and bits that reset to one stored inverted.
+     - Not built yet: the flow bench at the slow corner (row flow_setup in ``signoff/pending``).
+   * - 23
+     - high
+     - CI does not stay under 60 minutes once the flow joins it: about 440 core-minutes of macro benches, 24 for the flow and 18 for the vco bench of the drawn core, before a fault phase of 2 to 3 minutes.
+     - The drawn core's configuration simulates Magic's extraction with its parallel fingers folded into m (42 s a vco run against 4 minutes 13 s at tt, the same swing), and its tail fault is the same slip in the schematic and the drawing, which only the swing catches. startup and vco save only the nets they read and end at 122 ns. Not taken, with the reasons in doc/notes/ci-time.md: shorter holds in codes (after code 16 to 15 at ss_cold the carrier is still 0.56 MHz from settled in the bench's window), and fewer code trials in kmod. The flow is not in CI yet.
+     - CI in a clean clone of commit 3021e38 with an empty HOME: 2926 s, 348 core-minutes of CPU time, 339 minutes of the macro's run folders (README, results/ci-time).
+   * - 24
+     - medium
+     - A two-cycle setup exception alone moves the hold check to the next edge, giving -1.1 ns of hold at the fast corner, and each delay cell added for it costs about 1.1 ns at the slow corner.
+     - Not built yet. set_multicycle_path 1 -hold stands beside 2 -setup, and the SDC says what the edge after done does at each corner.
+     - Not built yet: the flow bench (row flow_hold in ``signoff/pending``).

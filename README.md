@@ -27,7 +27,7 @@ An NMOS cross-coupled pair drives a tank made of a lumped 3 nH differential indu
 
 ## Results
 
-The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from its layout, through Magic's extraction with the MIM overlap that Magic counts twice taken out (signoff/pending, row mim_overlap_extraction); the rest of the macro is the schematic with estimated wire loads between blocks. signoff's tables call every macro row "on the schematic", since its layout key covers wl_vco only. Everything runs in ngspice 45 on the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless a row says otherwise, the figures come from `.ci/run` in a clean clone of commit 86d8bb4 with an empty HOME, which ended SIGNOFF PASS for signoff/wl_vco.toml and SIGNOFF OPEN for signoff/wrasse_lock.toml (the rows left open are the modulation gain and the flow, listed in signoff/pending; both planted faults of the macro were caught). doc/datasheet.md gives the same figures for a designer who places the macro, with its plots.
+The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from its layout, through Magic's extraction with the MIM overlap that Magic counts twice taken out (signoff/pending, row mim_overlap_extraction); the rest of the macro is the schematic with estimated wire loads between blocks. signoff's tables call every macro row "on the schematic", since its layout key covers wl_vco only. Everything runs in ngspice 45 on the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless a row says otherwise, the figures come from `.ci/run` in a clean clone of commit 3021e38 with an empty HOME, which ended SIGNOFF PASS for signoff/wl_vco.toml and SIGNOFF OPEN for signoff/wrasse_lock.toml (the rows left open are the modulation gain and the flow, listed in signoff/pending; both planted faults of the macro were caught). doc/datasheet.md gives the same figures for a designer who places the macro, with its plots.
 
 ![wl_vco](doc/wl_vco.png)
 
@@ -44,14 +44,14 @@ The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from it
 | smallest fall between codes | above 0 | extracted core | 8.50 MHz | 8.94 MHz | 8.01 MHz |
 | swing, lowest over the codes | at least 0.4 V peak | extracted core | 0.628 V | 0.558 V | 0.680 V |
 | swing at ss, 85 C, 1.62 V, codes 0 and 31 (project row swing_slow_hot) | at least 0.4 V peak | extracted core | | 0.480 V | |
-| swing of wl_vco alone with Magic's own extraction (wl_vco configuration) | at least 0.4 V peak | extracted core | 0.610 V | 0.542 V | 0.659 V |
+| swing of wl_vco alone with Magic's own extraction, parallel fingers folded (wl_vco configuration) | at least 0.4 V peak | extracted core | 0.610 V | 0.542 V | 0.659 V |
 | device voltage on the tank swing (project row) | at most 1.98 V | extracted core | 1.833 V | 1.791 V | 1.914 V (LSB switch, code 1) |
 | carrier 100 ns after every bank bit changes, against 370 ns after (project row code_settle) | at most 1 MHz | extracted core | 0.13 MHz | 0.24 MHz | 0.04 MHz |
 | modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | extracted core | 4.09 / 5.04 / 5.86 MHz/V | 6.09 / 6.75 / 7.35 MHz/V | 2.67 / 2.98 / 3.72 MHz/V (missed at 1.70 and 1.80 GHz) |
 | modulation nonlinearity, drift taken out | at most 5% | extracted core | 2.14 / 1.81 / 1.51% | 0.93 / 0.92 / 0.91% | 2.79 / 2.67 / 2.37% |
 | 0 mV repeated at the end of the modulation sweep (plan: within 5 kHz) | not a row | extracted core | +66 / +79 / +94 kHz | +75 / +98 / +132 kHz | +55 / +57 / +55 kHz |
-| divide ratio, code 31 and code 0 (worse one) | 3.96 to 4.04 | extracted core | 4.00006 | 4.00016 | 3.99995 |
-| divide ratio, 20 mismatch samples at 1.62 V, -40 and 85 C | 3.96 to 4.04 | extracted core, schematic mismatch of the rest | | 3.99991 to 4.00024 over the 40 runs | |
+| divide ratio, code 31 and code 0 (worse one) | 3.96 to 4.04 | extracted core | 3.99999 | 4.00011 | 3.99996 |
+| divide ratio, 20 mismatch samples at 1.62 V, -40 and 85 C | 3.96 to 4.04 | extracted core, schematic mismatch of the rest | | 3.99993 to 4.00024 over the 40 runs | |
 | logic held until the tank has 90% of its swing, first / second enable (project rows reset_hold, reset_rehold) | margin at least 0 ns | extracted core | 7.1 / 6.4 ns | 8.5 / 8.2 ns | 6.1 / 5.9 ns |
 | phase noise at 400 kHz, estimate from .noise (stretch) | at most -107 dBc/Hz | extracted core | -116.6 dBc/Hz | -117.1 dBc/Hz | -116.0 dBc/Hz |
 | model code less transistors' code at 1.80 GHz | within 1 | model and extracted core | +1 (12 against 11) | 0 (9) | 0 (15) |
@@ -59,21 +59,21 @@ The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from it
 | logic bench around the model / reset test (Icarus) | 0 failures / 0 unknowns | model with the RTL | 0 of 52 cases / 0 of 12,350 samples | | |
 | flow timing and routing of wl_cal (`make flow`, not in CI yet) | period 1.8182 ns, derate 5%, slack at least 0, no violations | routed wl_cal | setup -1.455 ns (slow corner), hold +0.160 ns, 0 violations (flow/README.md) | | |
 
-The drawn core is 269 by 454 um (122,106 um^2, `signoff run signoff/wl_vco.toml`, figure wl_vco.area_um2). It passes KLayout's kit deck, Magic's full rules and the LVS match. The extracted core has 758 devices, which `make pex` folds into 235 lines for the macro's benches, and 882 wiring capacitors, of which it grounds the 333 couplings under 2% of both of their nets (doc/notes/ci-time.md). After the MIM overlap is taken out, each tank node carries about 121 fF of wiring, against the 60 fF a side of the plan (doc/notes/tank-wiring.md).
+The drawn core is 269 by 454 um (122,106 um^2, `signoff run signoff/wl_vco.toml`, figure wl_vco.area_um2). It passes KLayout's kit deck, Magic's full rules and the LVS match. The extracted core has 758 devices, which `make pex` folds into 235 lines for the macro's benches and for the drawn core's own configuration, and 882 wiring capacitors, of which it grounds the 333 couplings under 2% of both of their nets (doc/notes/ci-time.md). After the MIM overlap is taken out, each tank node carries about 121 fF of wiring, against the 60 fF a side of the plan (doc/notes/tank-wiring.md).
 
-The four planted faults are caught: a bank unit left off the tank's plate joints (layout, by lvs of wl_vco), the tail's gate run onto vss (circuit, by vco_swing), the logic keeping a trial bit whose window fell short (logic, by the logic bench) and the top wiring code bits 4 and 3 to the core's b3 and b4 (circuit, by `make model-check` through model_carrier, -19.6 MHz when it was planted by hand at tt).
+The four planted faults are caught: a bank unit left off the tank's plate joints (layout, by lvs of wl_vco), the tail's bias node tied to vss in the schematic and drawn to match, so that LVS passes (circuit, by vco_swing), the logic keeping a trial bit whose window fell short (logic, by the logic bench) and the top wiring code bits 4 and 3 to the core's b3 and b4 (circuit, by `make model-check` through model_carrier, -19.6 MHz when it was planted by hand at tt).
 
 Every capacitor on the tank is biased from a level that does not follow vdd (doc/notes/tank-bias.md). The varactors' bias is the common mode of vmodp and vmodn, copied by the loop that sets the fixed capacitors' wells, so that it settles within 40 ns of start-up (doc/notes/vcm-drift.md). The bank's off drivers are low-threshold pfets, because the 1.07 V of drive that voff leaves them is close to a standard pfet's threshold at ss and -40 C (doc/notes/off-driver-threshold.md). Code 0 at ss and -40 C moves by 0.2 MHz between 1.62 V (1.9497 GHz) and 1.98 V (1.9499 GHz), and code 31 at ff and 85 C by 0.6 MHz between 1.98 V (1.6547 GHz) and 1.62 V (1.6553 GHz), against the 4 MHz the plan allows. `make supply-pushing` records the same at all three locked corners (results/supply-pushing, on this tree): from 1.62 to 1.98 V code 0 moves by -0.35, +0.17 and -0.88 MHz and code 31 by -0.45, -0.37 and -0.61 MHz at tt, ss_cold and ff_hot. The range is set by temperature: code 0 is lowest at ss and -40 C, code 31 highest at ff and 85 C.
 
 `make wiring-spread` runs the range ends with the tank wiring scaled by 0.85 and 1.30, the spread between Magic's low and high extraction styles, which CI does not see (results/wiring-spread). On the nominal trim code 0 at ss, -40 C missed range_top with the wiring 30% high (1.9386 GHz); the accumulation capacitors' fingers went from 4.58 to 4.555 um, after which both ends hold with 2.8 and 2.2 MHz to spare (doc/notes/wiring-spread-trim.md). Run again on this tree (low-threshold off drivers, grounded small couplings), code 0 at ss, -40 C, 1.62 V is 1.9429 GHz with the wiring 30% high and code 31 at ff, 85 C, 1.62 V is 1.6578 GHz with it 15% low, 2.9 and 2.2 MHz inside the rows.
 
-Each block's shortest bench (range, startup, reenable, divider, codestep) was run at the eight crossed points of supply, temperature and the kit's passives by `make crossed` on this tree's extracted core and benches, recorded in results/crossed with its table in results/crossed/figures.md. No block stopped working and no row was missed: code 0 is lowest at 1.9500 GHz (ss, -40 C, 1.98 V), code 31 highest at 1.6552 GHz (ff, 85 C, 1.62 V), the swing lowest at 0.480 V (ss, 85 C, 1.62 V), the divide ratio 3.9994 to 4.0001, the reset hold and re-hold margins 5.2 to 8.3 ns, and code_settle at most 0.258 MHz. The same points on commit 7f18e72, before this round's changes to the benches and the extracted netlist, showed the same.
+Each block's shortest bench (range, startup, reenable, divider, codestep) was run at the eight crossed points of supply, temperature and the kit's passives by `make crossed` on the extracted core and benches of commit a1714aa, with startup run again on this tree after its code-0 window was shortened, recorded in results/crossed with its table in results/crossed/figures.md. No block stopped working and no row was missed: code 0 is lowest at 1.9500 GHz (ss, -40 C, 1.98 V), code 31 highest at 1.6552 GHz (ff, 85 C, 1.62 V), the swing lowest at 0.480 V (ss, 85 C, 1.62 V), the divide ratio 3.9994 to 4.0001, the reset hold and re-hold margins 5.2 to 8.3 ns, and code_settle at most 0.258 MHz. The same points on commit 7f18e72, before this round's changes to the benches and the extracted netlist, showed the same.
 
 The halved time step was run on this tree's extracted core (`make timestep`; results/timestep-cal and results/timestep-cal-6ps): with 3 ps the search at tt and 1.80 GHz ended on code 12 at 1.7996 GHz (-0.428 MHz), and with 6 ps on code 12 at 1.7994 GHz (-0.603 MHz), a move of 0.18 MHz. With 3 ps every code of the codes bench at tt moved by +0.32 to +0.48 MHz against the 6 ps run on the same netlist (results/timestep-codes/comparison.txt, against results/pex-reduction/codes-tt, whose start-up current still ran to the end). The cal deck merges breakpoints closer than 0.1 fs, which is what stopped the 3 ps run at 2.025 us before (doc/notes/timestep-cal-abort.md). kmod sweeps vmod at 10 ps, because its gain is a difference of carriers: against 6 ps the gain moved by -0.04% at tt, 1.80 GHz and -0.4% at ff_hot, 1.70 GHz (results/kmod-step).
 
 The modulation gain misses its window at ff_hot below 1.90 GHz, and stands in `signoff/pending` with its three recorded attempts, together with the flow, which is written (`make flow`) but is not yet a bench of the configuration, and the project's own open finds. kmod's nonlinearity is 0.91 to 2.79% at the nine points; the 0 mV repeat is +55 to +132 kHz, a drift that decays over a few hundred nanoseconds after start-up and is not yet traced (signoff/pending, row kmod_repeat). The sweep order keeps it out of the gain.
 
-CI took 3523 s (58.7 minutes) in that clean clone, and 3851 s (64.2 minutes) in a clean clone of commit 534eefa, which changes only comments, with the same figures to the last digit: against the 60 minutes of the plan (aim 30) CI is at the limit and not yet reliably under it, so signoff/pending keeps the row ci_time. In the first run the macro's benches took 3305 s and its two planted faults 139 s, in the second 3554 and 194 s, beside the drawn core's configuration. Runs of the same benches before differed as much (3928 s at 67367fc here, 4153 s in the landing's CI of 2042505, which changed only docs). This round cut the netlist, not the benches' cases: `make pex` grounds the coupling capacitors under 2% of both of their nets, the start-up current stops after 100 ns instead of setting a breakpoint every 200 ps to the end of every run, and the model bench runs its search three trials at a time, which took the fault phase from 421 s to 139 and 194 s (doc/notes/ci-time.md). Under CI's full load the first two gained far less than on three runs at once: the cal runs took 35.4 to 36.5 and 37.8 to 39.0 minutes against 36.8 to 38.0 before. The five cal runs and the codes runs fill the cores for the first 36 to 39 minutes, and the codestep runs, which signoff starts last, end the run.
+CI took 2926 s (48.8 minutes) in that clean clone on 8 cores, against the plan's 60 minutes; the aim of 30 is not reached. `make test` took 2917 s of wall time and 348 core-minutes of CPU time (20,722 s user and 144 s system, which `.ci/run` prints), and the run folders of the macro's benches add up to 339 minutes, the drawn core's to 3 (results/ci-time/command.txt says how they were summed). The macro's benches took 2668 s and its two planted faults 158 s after them; the drawn core's configuration, with both of its faults, ended within its first 3 minutes. The five cal runs took 26.8 to 28.0 minutes, about as long as one alone on the machine (29.4 minutes at tt beside one or two other runs), against 35.4 to 39.0 minutes in the two clean-clone runs before this round, which took 3523 and 3851 s. The cut came from the drawn core's configuration: its vco bench simulated Magic's extraction as 758 device lines, six times over (three corners, then under the tail fault), beside the macro's first half hour, and now simulates the same extraction with its parallel fingers folded into m, 42 s a run against 4 minutes 13 s at tt with the same swing. The startup and vco decks also save only the nets they read and end at 122 ns (doc/notes/ci-time.md). The flow, about 24 core-minutes on two threads, is not in CI yet. The cal runs set CI's floor: each is 2.56 us of the whole macro at 6 ps, 428,098 time points, and they fill five cores for the first 28 minutes.
 
 ## Using it
 
@@ -89,7 +89,7 @@ The project needs the `signoff` command installed on this machine, which is its 
 | `make timestep` | codes and cal at tt with the time step halved, recorded in results/ |
 | `make layout` | draws wl_vco into build/gds/wl_vco.gds and renders doc/wl_vco.png |
 | `make lvs` | DRC (KLayout's kit deck and Magic's full rules) and LVS of the drawn core, `signoff run signoff/wl_vco.toml --only drc,lvs` |
-| `make pex` | the extracted netlist of the drawn core (`signoff extract`), less the MIM overlap that Magic counts twice, with parallel fingers folded and coupling capacitors under 2% of both nets grounded: build/extracted/wl_vco_reduced.spice, which the macro's benches simulate |
+| `make pex` | the extracted netlist of the drawn core (`signoff extract`), less the MIM overlap that Magic counts twice, with parallel fingers folded and coupling capacitors under 2% of both nets grounded: build/extracted/wl_vco_reduced.spice, which the macro's benches simulate, and Magic's extraction with its fingers folded alone, build/extracted/wl_vco_magic_folded.spice, which signoff/wl_vco.toml simulates |
 | `make crossed` | each block's shortest bench at the crossed points of supply, temperature and the kit's passives, recorded in results/crossed |
 | `make wiring-spread` | the range ends with the tank wiring scaled by 0.85 and 1.30, recorded in results/wiring-spread |
 | `make supply-pushing` | codes 0 and 31 at 1.62 and 1.98 V at each locked corner, recorded in results/supply-pushing |

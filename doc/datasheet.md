@@ -2,7 +2,7 @@
 
 wrasse-lock is a 1.8 GHz LC VCO hard macro on SKY130 for the phase path of a polar transmitter. When en rises it calibrates its 5-bit capacitor bank against a 2.5 MHz reference, so that the carrier lands within 30 MHz of a target between 1.70 and 1.90 GHz in under 2.5 us. A differential modulation input then moves the carrier by 3 to 8 MHz/V, and a fine input, held at 0.9 V during the search, is left for a later fine-tuning loop.
 
-Every figure below names its source: extracted (the drawn VCO core from its layout, with the rest of the macro as schematic with estimated wire loads between blocks), schematic, or model (the real-number model wl_vco_model fitted at the same corner). Unless a line says otherwise it comes from `.ci/run` in a clean clone of commit 86d8bb4, the run recorded in results/ci by `make record-ci`.
+Every figure below names its source: extracted (the drawn VCO core from its layout, with the rest of the macro as schematic with estimated wire loads between blocks), schematic, or model (the real-number model wl_vco_model fitted at the same corner). Unless a line says otherwise it comes from `.ci/run` in a clean clone of commit 3021e38, the run recorded in results/ci by `make record-ci`.
 
 ## Pins
 
@@ -65,8 +65,8 @@ The plot shows the cal run at tt onto 1.80 GHz (results/ci/cal-trace.csv): the c
 | smallest fall between adjacent codes | | above 0 | 8.50 MHz | 8.94 MHz | 8.01 MHz | extracted, codes |
 | differential swing, peak, lowest code | | at least 0.4 V | 0.628 V | 0.558 V (0.480 V at 85 C) | 0.680 V | extracted, codes and range |
 | carrier 100 ns after every bank bit changes, against 370 ns after | | at most 1 MHz | 0.13 MHz | 0.24 MHz | 0.04 MHz | extracted, codestep |
-| divide ratio after start-up | code 31 and code 0 | 3.96 to 4.04 | 4.00006 | 4.00016 | 3.99995 | extracted, startup |
-| divide ratio, 20 mismatch samples | ss, 1.62 V, -40 and 85 C | 3.96 to 4.04 | | 3.99991 to 4.00024 | | extracted core, schematic mismatch of the rest, startup |
+| divide ratio after start-up | code 31 and code 0 | 3.96 to 4.04 | 3.99999 | 4.00011 | 3.99996 | extracted, startup |
+| divide ratio, 20 mismatch samples | ss, 1.62 V, -40 and 85 C | 3.96 to 4.04 | | 3.99993 to 4.00024 | | extracted core, schematic mismatch of the rest, startup |
 | logic held until the tank has 90% of its swing | first / second enable | margin at least 0 | 7.1 / 6.4 ns | 8.5 / 8.2 ns | 6.1 / 5.9 ns | extracted, startup and reenable |
 | largest device voltage on the tank swing | all codes | at most 1.98 V | 1.833 V | 1.791 V | 1.914 V | extracted, codes |
 | phase noise at 400 kHz from 1.80 GHz | estimate from .noise, linear time-invariant | stretch: at most -107 dBc/Hz | -116.6 dBc/Hz | -117.1 dBc/Hz | -116.0 dBc/Hz | extracted, noise (an estimate) |

@@ -64,12 +64,12 @@ The DRC and LVS failures met while drawing are kept in doc/notes/drawn-core-chec
 
 `make layout lvs pex` draws the core and runs KLayout's kit deck, Magic's full rules, the Magic and netgen match against cells/vco.spice, and the extraction, through signoff/wl_vco.toml. Each cell can still be matched on its own with a scratch configuration under build/ (kind analog, the cell's own schematic), and the one-device check cells come from `layout/wl_vco.py --devices`.
 
-Two planted faults in signoff/wl_vco.toml show that the checks see a broken drawing. `signoff run signoff/wl_vco.toml --only faults` applies each patch to a copy, runs `make layout` there and expects the named check to fail:
+Two planted faults in signoff/wl_vco.toml show that the checks see a broken core. `signoff run signoff/wl_vco.toml --only faults` applies each patch to a copy, builds it there (`make layout` for the layout fault, `make pex` for the tail fault, whose netlist the vco bench simulates) and expects the named check to fail:
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | layout_open_bank_unit | tests/faults/layout_open_bank_unit.patch, an off-by-one that leaves the last bank unit's top plates off the chain of met4 joints | lvs (each plate on a net of its own) |
-| tail_gate_grounded | tests/faults/tail_gate_grounded.patch, the tail's gate strip run on to the vss strap, so the tail is held off | spec:vco_swing (no swing at any corner) |
+| tail_gate_grounded | tests/faults/tail_gate_grounded.patch, the tail's bias node netlisted as vss in cells/core.spice and the gate strip run on to the vss strap to match, so LVS passes and the tail is held off | spec:vco_swing (no swing at any corner) |
 
 ## Extracted core
 
@@ -90,12 +90,12 @@ The extracted wl_vco has 758 devices (`make pex` on commit 7f18e72): 424 pfet_01
 
 tankn carries 396.1 fF before and 284.4 fF after, in the same parts except that it sees the bank's gate buses (2.4 fF) where tankp sees vss. Of the total after, 169.2 fF a side is Magic's count of each MIM's top plate over its own bottom plate (3.49 fF a unit, 41.5 and 19.5 fF on the coupling capacitors), which the device model already holds (162.3 fF before, with the smaller units). The rest, 113 fF a side, is wiring, down from 233 fF.
 
-The vco bench on this extracted core, against the 0.4 V row:
+The vco bench on the extracted core, with Magic's extraction folded into 235 device lines by `make pex`, against the 0.4 V row:
 
 | Corner | Swing at code 31 | Swing at code 0 |
 |---|---|---|
-| tt | 0.619 V | 1.011 V |
-| ss_cold | 0.553 V | 0.973 V |
-| ff_hot | 0.667 V | 1.036 V |
+| tt | 0.610 V | 1.017 V |
+| ss_cold | 0.542 V | 0.981 V |
+| ff_hot | 0.659 V | 1.041 V |
 
-These come from the clean copy that `signoff run signoff/wl_vco.toml --only faults` simulates at each corner before it plants tail_gate_grounded. Under that fault the swing is 0.2 mV at every corner.
+These come from `signoff run signoff/wl_vco.toml` in the clean-clone CI run of commit 3021e38. Under the planted fault tail_gate_grounded the swing is 1 to 2 uV at every corner. The same deck on the unfolded extraction (758 device lines) gave 0.609808 V at code 31 and tt, against 0.609803 V folded (results/ci-time/vco-folding.txt).

@@ -56,3 +56,30 @@ Fix:
 Result: `.ci/run` took 3523 s (58.7 minutes) in a clean clone of commit 86d8bb4 with an empty HOME, exit 0, SIGNOFF OPEN for the macro and SIGNOFF PASS for wl_vco: the macro's benches 3305 s, its faults 139 s. A second clean clone, of commit 534eefa, which changes only comments, took 3851 s (64.2 minutes; benches 3554 s, faults 194 s, cal runs 37.8 to 39.0 minutes) with every figure the same to the last digit. The machine's speed under this load moves by about 9% between runs, so CI is at the 60 minutes and not reliably under them; the row ci_time stays in signoff/pending. Under CI's full load the netlist and the start-up current gained far less than on three runs at once: the five cal runs took 35.4 to 36.5 minutes (36.8 to 38.0 before), the codes runs 20.4 to 21.6 (20.1 to 20.8), the kmod runs 7.8 to 10.2 (9.5 to 10.6), although the codes run at tt has 7% fewer time points (219,876 against 235,934 on the same netlist with the old current). The run on one core is then bound by something other than the work this round took away, most likely the memory and cache that eight ngspice runs share: 60 ns of the cal deck took 40 s alone before this round (one thread, the old netlist and current), which scales to about 28 minutes for a whole run, against 36 to 39 under the full load. The fault phase fell from 421 to 139 s. The two runs of the same benches before, 3928 and 4153 s, differed by 6%, and the two of this round by 9%.
 
 Not tried, and what they would need (together a few minutes, less than the spread between runs): running the unit tests beside the signoff runs (about 45 s); the codestep bench without the kit buffers (a tenth of its 6 minutes, which end the run); starting kmod's sweep before 200 ns (a tenth of each kmod run, but the 0 mV drift after start-up is largest there, signoff/pending row kmod_repeat). The cal runs are fixed by the design review: a reference already high at arming puts the first window 400 ns after the first edge, and every figure needs 6 ps steps. The drawn core's configuration simulates signoff's own, unfolded extraction of wl_vco (758 devices) in its vco bench at three corners and again under its tail fault, about 6 minutes a run beside the macro's first minutes; giving it the project's folded netlist would need its tail fault to be caught by the swing and not by the netlist check against the schematic.
+
+## Third round: the drawn core's configuration and the cheap runs
+
+Seen: 3523 and 3851 s for the same tree (second round), at the 60 minutes and not reliably under them. The review of the drawn core (design review row 23) counted about 440 core-minutes of macro benches, 18 for the vco bench of the drawn core's configuration and 24 for the flow, which is still to join.
+
+Cause, measured on the tree of commit a1714aa (results/ci-time, with the commands):
+
+- The drawn core's configuration simulated Magic's extraction as signoff writes it, 758 device lines. Its vco bench took 4 min 13 s at tt (`signoff sim signoff/wl_vco.toml vco --corner tt`), and the same deck on that netlist folded by scripts/fold_parallel.py took 42 s with the same swing (0.609808 and 0.609803 V at code 31). CI ran it six times, at three corners and again under the tail fault, beside the macro's first runs, so the cal runs that set CI's floor shared the cores with them.
+- The startup and vco decks kept every node of the circuit. 140 ns of startup at tt took 47.7 s as written and 41.5 s with its five probes saved, on the same 15,517 time points.
+- A whole cal run at tt takes 29.4 minutes with one or two other runs on the machine: 428,098 time points, 3.03 Newton iterations a point, two thirds of the time in device loading (cal-tt-rusage.txt). It is 35 to 39 minutes under CI's full load.
+
+The review's three candidates:
+
+- The vco bench on a folded netlist: taken, below.
+- kmod's five code trials: 2 of kmod's 7.8 minutes at tt alone, 23 s a trial. Each trial is 45 ns at 6 ps, because the tank starts 10 to 25 ns after en at the locked corners and the decision needs 20 cycles of an absolute frequency at 80 points a cycle. No cheaper search that keeps the logic's decision rule was found, so they stay.
+- Shorter holds in codes: not taken. The code changes leave a slow tail on the carrier. At ss_cold, after code 16 to code 15 (16 units off, 15 on), the carrier over 26 to 40 ns after the change, the codes bench's window, is 0.56 MHz under its value 250 ns later, and over 18 to 32 ns it is 0.89 MHz under (codes-settle-ss_cold.txt). The rows that codes judges sit at codes 0, 1 and 31, where one unit changes, but a shorter hold would move every code that follows a carry.
+
+Fix:
+
+- signoff/wl_vco.toml simulates build/extracted/wl_vco_magic_folded.spice, Magic's extraction with its parallel fingers folded into m by `make pex` and nothing else changed, so the drawn core keeps a check on Magic's own capacitance. signoff extracts with the key set empty (`-D netlist=`), because it refuses to extract while the key names a file that does not exist yet.
+- With a netlist of its own, signoff checks it against the schematic before any bench runs, and `signoff extract` stops at a mismatch, so a fault drawn in the layout alone leaves nothing to simulate. The planted tail fault is therefore the same slip made in the schematic and drawn to match: the tail's bias node netlisted as vss in cells/core.spice and the gate strip run on to the vss strap in the layout. LVS passes on it, and only the swing catches it (1 to 2 uV at every corner). It is built by `make pex`.
+- startup.sp and vco.sp save only the nets that their figures read, and end at 122 ns: the code-0 window of startup and vco is 105 to 120 ns, 15 ns as the code-31 window's 13 ns, against 105 to 138 ns before.
+- .ci/run prints the CPU time of `make test` (user and system) beside its wall time, which is the core-minutes that the plan asks the README to record.
+
+Result: `.ci/run` took 2926 s (48.8 minutes) in a clean clone of commit 3021e38 with an empty HOME, exit 0, SIGNOFF OPEN for the macro (open only kmod_gain and the five flow rows) and SIGNOFF PASS for wl_vco, all four planted faults caught. `make test` used 348 core-minutes of CPU time, and the macro's run folders add up to 339 minutes (results/ci-time/run-folders.txt): cal 137.5, kmod 74.2, codes 41.7, startup 36.1, codestep 19.3, model 11.9 (its folders' wall time, with up to six simulations at once inside), noise 7.6, range 6.0, reenable 4.1. The drawn core's configuration took 2.4 minutes with its faults. Every figure but startup's divide ratios is the same to the last digit as in the run of 86d8bb4.
+
+The cal runs gained most, although nothing in their deck changed: 26.8 to 28.0 minutes against 35.4 to 39.0, and the codes runs 13.7 to 14.1 minutes against 20.4 to 21.6. In the rounds before, the drawn core's six long vco runs shared the machine with the macro's first eight, so the cal runs, which start first and set CI's floor, ran on fewer than a core each. A cal run now takes about as long under CI's load as alone, so what is left is the work itself: five cal runs of 428,098 time points each fill five cores for 28 minutes, and the other benches fill the rest until minute 44. The flow, about 24 core-minutes on two threads, is not in CI yet and would add about 3 minutes.

@@ -12,8 +12,8 @@
 | differential tank swing, peak, lowest over the 32 codes | at least 0.4 | 0.55775 | V | ss_cold | 0.55775 | 0.68011 | met on the schematic |
 | differential modulation gain at 1.70, 1.80 and 1.90 GHz | at least 3, at most 8 | 2.6712 | MHz/V | ff_hot ftarget=1700000000.0 | 2.6712 | 7.3497 | missed on the schematic |
 | deviation from a straight line over -70 to 70 mV, share of full scale | at most 5 | 2.7903 | % | ff_hot ftarget=1700000000.0 | 0.90612 | 2.7903 | met on the schematic |
-| tank frequency over divide-by-4 frequency after enable | at least 3.96, at most 4.04 | 4.0002 |  | ss_cold | 3.9999 | 4.0002 | met on the schematic |
-| tank frequency over divide-by-4 frequency, 20 mismatch samples at 1.62 V, -40 and 85 C | at least 3.96, at most 4.04 | 4.0002 |  | ss_cold temp=-40 sample 20 | 3.9999 | 4.0002 | met on the schematic |
+| tank frequency over divide-by-4 frequency after enable | at least 3.96, at most 4.04 | 4.0001 |  | ss_cold | 4 | 4.0001 | met on the schematic |
+| tank frequency over divide-by-4 frequency, 20 mismatch samples at 1.62 V, -40 and 85 C | at least 3.96, at most 4.04 | 4.0002 |  | ss_cold temp=-40 sample 8 | 3.9999 | 4.0002 | met on the schematic |
 | model calibrated code less the transistors' calibrated code, 1.80 GHz | at least -1, at most 1 | 1 |  | tt | 0 | 1 | met on the schematic |
 | model frequency at the transistors' calibrated code less the transistors' calibrated carrier, 1.80 GHz | at least -8, at most 8 | 1.611 | MHz | ff_hot | -0.524 | 1.611 | met on the schematic |
 | self-checking bench of the calibration logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |

@@ -21,4 +21,6 @@ What was run and what it showed:
 
 No block stopped working and no row was missed at any crossed point.
 
+The startup folders were run again on commit 3021e38, whose startup deck saves only its probes and reads code 0 over 105 to 120 ns instead of 105 to 138 ns (the same loop of `make crossed` for startup alone, then scripts/crossed_table.py). The divide ratio stays 3.9999 to 4.0001 at every point, and the start, swing and hold figures are the same to the last digit.
+
 These records replace those of commit 7f18e72 (the same design, simulated with Sparse 1.3, the start-up current to the end of each run and the ungrounded coupling capacitors), which showed the same: no block stopped and no row was missed. The records of the design before it (the varactors on vcm, 4.58 um fingers, standard off drivers) were replaced by those.
