@@ -73,7 +73,7 @@ The halved time step was run on this tree's extracted core (`make timestep`; res
 
 The modulation gain misses its window at ff_hot below 1.90 GHz, and stands in `signoff/pending` with its three recorded attempts, together with the flow, which is written (`make flow`) but is not yet a bench of the configuration, and the project's own open finds. kmod's nonlinearity is 0.91 to 2.79% at the nine points; the 0 mV repeat is +55 to +132 kHz, a drift that decays over a few hundred nanoseconds after start-up and is not yet traced (signoff/pending, row kmod_repeat). The sweep order keeps it out of the gain.
 
-CI took 2926 s (48.8 minutes) in that clean clone on 8 cores, against the plan's 60 minutes; the aim of 30 is not reached. `make test` took 2917 s of wall time and 348 core-minutes of CPU time (20,722 s user and 144 s system, which `.ci/run` prints), and the run folders of the macro's benches add up to 339 minutes, the drawn core's to 3 (results/ci-time/command.txt says how they were summed). The macro's benches took 2668 s and its two planted faults 158 s after them; the drawn core's configuration, with both of its faults, ended within its first 3 minutes. The five cal runs took 26.8 to 28.0 minutes, about as long as one alone on the machine (29.4 minutes at tt beside one or two other runs), against 35.4 to 39.0 minutes in the two clean-clone runs before this round, which took 3523 and 3851 s. The cut came from the drawn core's configuration: its vco bench simulated Magic's extraction as 758 device lines, six times over (three corners, then under the tail fault), beside the macro's first half hour, and now simulates the same extraction with its parallel fingers folded into m, 42 s a run against 4 minutes 13 s at tt with the same swing. The startup and vco decks also save only the nets they read and end at 122 ns (doc/notes/ci-time.md). The flow, about 24 core-minutes on two threads, is not in CI yet. The cal runs set CI's floor: each is 2.56 us of the whole macro at 6 ps, 428,098 time points, and they fill five cores for the first 28 minutes.
+CI took 2926 s (48.8 minutes) in that clean clone on 8 cores, and 3190 s (53.2 minutes) in a clean clone of commit c50fdf8, which changes only docs, results, signoff/pending and the planted tail fault's description, with the same figures to the last digit: under the plan's 60 minutes, by 6.8 minutes in the slower run, while the aim of 30 is not reached. In the first run `make test` took 2917 s of wall time and 348 core-minutes of CPU time (20,722 s user and 144 s system, which `.ci/run` prints), and the run folders of the macro's benches add up to 339 minutes, the drawn core's to 3; in the second 386 core-minutes and 378 minutes (results/ci-time, whose command.txt says how they were summed). The macro's benches took 2668 and 2936 s, and its two planted faults 158 and 169 s after them; the drawn core's configuration, with both of its faults, ended within its first 3 minutes. The five cal runs took 26.8 to 28.0 and 29.3 to 31.5 minutes, about as long as one alone on the machine (29.4 minutes at tt beside one or two other runs), against 35.4 to 39.0 minutes in the two clean-clone runs before this round, which took 3523 and 3851 s. Of the macro's decks only startup changed. The drawn core's configuration did: its vco bench simulated Magic's extraction as 758 device lines, six times over (three corners, then under the tail fault), beside the macro's first runs, and now simulates the same extraction with its parallel fingers folded into m, 42 s a run against 4 minutes 13 s at tt with the same swing. The startup and vco decks also save only the nets they read and end at 122 ns (doc/notes/ci-time.md). The flow, about 24 core-minutes on two threads, is not in CI yet, and would take about 3 minutes of the slower run's margin. The cal runs set CI's floor: each is 2.56 us of the whole macro at 6 ps, 428,098 time points, and they fill five cores for the first 28 minutes.
 
 ## Using it
 

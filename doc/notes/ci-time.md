@@ -64,14 +64,14 @@ Seen: 3523 and 3851 s for the same tree (second round), at the 60 minutes and no
 Cause, measured on the tree of commit a1714aa (results/ci-time, with the commands):
 
 - The drawn core's configuration simulated Magic's extraction as signoff writes it, 758 device lines. Its vco bench took 4 min 13 s at tt (`signoff sim signoff/wl_vco.toml vco --corner tt`), and the same deck on that netlist folded by scripts/fold_parallel.py took 42 s with the same swing (0.609808 and 0.609803 V at code 31). CI ran it six times, at three corners and again under the tail fault, beside the macro's first runs, so the cal runs that set CI's floor shared the cores with them.
-- The startup and vco decks kept every node of the circuit. 140 ns of startup at tt took 47.7 s as written and 41.5 s with its five probes saved, on the same 15,517 time points.
+- The startup and vco decks saved every node of the circuit. 140 ns of startup at tt took 47.7 s as written and 41.5 s with its five probes saved, on the same 15,517 time points.
 - A whole cal run at tt takes 29.4 minutes with one or two other runs on the machine: 428,098 time points, 3.03 Newton iterations a point, two thirds of the time in device loading (cal-tt-rusage.txt). It is 35 to 39 minutes under CI's full load.
 
 The review's three candidates:
 
 - The vco bench on a folded netlist: taken, below.
 - kmod's five code trials: 2 of kmod's 7.8 minutes at tt alone, 23 s a trial. Each trial is 45 ns at 6 ps, because the tank starts 10 to 25 ns after en at the locked corners and the decision needs 20 cycles of an absolute frequency at 80 points a cycle. No cheaper search that keeps the logic's decision rule was found, so they stay.
-- Shorter holds in codes: not taken. The code changes leave a slow tail on the carrier. At ss_cold, after code 16 to code 15 (16 units off, 15 on), the carrier over 26 to 40 ns after the change, the codes bench's window, is 0.56 MHz under its value 250 ns later, and over 18 to 32 ns it is 0.89 MHz under (codes-settle-ss_cold.txt). The rows that codes judges sit at codes 0, 1 and 31, where one unit changes, but a shorter hold would move every code that follows a carry.
+- Shorter holds in codes: not taken. The code changes leave a slow tail on the carrier. At ss_cold, after code 16 to code 15 (16 units off, 15 on), the carrier over 26 to 40 ns after the change, the codes bench's window, is 0.56 MHz under its value 250 ns later, and over 18 to 32 ns it is 0.89 MHz under (codes-settle-ss_cold.txt). The rows that codes judges fall on codes 0, 1, 30 and 31 at all three corners (the largest step between codes 0 and 1, the smallest between 30 and 31), where one unit changes, but a shorter hold would move every code that follows a carry. The carry's tail itself is listed in signoff/pending (codes_carry_settle).
 
 Fix:
 
@@ -80,6 +80,8 @@ Fix:
 - startup.sp and vco.sp save only the nets that their figures read, and end at 122 ns: the code-0 window of startup and vco is 105 to 120 ns, 15 ns as the code-31 window's 13 ns, against 105 to 138 ns before.
 - .ci/run prints the CPU time of `make test` (user and system) beside its wall time, which is the core-minutes that the plan asks the README to record.
 
-Result: `.ci/run` took 2926 s (48.8 minutes) in a clean clone of commit 3021e38 with an empty HOME, exit 0, SIGNOFF OPEN for the macro (open only kmod_gain and the five flow rows) and SIGNOFF PASS for wl_vco, all four planted faults caught. `make test` used 348 core-minutes of CPU time, and the macro's run folders add up to 339 minutes (results/ci-time/run-folders.txt): cal 137.5, kmod 74.2, codes 41.7, startup 36.1, codestep 19.3, model 11.9 (its folders' wall time, with up to six simulations at once inside), noise 7.6, range 6.0, reenable 4.1. The drawn core's configuration took 2.4 minutes with its faults. Every figure but startup's divide ratios is the same to the last digit as in the run of 86d8bb4.
+Result: `.ci/run` took 2926 s (48.8 minutes) in a clean clone of commit 3021e38 with an empty HOME, exit 0, SIGNOFF OPEN for the macro (open only kmod_gain and the five flow rows) and SIGNOFF PASS for wl_vco, all four planted faults caught. `make test` used 348 core-minutes of CPU time, and the macro's run folders add up to 339 minutes (results/ci-time/run-folders-3021e38.txt): cal 137.5, kmod 74.2, codes 41.7, startup 36.1, codestep 19.3, model 11.9 (its folders' wall time, with up to six simulations at once inside), noise 7.6, range 6.0, reenable 4.1. The drawn core's configuration took 2.4 minutes with its faults. Every figure but startup's divide ratios is the same to the last digit as in the run of 86d8bb4.
 
-The cal runs gained most, although nothing in their deck changed: 26.8 to 28.0 minutes against 35.4 to 39.0, and the codes runs 13.7 to 14.1 minutes against 20.4 to 21.6. In the rounds before, the drawn core's six long vco runs shared the machine with the macro's first eight, so the cal runs, which start first and set CI's floor, ran on fewer than a core each. A cal run now takes about as long under CI's load as alone, so what is left is the work itself: five cal runs of 428,098 time points each fill five cores for 28 minutes, and the other benches fill the rest until minute 44. The flow, about 24 core-minutes on two threads, is not in CI yet and would add about 3 minutes.
+The cal runs gained most, although nothing in their deck changed: 26.8 to 28.0 minutes against 35.4 to 39.0, and the codes runs 13.7 to 14.1 minutes against 20.4 to 21.6. In the rounds before, the drawn core's six long vco runs shared the machine with the macro's first eight runs, which most likely left the cal runs, which start first and set CI's floor, less than a core each; this was not measured apart. A cal run now takes about as long under CI's load as alone, so what is left is the work itself: five cal runs of 428,098 time points each fill five cores for 28 minutes, and the other benches fill the rest until the macro's benches end, 44.5 minutes after they start. The flow, about 24 core-minutes on two threads, is not in CI yet and would add about 3 minutes.
+
+A second clean clone, of commit c50fdf8 (docs, results, signoff/pending and the tail fault's description after 3021e38), took 3190 s (53.2 minutes) with every figure the same to the last digit: 386 core-minutes of CPU time, 378 minutes of the macro's run folders, cal runs of 29.3 to 31.5 minutes, the macro's benches 2936 s and its faults 169 s (results/ci-time/run-folders-c50fdf8.txt). The two runs differ by 9%, as the two of the second round did, so the machine's speed under this load moves by that much between runs. Both are under the 60 minutes, the slower by 6.8 minutes; the flow's 3 minutes would leave under 4.
