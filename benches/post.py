@@ -20,7 +20,7 @@ def tank(data):
 # The deck steps from code 31 to code 0 at 80 ns. The code-31 window opens 60 ns after
 # en, the plan's time to full swing, because at ss and 85 C the tank can start after
 # 50 ns and the first divider's free-running edges would enter an earlier count.
-# The code-0 window is about as many div4 cycles long as the code-31 one.
+# The code-0 window is 15 ns, about as long as the code-31 one.
 STARTUP_WINDOWS = {31: (65e-9, 78e-9), 0: (105e-9, 120e-9)}
 
 
