@@ -13,7 +13,7 @@ SHELL := /bin/bash
 
 include mk/rtl.mk
 
-.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check model-sweep crossed wiring-spread supply-pushing logic record-ci plots flow
+.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check model-sweep crossed wiring-spread supply-pushing logic record-ci plots flow clock-load
 
 # MAIN JOB
 # The whole macro with wl_cal in the loop at one corner and one carrier.
@@ -154,3 +154,10 @@ model-sweep: cosim
 # the detailed router's violations.
 flow:
 	$(PYTHON) flow/run.py
+
+# The converter's load in every macro bench is the clock input of the routed
+# wl_cal (benches/cal_clock.spice, committed), drawn from the last make flow.
+FLOW_RESULTS := build/flow/results/sky130hd/wl_cal/base
+clock-load:
+	$(PYTHON) scripts/clock_load.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef \
+	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib benches/cal_clock.spice

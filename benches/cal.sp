@@ -24,8 +24,6 @@ vt0 t0 0 {vdd*(floor(target/1)-2*floor(target/2))}
 * LOGIC
 * The first node of each vector is the most significant bit of the port.
 * Bridges switch in 10 ps, because their default of 1 ns would delay div4.
-xlogicin div4 0 0 vdd vdd div4b sky130_fd_sc_hd__inv_1
-cdiv4b div4b 0 2f
 ain [t7 t6 t5 t4 t3 t2 t1 t0 enlogic ref div4] [dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 den dref ddiv4] tologic
 .model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 acal [dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 den dref ddiv4] [ddone dc4 dc3 dc2 dc1 dc0] null wlcal

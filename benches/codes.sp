@@ -18,10 +18,6 @@ xbuf1 c1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 vc0 c0 0 pulse({vdd} 0 {30n+40n*1} 100p 100p {40n*1-100p} {80n*1})
 xbuf0 c0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
-* DIV4 LOAD
-xlogic div4 0 0 vdd vdd div4b sky130_fd_sc_hd__inv_1
-cdiv4b div4b 0 2f
-
 * KLU factors the matrix in a fifth less time than Sparse 1.3, with the same
 * carrier to a few Hz (doc/notes/ci-time.md). It is not used for .noise.
 .option klu

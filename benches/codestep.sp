@@ -13,10 +13,6 @@ xbuf2 code 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
 xbuf1 code 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 xbuf0 code 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
-* DIV4 LOAD
-xlogic div4 0 0 vdd vdd div4b sky130_fd_sc_hd__inv_1
-cdiv4b div4b 0 2f
-
 * KLU factors the matrix in a fifth less time than Sparse 1.3, with the same
 * carrier to a few Hz (doc/notes/ci-time.md). It is not used for .noise.
 .option klu

@@ -1,7 +1,7 @@
 * Sources and loads shared by the macro benches: supply, bias, en through a kit
 * inverter and 1k (high from ten for enhigh, and again every enperiod), vmod
-* through 1k a side, vfine through 10k, the driver input, and the seeded
-* start-up current across the tank.
+* through 1k a side, vfine through 10k, the driver input, the logic's clock
+* input and the seeded start-up current across the tank.
 .include startup_current.spice
 .param vmod=0 vf=0.9 ten=5n enhigh=1 enperiod=2
 
@@ -20,6 +20,13 @@ vfi vfi 0 {vf}
 rfi vfi vfine 10k
 
 xdut vdd 0 ibias en vmodp vmodn vfine b4 b3 b2 b1 b0 outp outn div4 enlogic tankp tankn wrasse_lock
+
+* LOGIC CLOCK INPUT
+* The converter drives the clock input of the routed wl_cal: the wire of its
+* clock port, its clock gate (enabled, as during the search) and that gate's
+* output net (benches/cal_clock.spice, make clock-load).
+.include cal_clock.spice
+xcalclk div4 vdd 0 wl_cal_clock
 
 * DRIVER INPUT
 xdrvp 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58

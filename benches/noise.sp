@@ -12,10 +12,6 @@ xbuf2 one 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
 xbuf1 one 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 xbuf0 zero 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
-* DIV4 LOAD
-xlogic div4 0 0 vdd vdd div4b sky130_fd_sc_hd__inv_1
-cdiv4b div4b 0 2f
-
 * NOISE INPUT
 * .noise refers its output noise to this source, so inoise_spectrum is the
 * equivalent differential noise current of the tank and the core (A/rtHz)

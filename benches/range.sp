@@ -14,10 +14,6 @@ vb2 b2 code 0
 vb1 b1 code 0
 vb0 b0 code 0
 
-* DIV4 LOAD
-xlogic div4 0 0 vdd vdd div4b sky130_fd_sc_hd__inv_1
-cdiv4b div4b 0 2f
-
 * KLU factors the matrix in a fifth less time than Sparse 1.3, with the same
 * carrier to a few Hz (doc/notes/ci-time.md). It is not used for .noise.
 .option klu

@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - high
      - A registered end-state detector behind a flag makes reached mean target + 1 or + 2 edges, so 1.80 GHz can end 31.8 MHz high.
      - The LFSR start state counts the detector's latency, so reached means exactly target or more div4 cycles in the window.
-     - tests/rtl/tb_wl_cal.sv runs windows of exactly target - 1, target and target + 1 cycles for every target from 2 to 255 (``make unit``).
+     - tests/rtl/tb_wl_cal.sv runs windows of exactly target - 1, target and target + 1 cycles for every target from 5 to 255 (``make unit``; 5 cycles is the shortest window that the routed logic's pipeline counts exactly, doc/notes/routed-logic-timing.md), and ``logic`` runs them at 170, 180 and 190 on an ideal clock.
    * - 5
      - medium
      - A ref already high at arming looks like a rising edge after reset, so window 1 is short and the MSB is cleared at 1.70 GHz.
@@ -140,8 +140,8 @@ Held with the core drawn, the model built and the logic routed. Cases the benche
    * - 20
      - high
      - Routed wl_cal at 550 MHz had -1.455 ns of setup slack at ss, -40 C, 1.60 V on 30 endpoints. Its three clock gates are cascaded, and each takes its enable from registers clocked below it: done reaches the gclk gate 3.67 ns after the clock port against 2.21 ns required, because 2.03 ns of tree lie between that gate and done's register.
-     - Not built yet. One clock gate, first in the tree, enabled by done as a two-cycle path with its reason in the SDC; the LFSR runs freely with a sticky end flag, so no enable reaches a gate inside the tree. The RTL is unchanged so far.
-     - Not built yet: the flow bench in ``signoff/wrasse_lock.toml`` (rows flow_setup, flow_hold and flow_route, in ``signoff/pending`` with the figures of the last ``make flow``); the logic bench's case of edges after done.
+     - One clock gate, the first cell of the tree, stops the logic after done; its enable is a two-cycle path with its reason in flow/wl_cal/constraint.sdc: once trial is zero, every register that reaches code or done has its next state equal to its state. The LFSR runs on every edge and a sticky flag keeps its end state; the SAR's clock gate became decision pulses registered a cycle ahead (doc/notes/routed-logic-timing.md).
+     - ``flow`` in ``signoff/wrasse_lock.toml`` (rows flow_period, flow_derate, flow_setup, flow_hold and flow_route); ``logic`` forces the gate open for 16 edges after done, across which code and done hold, and checks that no edge passes once it is released.
    * - 21
      - high
      - kmod_gain is 2.67 MHz/V at ff_hot and 1.70 GHz and 7.35 MHz/V at ss_cold and 1.90 GHz. The modulation pair sits at the foot of its accumulation edge, where the varactor's slope averaged over the swing moves by 2.4 over the corners, while the cube law leaves room for 1.9.
@@ -150,8 +150,8 @@ Held with the core drawn, the model built and the logic routed. Cases the benche
    * - 22
      - high
      - An enable mux in place of the SAR's clock gate does not fit at the slow corner: a flop's falling Q, an a21o, a mux2 and setup take 2.50 ns with the 5% derate, against the 1.818 ns period.
-     - Not built yet. Every path is budgeted from the slow Liberty tables, with one and-or gate, one xor2, or a nand and a nor after a flop, and bits that reset to one stored inverted.
-     - Not built yet: the flow bench at the slow corner (row flow_setup in ``signoff/pending``).
+     - Each code and trial bit's next state is one and-or of its own output and two pulses registered a cycle ahead, and bits that reset to one are stored inverted. The routed run showed that an or2 or and2 after a flop also misses at this corner (0.53 to 0.65 ns to a falling output), so synthesis maps with the slow library, registers whose polarity is free are stored as inverting gates make them, the end-state compare is registered in groups of at most three bits, and registers that the search loads before reading them have no reset (doc/notes/routed-logic-timing.md).
+     - ``flow`` at the slow corner (row flow_setup).
    * - 23
      - high
      - CI does not stay under 60 minutes once the flow joins it: about 440 core-minutes of macro benches, 24 for the flow and 18 for the vco bench of the drawn core, before a fault phase of 2 to 3 minutes.
@@ -160,5 +160,5 @@ Held with the core drawn, the model built and the logic routed. Cases the benche
    * - 24
      - medium
      - A two-cycle setup exception alone moves the hold check to the next edge, giving -1.1 ns of hold at the fast corner, and each delay cell added for it costs about 1.1 ns at the slow corner.
-     - Not built yet. set_multicycle_path 1 -hold stands beside 2 -setup, and the SDC says what the edge after done does at each corner.
-     - Not built yet: the flow bench (row flow_hold in ``signoff/pending``).
+     - set_multicycle_path 1 -hold stands beside 2 -setup, and the SDC says what the edge after done does at each corner.
+     - ``flow`` at the fast corner (row flow_hold).

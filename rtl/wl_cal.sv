@@ -1,4 +1,17 @@
 // Successive-approximation calibration of the tank capacitor bank against the reference.
+//
+// Timing (sky130_fd_sc_hd at ss, -40 C, 1.60 V, 550 MHz with a 5% derate): one
+// clock gate, the first cell of the tree, stops the logic after done; its
+// enable is a two-cycle path (flow/wl_cal/constraint.sdc). No other enable
+// reaches the tree. Between two flops there is at most one and-or, one xor or
+// a nand and a nor; at that corner an and or an or gate takes up to 0.6 ns
+// against 0.1 to 0.3 ns for an inverting gate, so registers whose polarity is
+// free store the one that an inverting gate makes. Bits that reset to one are
+// stored inverted, because a set flop is slow to a rising output. Registers
+// that the search loads before it reads them (the start state, the LFSR, its
+// detector and the decision pulses) have no reset: a reset flop is about
+// 0.15 ns slower to a falling output, and the reset hold's own edges flush
+// them (see the reset synchroniser).
 module wl_cal (
   input  logic       clk,     // carrier divided by 4
   input  logic       en,
@@ -9,13 +22,15 @@ module wl_cal (
   output logic       done
 );
 
-  // The successor of END_STATE differs from it in bit 4 only, so one masked
-  // compare matches both and the flag stays set while the LFSR holds.
+  // The successor of END_STATE differs from it in bit 4 only, so the compare
+  // leaves bit 4 out: it matches both, and bit 4, stored inverted, stays out of it.
   localparam logic [7:0] END_STATE   = 8'h87;
-  localparam logic [7:0] END_MASK    = 8'hef;
-  localparam logic [7:0] LFSR_RESET  = 8'h10;  // keeps the slow set flop out of the compare
   localparam logic [7:0] TOGGLE_MASK = 8'hd4;  // taps of the window counter
-  localparam int         LATENCY     = 2;      // window cycles in which the LFSR does not step
+  // Cycles of a window in which the LFSR does not count towards reached: the
+  // two restart edges, the end-state detector's two registered stages and the
+  // sticky flag. Windows must hold at least LATENCY cycles; one period of the
+  // 2.5 MHz reference holds at least 160 div4 cycles at 400 MHz.
+  localparam int         LATENCY     = 5;
 
   logic [1:0] reset_pipe;
   logic       rst_n;
@@ -25,82 +40,79 @@ module wl_cal (
   logic [1:0] ref_pipe;
   logic       ref_prev;
   logic [2:0] arm;
-  logic [2:0] rise_pipe;      // [2] is rise, [0] two cycles ahead of it
-  logic       rise;
+  logic [3:0] rise_pipe;      // [0] on the edge that sees a reference rise
 
   logic [7:0] start;
   logic [7:0] start_q;
   logic [4:0] first_value;    // shift bits 7, 5, 3, 1, 0
   logic [4:0] second_value;
-  logic [4:0] force_one;
-  logic       restart;
-  logic       lfsr_open;
-  logic       lfsr_clk;
+  logic [4:0] force_n;        // low: force a shift bit to one
+  logic       shift;          // low on the two restart edges
   logic [7:0] lfsr;
+  logic [2:0] match;          // bits 7 to 5, 3 and 2, 1 and 0 of END_STATE
+  logic       hit_n;
   logic       reached;
 
-  logic       counting;
-  logic       decide;
-  logic       sar_open;
-  logic       sar_clk;
+  logic       counting;       // a window is open or has been (for the benches)
+  logic       decide_ahead;   // high in the cycle before a decision's pulses are registered
+  logic [5:0] advance_n;      // low: trial bit i is decided at the next edge
+  logic [4:0] clear_n;        // low: ... and falls short, so code bit i is cleared
+  logic       opening_n;      // low until the first rise, stored inverted
   logic [4:0] trial;
-  logic [4:0] cleared;
+  logic [3:0] code_low;
+  logic       code4_n;        // code[4], stored inverted
 
   // RESET SYNCHRONISER
-  always_ff @(posedge clk or negedge en)
+  // rst_n rises on the second edge after en. The registers without reset are
+  // known by then: decide_ahead takes zero on the first edge (rise_pipe is
+  // held clear), and the decision pulses take their idle level on the second,
+  // before the first edge that code, trial and done follow.
+  always_ff @(posedge gclk or negedge en)
     if (!en) reset_pipe <= 2'b00;
     else     reset_pipe <= {reset_pipe[0], 1'b1};
 
   assign rst_n = reset_pipe[1];
 
-  // CLOCK GATES
-  // Behavioural ICGs, mapped to sky130_fd_sc_hd__dlclkp at synthesis. The
-  // main gate stops the logic after done. The LFSR and SAR gates stand in for
-  // enable muxes, which would not fit in the cycle at the slow corner.
+  // CLOCK GATE
+  // A latch open while the clock is low and an AND, mapped to
+  // sky130_fd_sc_hd__dlclkp at synthesis. Its enable comes from done and has
+  // two cycles: once trial is zero every register that reaches code or done
+  // holds its state, so the edge after done changes nothing whether it passes,
+  // is gated or is cut short. While en is low, done is held clear and the gate
+  // is open, so reset reaches every register in two-state simulators too, which
+  // see no reset edge at time zero.
   always_latch
     if (!clk) gate_open = !done;
 
   assign gclk = clk & gate_open;
 
-  always_latch
-    if (!gclk) lfsr_open = restart || !reached;
-
-  assign lfsr_clk = gclk & lfsr_open;
-
-  // The SAR clock also runs during reset, so that two-state simulators, which
-  // see no reset edge at time zero, still clear code, trial and done.
-  always_latch
-    if (!gclk) sar_open = decide || !rst_n;
-
-  assign sar_clk = gclk & sar_open;
-
   // REFERENCE EDGE DETECT
   // arm[1] rises two cycles after reset release, and ref_prev then takes the
   // synchronised ref in that cycle. Edges are taken only from the cycle after,
   // so a ref already high at arming never opens a window. The edge is then
-  // carried two more cycles so that the LFSR restart can be prepared ahead.
+  // carried three more cycles, which time the LFSR restart, the decision
+  // pulses and the clearing of reached.
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       ref_pipe  <= 2'b00;
       ref_prev  <= 1'b0;
       arm       <= 3'b000;
-      rise_pipe <= 3'b000;
+      rise_pipe <= 4'b0000;
     end else begin
       ref_pipe  <= {ref_pipe[0], \ref };
       ref_prev  <= ref_pipe[1];
       arm       <= {arm[1:0], 1'b1};
-      rise_pipe <= {rise_pipe[1:0], arm[2] & ref_pipe[1] & !ref_prev};
+      rise_pipe <= {rise_pipe[2:0], arm[2] & ref_pipe[1] & !ref_prev};
     end
 
-  assign rise = rise_pipe[2];
 
   // LFSR START STATE
-  // The LFSR reaches END_STATE after target - LATENCY steps, and the registered
-  // detector adds one more cycle, so reached is high at the closing rise
-  // exactly when the window held target or more cycles. Targets 0 and 1 share the
-  // start of target 2, which every window meets because rises are at least
-  // two cycles apart. Each start is found at elaboration by stepping the LFSR
-  // back from END_STATE, so synthesis sees a constant table.
+  // The LFSR reaches END_STATE after target - LATENCY steps, so reached is high
+  // when the decision pulses are registered exactly when the window held
+  // target or more cycles. Targets below LATENCY share the start of target
+  // LATENCY, which every window meets because rises are at least LATENCY
+  // cycles apart. Each start is found at elaboration by stepping the LFSR back
+  // from END_STATE, so synthesis sees a constant table.
   function automatic logic [7:0] lfsr_previous(input logic [7:0] state);
     return {state[6:0] ^ (TOGGLE_MASK[6:0] & {7{state[7]}}), state[7]};
   endfunction
@@ -128,61 +140,80 @@ module wl_cal (
   assign second_value = {start_q[7], start_q[5], start_q[3], start_q[1], start_q[0]};
 
   // start is registered so that synthesis cannot merge the table into the
-  // restart logic.
-  always_ff @(posedge gclk or negedge rst_n)
-    if (!rst_n) begin
-      start_q   <= 8'h00;
-      restart   <= 1'b0;
-      force_one <= 5'b00000;
-    end else begin
-      start_q   <= start;
-      restart   <= rise_pipe[0] | rise_pipe[1];
-      force_one <= ({5{rise_pipe[0]}} & first_value) | ({5{rise_pipe[1]}} & second_value);
-    end
+  // restart logic. shift and force_n are stored as their inverting gates make
+  // them.
+  always_ff @(posedge gclk) begin
+    start_q <= start;
+    shift   <= !(rise_pipe[0] | rise_pipe[1]);
+    force_n <= ~(({5{rise_pipe[0]}} & first_value) | ({5{rise_pipe[1]}} & second_value));
+  end
 
   // WINDOW COUNTER
-  // Galois LFSR shifting right with TOGGLE_MASK, 255 states.
-  always_ff @(posedge lfsr_clk or negedge rst_n)
-    if (!rst_n) begin
-      lfsr <= LFSR_RESET;
-    end else begin
-      lfsr[7] <= force_one[4] | (!restart & lfsr[0]);
-      lfsr[6] <= lfsr[7] ^ lfsr[0];
-      lfsr[5] <= force_one[3] | (!restart & lfsr[6]);
-      lfsr[4] <= lfsr[5] ^ lfsr[0];
-      lfsr[3] <= force_one[2] | (!restart & lfsr[4]);
-      lfsr[2] <= lfsr[3] ^ lfsr[0];
-      lfsr[1] <= force_one[1] | (!restart & lfsr[2]);
-      lfsr[0] <= force_one[0] | (!restart & lfsr[1]);
-    end
+  // Galois LFSR shifting right with TOGGLE_MASK, 255 states, running on every
+  // edge. A window holds at most about 215 cycles, fewer than its 255 states.
+  // It has no reset: the restart loads it before the first window is read,
+  // and the state it loads is never the all-zero lock-up state.
+  always_ff @(posedge gclk) begin
+    lfsr[7] <= !force_n[4] | (shift & lfsr[0]);
+    lfsr[6] <= lfsr[7] ^ lfsr[0];
+    lfsr[5] <= !force_n[3] | (shift & lfsr[6]);
+    lfsr[4] <= lfsr[5] ^ lfsr[0];
+    lfsr[3] <= !force_n[2] | (shift & lfsr[4]);
+    lfsr[2] <= lfsr[3] ^ lfsr[0];
+    lfsr[1] <= !force_n[1] | (shift & lfsr[2]);
+    lfsr[0] <= !force_n[0] | (shift & lfsr[1]);
+  end
 
-  always_ff @(posedge gclk or negedge rst_n)
-    if (!rst_n) reached <= 1'b0;
-    else        reached <= (lfsr & END_MASK) == END_STATE;
+  // END DETECTOR AND STICKY FLAG
+  // The compare is registered in three groups of at most three bits, and hit_n
+  // joins them, so that each stage is one gate. reached keeps a hit until
+  // rise_pipe[3] clears it, two edges after the decision pulses have read it.
+  // The closing window's last state, left by the edge that sets rise_pipe[1],
+  // reaches reached on that same clearing edge and is cleared with it. The
+  // state loaded first on a restart has bit 0 clear, so it never matches.
+  // None of them has a reset: each window's first rise clears reached before
+  // the first decision, which waits for the second rise.
+  always_ff @(posedge gclk) begin
+    match   <= {lfsr[7:5] == END_STATE[7:5], lfsr[3:2] == END_STATE[3:2], lfsr[1:0] == END_STATE[1:0]};
+    hit_n   <= !(&match);
+    reached <= (reached | !hit_n) & !rise_pipe[3];
+  end
 
   // SUCCESSIVE APPROXIMATION
-  // cleared holds the next code for a window that falls short. It settles in
-  // one cycle, and decisions are at least two cycles apart.
+  // Every rise ends a step. The first rise only opens the first window: it
+  // ends the opening step, whose trial is opening (high from reset), and moves
+  // the trial to bit 4. Each later rise decides the bit on trial. A step's
+  // pulses are registered one cycle before its decision edge, active low as
+  // their nand gates make them, so each code and trial bit's next state is one
+  // and-or of its own output and two pulses. reached is read when the pulses
+  // are registered, two edges after the rise was seen. decide_ahead is
+  // rise_pipe[1] again, but without reset, so that the ten pulses do not load
+  // the edge detector.
+  always_ff @(posedge gclk) begin
+    decide_ahead <= rise_pipe[0];
+    advance_n    <= ~({6{decide_ahead}} & {!opening_n, trial});
+    clear_n      <= ~({5{decide_ahead & !reached}} & trial);
+  end
+
+  // Bit i is set when the trial moves to it and cleared when its window falls
+  // short; code bit 4 is set from reset. After the LSB's decision trial is
+  // zero, so the pulses stay high and code and done hold.
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
-      counting <= 1'b0;
-      decide   <= 1'b0;
-      cleared  <= 5'b01000;
+      opening_n <= 1'b0;
+      trial     <= 5'b00000;
+      code4_n   <= 1'b0;
+      code_low  <= 4'b0000;
+      done      <= 1'b0;
     end else begin
-      counting <= counting | rise;
-      decide   <= rise_pipe[1] & counting;
-      cleared  <= (code & ~trial) | (trial >> 1);
+      opening_n <= opening_n | !advance_n[5];
+      trial     <= (trial & advance_n[4:0]) | ~advance_n[5:1];
+      code4_n   <= code4_n | !clear_n[4];
+      code_low  <= (code_low & clear_n[3:0]) | ~advance_n[4:1];
+      done      <= done | !advance_n[0];
     end
 
-  always_ff @(posedge sar_clk or negedge rst_n)
-    if (!rst_n) begin
-      trial <= 5'b10000;
-      code  <= 5'b10000;
-      done  <= 1'b0;
-    end else begin
-      code  <= cleared | (reached ? trial : 5'b00000);
-      trial <= trial >> 1;
-      done  <= trial[0];
-    end
+  assign counting = opening_n;
+  assign code  = {!code4_n, code_low};
 
 endmodule

@@ -14,6 +14,7 @@ module tb_logic;
   localparam int  PHASES      = 16;
   localparam int  PHASE_GOAL  = 180;
   localparam int  DROP_GOAL   = 175;
+  localparam int  EDGES_AFTER = 16;
 
   logic       en;
   logic       ref_clock = 1'b0;
@@ -53,6 +54,46 @@ module tb_logic;
 
   // REFERENCE
   always #(REF_PERIOD / 2.0) ref_clock = !ref_clock;
+
+  // EXACT COUNTS
+  // A second wl_cal on an ideal clock, with a reference of exactly
+  // count_period clock cycles that changes on the clock's falling edge. Every
+  // window then holds count_period cycles, so each trial bit is kept when
+  // count_period >= target and cleared otherwise: code 31 or code 0.
+  localparam real COUNT_HALF = 1000.0;      // ps, a 500 MHz clock
+  logic       count_clk = 1'b0;
+  logic       count_en = 1'b0;
+  logic       count_ref = 1'b0;
+  logic [7:0] count_target = 8'd180;
+  logic [4:0] count_code;
+  logic       count_done;
+  int         count_period = 180;
+  int         count_phase = 0;
+  int         count_gclk_edges = 0;
+
+  wl_cal counter (
+    .clk    (count_clk),
+    .en     (count_en),
+    .\ref   (count_ref),
+    .target (count_target),
+    .code   (count_code),
+    .done   (count_done)
+  );
+
+  always #(COUNT_HALF) count_clk = !count_clk;
+
+  always @(negedge count_clk)
+    if (count_phase + 1 >= count_period) begin
+      count_phase <= 0;
+      count_ref   <= 1'b1;
+    end else begin
+      count_phase <= count_phase + 1;
+      if (count_phase + 1 == count_period / 2)
+        count_ref <= 1'b0;
+    end
+
+  always @(posedge counter.gclk)
+    count_gclk_edges++;
 
   assign ref_in = ref_stuck ? ref_level : ref_clock;
 
@@ -121,6 +162,27 @@ module tb_logic;
   endfunction
 
   // STEPS
+  // One run of the exact-count instance: code 31 when period >= goal, else 0.
+  task automatic count_run(input int goal, input int period, inout string what);
+    int      expected;
+    realtime start;
+    count_en = 1'b0;
+    count_target = goal[7:0];
+    count_period = period;
+    #(EN_LOW);
+    @(negedge count_clk);
+    count_en = 1'b1;
+    start = $realtime;
+    while (count_done !== 1'b1 && $realtime - start < WAIT_LIMIT)
+      @(posedge count_clk);
+    expected = (period >= goal) ? 31 : 0;
+    result = $sformatf("code %0d, done %.4f us after en", count_code, ($realtime - start) / 1.0e6);
+    if (count_done !== 1'b1)
+      what = {what, $sformatf(" no done within %.1f us, code %b;", WAIT_LIMIT / 1.0e6, count_code)};
+    else if (count_code !== 5'(expected))
+      what = {what, $sformatf(" code %b, expected %0d;", count_code, expected)};
+  endtask
+
   task automatic start_case(input int goal);
     en = 1'b0;
     ref_stuck = 1'b0;
@@ -304,6 +366,46 @@ module tb_logic;
       result = $sformatf("no done after %.1f us, code %b", WAIT_LIMIT / 1.0e6, code);
       judge($sformatf("ref stuck %s, target %0d", level_name, PHASE_GOAL), what);
     end
+
+    // WINDOWS OF EXACTLY TARGET - 1, TARGET AND TARGET + 1 CYCLES
+    for (int goal_exact = 170; goal_exact <= 190; goal_exact += 10)
+      for (int offset = -1; offset <= 1; offset++) begin
+        what = "";
+        count_run(goal_exact, goal_exact + offset, what);
+        judge($sformatf("windows of exactly %0d cycles, target %0d", goal_exact + offset, goal_exact), what);
+      end
+
+    // EDGES AFTER DONE
+    // The gate's enable is a two-cycle path, so in silicon the edge after done
+    // may pass. The gate is forced open for EDGES_AFTER edges after done, and
+    // code and done must not move; once released, no edge may pass.
+    what = "";
+    count_run(180, 181, what);
+    if (count_done === 1'b1) begin
+      final_code = count_code;
+      mark = count_gclk_edges;
+      repeat (EDGES_AFTER) @(posedge count_clk);
+      if (count_gclk_edges != mark)
+        what = {what, $sformatf(" %0d gated clock edges after done;", count_gclk_edges - mark)};
+      @(negedge count_clk);
+      force counter.gate_open = 1'b1;
+      mark = count_gclk_edges;
+      repeat (EDGES_AFTER) @(posedge count_clk);
+      #(COUNT_HALF / 2.0);
+      if (count_gclk_edges - mark != EDGES_AFTER)
+        what = {what, $sformatf(" %0d of %0d forced edges passed;", count_gclk_edges - mark, EDGES_AFTER)};
+      if (count_code !== final_code || count_done !== 1'b1)
+        what = {what, $sformatf(" code %b done %b after forced edges, code %b before;", count_code, count_done, final_code)};
+      @(negedge count_clk);
+      release counter.gate_open;
+      mark = count_gclk_edges;
+      repeat (EDGES_AFTER) @(posedge count_clk);
+      if (count_gclk_edges != mark)
+        what = {what, $sformatf(" %0d clock edges after release;", count_gclk_edges - mark)};
+      result = $sformatf("code %0d, done %b", count_code, count_done);
+    end
+    judge("edges after done passed by the gate, target 180", what);
+    count_en = 1'b0;
 
     // CLOCK GATE AFTER DONE
     what = "";

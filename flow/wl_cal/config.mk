@@ -22,6 +22,15 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WL_CAL_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(WL_CAL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# SYNTHESIS LIBRARY
+# The platform maps with its typical library, where an or2 is as quick as a
+# nand. At the slow corner, where setup must close, an or2 takes about 0.6 ns
+# (the two stacked pfets of its nor), a third of the period. Mapping with the
+# slow library makes ABC choose by the delays that bind. The platform sets
+# LIB_FILES after this file, hence override; every later stage reads the
+# libraries of CORNERS, not LIB_FILES.
+override export LIB_FILES = $(SLOW_LIB_FILES)
+
 # FLOORPLAN
 # About 5,600 um^2 of cells after repair fill 63% of this core. A 100 um die
 # (71%) also routed clean, but its detailed routing took twice as long.

@@ -33,6 +33,23 @@ set_input_delay -clock clk -min 0 $static
 set_max_delay -ignore_clock_latency [expr {4 * $clk_period}] -from $static
 set_false_path -hold -from $static
 
+# CLOCK GATE AFTER DONE
+# The one clock gate, first in the tree, takes !done as its enable. done rises
+# at the last decision, when trial becomes zero; from then on the decision
+# pulses are zero, so code, trial and done have next states equal to their
+# states, and the edge after done changes nothing whether the gate passes it,
+# stops it or cuts it short. At the slow corner the enable may therefore arrive
+# after that edge's gating check (two cycles for setup), and at the fast corner
+# the hold check stays on the launching edge (-hold 1), since it is the edge
+# that done itself rises on.
+set gate_enable [get_pins */GATE]
+if {[llength $gate_enable] != 1} {
+  error "expected one clock gate enable, found [llength $gate_enable]"
+}
+set_multicycle_path 2 -setup -from [get_cells {done*}] -to $gate_enable
+# the hold companion of the two-cycle setup above, so that hold stays on the launching edge
+set_multicycle_path 1 -hold -from [get_cells {done*}] -to $gate_enable
+
 # OUTPUTS
 # Output delays count from the mean clock arrival at the registers once the
 # tree is built, and from the clock port before it.

@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""The clock input of the routed wl_cal, as wl_cml2cmos sees it, as a SPICE subcircuit.
+
+usage: clock_load.py NETLIST SPEF LIBERTY OUT
+
+NETLIST is the flow's final Verilog netlist of wl_cal and SPEF its extracted
+parasitics. The subcircuit wl_cal_clock (ports clk vdd vss) holds the wire of
+the clock port's net, every kit cell that net drives (with any input other than
+the clock tied to vdd, the search's state for a clock gate's enable), and on
+each of those cells' outputs the wire of its net and the input capacitance of
+the pins that net drives, from LIBERTY. The cells after that first stage are
+behind a buffer or gate and load the converter only through it.
+"""
+import re
+import sys
+from pathlib import Path
+
+CLOCK_PORT = "clk"
+INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\);", re.S | re.M)
+PIN = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "GCLK", "COUT", "SUM"}
+SUPPLY_PINS = {"VPWR", "VGND", "VPB", "VNB"}
+
+
+class LoadError(Exception):
+    pass
+
+
+def net_name(text):
+    """A Verilog net reference as SPEF names it: escapes dropped, bit selects kept."""
+    text = text.strip()
+    if text.startswith("\\"):
+        text = text[1:].strip()
+    return text
+
+
+def read_instances(text):
+    """{instance: (cell, {pin: net})} of the kit cells in a flat Verilog netlist."""
+    instances = {}
+    for cell, name, body in INSTANCE.findall(text):
+        pins = {pin: net_name(net) for pin, net in PIN.findall(body)}
+        if not pins:
+            raise LoadError(f"instance {name} of {cell} has no pins")
+        instances[net_name(name)] = (cell, pins)
+    if not instances:
+        raise LoadError("the netlist has no sky130_fd_sc_hd instance")
+    return instances
+
+
+def read_spef_caps(text):
+    """{net: total capacitance in farads} from the D_NET headers of a SPEF."""
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)", text, re.M)
+    if not unit or unit[2].upper() not in UNITS:
+        raise LoadError("the SPEF has no *C_UNIT that this script reads")
+    scale = float(unit[1]) * UNITS[unit[2].upper()]
+    names = {}
+    block = re.search(r"^\*NAME_MAP\s*$(.*?)^\*(?:PORTS|D_NET|POWER_NETS|GROUND_NETS)\b", text, re.M | re.S)
+    if block:
+        for line in block[1].splitlines():
+            words = line.split()
+            if len(words) == 2 and words[0].startswith("*"):
+                names[words[0]] = net_name(words[1].replace("\\", ""))
+    caps = {}
+    for key, value in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.M):
+        try:
+            farads = float(value) * scale
+        except ValueError:
+            raise LoadError(f"D_NET {key}: '{value}' is not a capacitance") from None
+        caps[names.get(key, net_name(key.replace("\\", "")))] = farads
+    if not caps:
+        raise LoadError("the SPEF has no D_NET")
+    return caps
+
+
+def read_pin_caps(text, cells):
+    """{(cell, pin): capacitance in farads} of the input pins of the given cells, from a Liberty file."""
+    unit = re.search(r'capacitive_load_unit\s*\(\s*(\S+)\s*,\s*"?(\w+)"?\s*\)', text)
+    if not unit or unit[2].upper() not in UNITS:
+        raise LoadError("the Liberty file has no capacitive_load_unit that this script reads")
+    scale = float(unit[1]) * UNITS[unit[2].upper()]
+    caps = {}
+    for cell in cells:
+        start = text.find(f'cell ("{cell}")')
+        if start < 0:
+            raise LoadError(f"the Liberty file has no cell {cell}")
+        end = text.find('\n    cell (', start + 1)
+        body = text[start:end if end > 0 else len(text)]
+        for pin, pin_body in re.findall(r'pin\s*\(\s*"(\w+)"\s*\)\s*\{(.*?)\n\s{8}\}', body, re.S):
+            direction = re.search(r'direction\s*:\s*"?(\w+)"?', pin_body)
+            value = re.search(r'\n\s*capacitance\s*:\s*([-0-9.eE]+)', pin_body)
+            if direction and direction[1] == "input" and value:
+                caps[(cell, pin)] = float(value[1]) * scale
+    return caps
+
+
+def first_stage(instances, port=CLOCK_PORT):
+    """Cells whose input pins the port's net reaches, with their output nets."""
+    stage = []
+    for name, (cell, pins) in sorted(instances.items()):
+        inputs = [pin for pin, net in pins.items() if net == port and pin not in OUTPUT_PINS | SUPPLY_PINS]
+        if inputs:
+            outputs = [net for pin, net in pins.items() if pin in OUTPUT_PINS]
+            if len(outputs) != 1:
+                raise LoadError(f"{name} ({cell}) has {len(outputs)} outputs, expected one")
+            stage.append((name, cell, pins, outputs[0]))
+    if not stage:
+        raise LoadError(f"no cell is driven by the port {port}")
+    return stage
+
+
+def sinks(instances, net):
+    """(cell, pin) of every input pin on a net."""
+    found = []
+    for cell, pins in instances.values():
+        for pin, connected in pins.items():
+            if connected == net and pin not in OUTPUT_PINS | SUPPLY_PINS:
+                found.append((cell, pin))
+    return found
+
+
+def subcircuit(netlist_text, spef_text, liberty_text, source):
+    instances = read_instances(netlist_text)
+    wires = read_spef_caps(spef_text)
+    stage = first_stage(instances)
+    outputs = {output for _, _, _, output in stage}
+    cells = {cell for cell, _ in (pair for net in outputs for pair in sinks(instances, net))}
+    pin_caps = read_pin_caps(liberty_text, cells | {cell for _, cell, _, _ in stage})
+    if CLOCK_PORT not in wires:
+        raise LoadError(f"the SPEF has no net {CLOCK_PORT}")
+
+    lines = [f"* Clock input of the routed wl_cal as wl_cml2cmos sees it. Generated by",
+             f"* scripts/clock_load.py (make clock-load) from {source}; do not edit.",
+             f".subckt wl_cal_clock {CLOCK_PORT} vdd vss",
+             f"cwire {CLOCK_PORT} vss {wires[CLOCK_PORT] * 1e15:.3f}f $ routed wire of {CLOCK_PORT}"]
+    for index, (name, cell, pins, output) in enumerate(stage):
+        node = f"n{index}"
+        connections = []
+        for pin in spice_pins(cell):
+            if pin in ("VPWR", "VPB"):
+                connections.append("vdd")
+            elif pin in ("VGND", "VNB"):
+                connections.append("vss")
+            elif pins.get(pin) == CLOCK_PORT:
+                connections.append(CLOCK_PORT)
+            elif pin in OUTPUT_PINS:
+                connections.append(node)
+            else:
+                connections.append("vdd")
+        if output not in wires:
+            raise LoadError(f"the SPEF has no net {output}")
+        loads = sinks(instances, output)
+        missing = [pair for pair in loads if pair not in pin_caps]
+        if missing:
+            raise LoadError(f"no input capacitance for {missing[0][0]} pin {missing[0][1]}")
+        pins_f = sum(pin_caps[pair] for pair in loads)
+        lines.append(f"x{index} {' '.join(connections)} {cell} $ {name}")
+        lines.append(f"c{index} {node} vss {(wires[output] + pins_f) * 1e15:.3f}f $ net {output}: "
+                     f"wire {wires[output] * 1e15:.3f} fF and {len(loads)} pin(s) {pins_f * 1e15:.3f} fF")
+    lines.append(".ends wl_cal_clock")
+    return "\n".join(lines) + "\n"
+
+
+def spice_pins(cell):
+    """Port order of a kit cell's SPICE subcircuit: its inputs in Liberty order is not enough, so it is listed."""
+    if cell not in SPICE_PINS:
+        raise LoadError(f"the port order of {cell} is not known to this script")
+    return SPICE_PINS[cell]
+
+
+# Port orders of the kit's SPICE subcircuits (sky130_fd_sc_hd.spice) for the
+# cells that can start a clock tree.
+SPICE_PINS = {
+    "sky130_fd_sc_hd__dlclkp_1": ("CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"),
+    "sky130_fd_sc_hd__dlclkp_2": ("CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"),
+    "sky130_fd_sc_hd__dlclkp_4": ("CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"),
+}
+for size in (1, 2, 4, 8, 16):
+    SPICE_PINS[f"sky130_fd_sc_hd__clkbuf_{size}"] = ("A", "VGND", "VNB", "VPB", "VPWR", "X")
+    SPICE_PINS[f"sky130_fd_sc_hd__buf_{size}"] = ("A", "VGND", "VNB", "VPB", "VPWR", "X")
+
+
+def main(argv):
+    if len(argv) != 5:
+        print(__doc__.strip().splitlines()[2], file=sys.stderr)
+        return 2
+    netlist, spef, liberty, out = map(Path, argv[1:])
+    try:
+        for path in (netlist, spef, liberty):
+            if not path.is_file():
+                raise LoadError(f"no file {path}")
+        text = subcircuit(netlist.read_text(), spef.read_text(), liberty.read_text(),
+                          f"{netlist.name} and {spef.name} of make flow")
+    except LoadError as error:
+        print(f"clock_load: {error}", file=sys.stderr)
+        return 1
+    out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,19 +1,23 @@
 # Place and route of wl_cal
 
-The calibration logic is placed and routed by the stock ORFS flow in `$FLOW_HOME` on sky130hd, from `rtl/wl_cal.sv` as it stands. `make flow` runs `flow/run.py`, which runs the flow through routing and the final report with its work under `build/flow`, times the final database in OpenSTA one corner a session, and prints the figures below. The bench `benches/flow.py` runs the same script and passes its figures on.
+The calibration logic is placed and routed by the stock ORFS flow in `$FLOW_HOME` on sky130hd, from `rtl/wl_cal.sv` as it stands. `make flow` runs `flow/run.py`, which runs the flow through routing and the final report with its work under `build/flow`, times the final database in OpenSTA one corner a session, and prints the figures below. The bench `flow` of `signoff/wrasse_lock.toml` (`benches/flow.py`) runs the same script in CI and passes its figures on to the rows flow_period, flow_derate, flow_setup, flow_hold and flow_route. `make clock-load` then draws the clock input of the routed block into `benches/cal_clock.spice`, the converter's load in the macro's benches.
 
 | file | contents |
 |---|---|
 | `flow/run.py` | runs the flow and OpenSTA, reads their reports, prints the figures |
 | `flow/sta.tcl` | one corner's timing of `6_final.odb` with the flow's own SPEF and SDC |
-| `flow/wl_cal/config.mk` | design, corners, floorplan, repair and routing settings |
+| `flow/wl_cal/config.mk` | design, corners, synthesis library, floorplan, repair and routing settings |
 | `flow/wl_cal/constraint.sdc` | clock, derates and port constraints |
-| `flow/wl_cal/clock_gates.tcl`, `clock_gate.v` | synthesis hook that maps the RTL's clock gates to the kit's ICG |
+| `flow/wl_cal/clock_gates.tcl`, `clock_gate.v` | synthesis hook that maps the RTL's clock gate to the kit's ICG |
 | `flow/wl_cal/post_cts.tcl` | timing repair after the clock tree, with the SDC read again |
 
-## Clock gates
+## Clock gate
 
-The RTL writes each of its three clock gates as a latch that is open while the clock is low, followed by an AND with the clock. The stock synthesis would map these to `dlxtn` and `and2`, which CTS and OpenSTA treat as a latch and a logic gate on the clock. The hook runs before synthesis and replaces each pair with `sky130_fd_sc_hd__dlclkp_1` by Yosys's `extract`, with `clock_gate.v` as the pattern. It fails when a latch is left over. Synthesis names each gate after the clock it drives, with the cell type after a backslash (`gclk\sky130_fd_sc_hd__dlclkp_1`).
+The RTL has one clock gate, the first cell of its tree, which stops the logic after done. It writes it as a latch that is open while the clock is low, followed by an AND with the clock. The stock synthesis would map these to `dlxtn` and `and2`, which CTS and OpenSTA treat as a latch and a logic gate on the clock. The hook runs before synthesis and replaces the pair with `sky130_fd_sc_hd__dlclkp_1` by Yosys's `extract`, with `clock_gate.v` as the pattern. It fails when a latch is left over or when there is not exactly one gate. Synthesis names the gate after the clock it drives, with the cell type after a backslash (`gclk\sky130_fd_sc_hd__dlclkp_1`).
+
+## Synthesis library
+
+The platform maps with its typical library, where an or2 is as quick as a nand2. At the slow corner an or2 takes 0.53 to 0.65 ns to a falling output, a third of the period, against 0.10 to 0.30 ns for an inverting gate. `config.mk` sets `LIB_FILES` to the slow library (with `override`, since the platform sets it after the design's file), so ABC maps by the delays that bind. Every later stage reads the libraries of `CORNERS`.
 
 ## Constraints
 
@@ -22,6 +26,7 @@ The RTL writes each of its three clock gates as a latch that is open while the c
 - `ref` and `en` are asynchronous to `clk` and enter through their own synchronisers. Their paths are bounded to one period and have no hold check.
 - `target` may change only while `en` is low, and `start_q` first feeds a window five cycles after `en` rises. Its paths are given four periods and no hold check.
 - Output delays are 20% of the period, counted from the mean clock arrival at the registers once the tree is built.
+- The clock gate's enable, `!done`, has two cycles for setup (`set_multicycle_path 2 -setup`) and keeps its hold check on the launching edge (`-hold 1`). done rises at the last decision, when trial becomes zero; from then on every register that reaches code or done has its next state equal to its state, so the edge after done changes nothing whether it passes, is gated or is cut short. The logic bench forces the gate open for 16 edges after done and checks that code and done hold.
 
 The slow corner is the ss -40 C 1.60 V library. The fast corner is the ff -40 C 1.95 V library, the fastest of the kit and the nearest to the macro's top supply of 1.98 V, so hold is repaired and judged where it is shortest.
 
@@ -39,26 +44,25 @@ A missing tool, a stage that fails, a report without its line, a missing corner 
 
 ## Status
 
-The last full run took 11.5 minutes on two threads, about 8 of them in detailed routing. Its cells cover 5,560 um^2, 63% of the core.
+The last full run, through the bench `flow` of the configuration (`signoff sim signoff/wrasse_lock.toml flow`) on this RTL, took 15.0 minutes on two threads (17.6 minutes of CPU time), 11.4 of them in detailed routing. Its cells cover 5,121 um^2, 58% of the core.
 
 | figure | value | corner |
 |---|---|---|
 | `period_ns` | 1.8182 | |
 | `derate_pct` | 5 | |
-| `setup_slack_ns` | -1.4553 | slow (fast: +0.760) |
-| `hold_slack_ns` | 0.1600 | fast (slow: +0.371) |
+| `setup_slack_ns` | 0.1267 | slow (fast: +1.065) |
+| `hold_slack_ns` | 0.1375 | fast (slow: +0.211) |
 | `route_violations` | 0 | |
 
-Setup is not met at the slow corner, and the flow cannot meet it without a change to the RTL. The enable of each clock gate comes from registers that sit below the gate in the tree, so the path loses all of the tree between the gate's clock pin and those registers. The worst path starts at `done`, clocked by `sar_clk`, and ends at the clock-gating check of the `gclk` gate:
+The worst setup path at the slow corner is a decision pulse, a nand and a nor after a flop, as the budget allows:
 
 | stage | delay (ns) | arrival (ns) |
 |---|---|---|
-| `clk` port, `clkbuf_0_clk`, `clkbuf_1_0__f_clk` | 0.746 | 0.746 |
-| `gclk` gate (dlclkp_1) | 0.480 | 1.226 |
-| `clkbuf_0_gclk`, `clkbuf_1_1__f_gclk` | 0.628 | 1.854 |
-| `sar_clk` gate (dlclkp_1) | 0.362 | 2.217 |
-| `clkbuf_0_sar_clk`, `clkbuf_1_0__f_sar_clk` | 0.560 | 2.776 |
-| `done` clock to output (dfrtp_1) | 0.782 | 3.558 |
-| inverter (inv_2) to the gate's enable | 0.110 | 3.668 |
+| `clk` port, the clock gate, `clkbuf_0_gclk`, `clkbuf_3_0__f_gclk` | 1.187 | 1.187 |
+| `decide_ahead` clock to output (dfxtp_2) | 0.747 | 1.934 |
+| `decide_ahead & !reached` (nor2b_4, fanout 5) | 0.403 | 2.337 |
+| `clear_n[3]` (nand2_1) | 0.168 | 2.505 |
 
-It is required at 2.213 ns (the next edge at the gate's clock pin, 2.493 ns, plus 0.071 ns of reconvergence pessimism, less a setup time of 0.351 ns). The `sar_clk` registers are 2.03 ns of tree below that clock pin, more than the period. The other gates fail in the same way (the `sar_clk` gate by 0.75 ns, the LFSR gate by 0.42 ns), and so do flop-to-flop paths between the gated trees (`reached` from the LFSR by 0.66 ns, `cleared` from `trial` by 0.49 ns) and `code[4]` against its output budget (0.45 ns). Thirty endpoints fail at the slow corner, with a total of -7.21 ns. The unplaced timing in `doc/notes/first-rtl-timing.md` used ideal clocks, in which this latency is zero.
+It is required at 2.632 ns (the next edge at the register, 2.900 ns, plus 0.084 ns of reconvergence pessimism, less a setup time of 0.352 ns).
+
+The first routed run, with three cascaded clock gates whose enables came from registers below them in the tree, missed setup by 1.455 ns at the slow corner on 30 endpoints; doc/notes/routed-logic-timing.md gives its cause and the three steps that closed it.
