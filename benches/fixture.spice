@@ -22,9 +22,9 @@ rfi vfi vfine 10k
 xdut vdd 0 ibias en vmodp vmodn vfine b4 b3 b2 b1 b0 outp outn div4 enlogic tankp tankn wrasse_lock
 
 * LOGIC CLOCK INPUT
-* The converter drives the clock input of the routed wl_cal: the wire of its
-* clock port, its clock gate (enabled, as during the search) and that gate's
-* output net (benches/cal_clock.spice, make clock-load).
+* The converter drives the clock input of the routed wl_cal: the routed wire of
+* its clock port and the clock gate's input, the first cell of its tree, as
+* capacitances (benches/cal_clock.spice, make clock-load).
 .include cal_clock.spice
 xcalclk div4 vdd 0 wl_cal_clock
 

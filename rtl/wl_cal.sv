@@ -8,10 +8,10 @@
 // against 0.1 to 0.3 ns for an inverting gate, so registers whose polarity is
 // free store the one that an inverting gate makes. Bits that reset to one are
 // stored inverted, because a set flop is slow to a rising output. Registers
-// that the search loads before it reads them (the start state, the LFSR, its
-// detector and the decision pulses) have no reset: a reset flop is about
-// 0.15 ns slower to a falling output, and the reset hold's own edges flush
-// them (see the reset synchroniser).
+// that the search loads before it reads them (the start state, the restart
+// controls, the LFSR, its detector and flag, the decision strobe and pulses)
+// have no reset: a reset flop is about 0.15 ns slower to a falling output,
+// and the reset synchroniser's two edges flush them (see there).
 module wl_cal (
   input  logic       clk,     // carrier divided by 4
   input  logic       en,
@@ -23,7 +23,8 @@ module wl_cal (
 );
 
   // The successor of END_STATE differs from it in bit 4 only, so the compare
-  // leaves bit 4 out: it matches both, and bit 4, stored inverted, stays out of it.
+  // leaves bit 4 out and matches both; the sticky flag behind it makes the
+  // second match change nothing.
   localparam logic [7:0] END_STATE   = 8'h87;
   localparam logic [7:0] TOGGLE_MASK = 8'hd4;  // taps of the window counter
   // Cycles of a window in which the LFSR does not count towards reached: the
@@ -57,7 +58,7 @@ module wl_cal (
   logic       decide_ahead;   // high in the cycle before a decision's pulses are registered
   logic [5:0] advance_n;      // low: trial bit i is decided at the next edge
   logic [4:0] clear_n;        // low: ... and falls short, so code bit i is cleared
-  logic       opening_n;      // low until the first rise, stored inverted
+  logic       opening_n;      // the opening step's trial bit, stored inverted
   logic [4:0] trial;
   logic [3:0] code_low;
   logic       code4_n;        // code[4], stored inverted
@@ -79,8 +80,8 @@ module wl_cal (
   // two cycles: once trial is zero every register that reaches code or done
   // holds its state, so the edge after done changes nothing whether it passes,
   // is gated or is cut short. While en is low, done is held clear and the gate
-  // is open, so reset reaches every register in two-state simulators too, which
-  // see no reset edge at time zero.
+  // is open, so the registers see clock edges during reset, which two-state
+  // simulators, seeing no reset edge at time zero, need to leave it.
   always_latch
     if (!clk) gate_open = !done;
 
@@ -105,14 +106,14 @@ module wl_cal (
       rise_pipe <= {rise_pipe[2:0], arm[2] & ref_pipe[1] & !ref_prev};
     end
 
-
   // LFSR START STATE
   // The LFSR reaches END_STATE after target - LATENCY steps, so reached is high
   // when the decision pulses are registered exactly when the window held
   // target or more cycles. Targets below LATENCY share the start of target
-  // LATENCY, which every window meets because rises are at least LATENCY
-  // cycles apart. Each start is found at elaboration by stepping the LFSR back
-  // from END_STATE, so synthesis sees a constant table.
+  // LATENCY; windows shorter than LATENCY cycles are outside the logic's range,
+  // since one reference period holds at least 160 div4 cycles. Each start is
+  // found at elaboration by stepping the LFSR back from END_STATE, so
+  // synthesis sees a constant table.
   function automatic logic [7:0] lfsr_previous(input logic [7:0] state);
     return {state[6:0] ^ (TOGGLE_MASK[6:0] & {7{state[7]}}), state[7]};
   endfunction
@@ -171,8 +172,8 @@ module wl_cal (
   // The closing window's last state, left by the edge that sets rise_pipe[1],
   // reaches reached on that same clearing edge and is cleared with it. The
   // state loaded first on a restart has bit 0 clear, so it never matches.
-  // None of them has a reset: each window's first rise clears reached before
-  // the first decision, which waits for the second rise.
+  // None of them has a reset: the first rise clears reached before the first
+  // decision, which waits for the second rise.
   always_ff @(posedge gclk) begin
     match   <= {lfsr[7:5] == END_STATE[7:5], lfsr[3:2] == END_STATE[3:2], lfsr[1:0] == END_STATE[1:0]};
     hit_n   <= !(&match);
@@ -187,8 +188,8 @@ module wl_cal (
   // their nand gates make them, so each code and trial bit's next state is one
   // and-or of its own output and two pulses. reached is read when the pulses
   // are registered, two edges after the rise was seen. decide_ahead is
-  // rise_pipe[1] again, but without reset, so that the ten pulses do not load
-  // the edge detector.
+  // rise_pipe[1] again, but without reset, so that the eleven pulses do not
+  // load the edge detector.
   always_ff @(posedge gclk) begin
     decide_ahead <= rise_pipe[0];
     advance_n    <= ~({6{decide_ahead}} & {!opening_n, trial});

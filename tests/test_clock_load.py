@@ -27,29 +27,31 @@ def values(text):
 
 
 # KNOWN ANSWER
-# clk: 5.2 fF of wire (0.0052 pF). The gate's output gclk: 8.1 fF of wire and the
-# clkbuf_16 input of 2.5 fF, 10.6 fF. The gate's own input (1.8 fF) is its
-# transistors in the subcircuit, not a capacitor; clknet_0_gclk (30 fF) lies
-# behind the buffer and must not appear.
+# clk: 5.2 fF of wire (0.0052 pF) and the clock gate's CLK pin, 1.8 fF in the
+# test library. The gate's GATE pin (1.7 fF) is not on clk, and the nets behind
+# the gate (gclk, 8.1 fF, with the buffer's 2.5 fF; clknet_0_gclk, 30 fF) load
+# the converter only through it, so none of them may appear.
 
 def test_known_answer():
     text = clock_load.subcircuit(*texts(), "the test case")
-    assert values(text) == {"cwire": pytest.approx(5.2), "c0": pytest.approx(10.6)}
-    assert "x0 clk vdd vss vss vdd vdd n0 sky130_fd_sc_hd__dlclkp_1" in text
-    assert "30.000" not in text
+    assert values(text) == {"cwire": pytest.approx(5.2), "c0clk": pytest.approx(1.8)}
+    for absent in ("1.700", "8.100", "2.500", "30.000"):
+        assert absent not in text
 
 
 def test_femtofarad_spef_units():
     netlist, spef, liberty = texts()
     spef = spef.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF").replace("0.0052", "5.2").replace("0.0081", "8.1")
     assert values(clock_load.subcircuit(netlist, spef, liberty, "t")) == {
-        "cwire": pytest.approx(5.2), "c0": pytest.approx(10.6)}
+        "cwire": pytest.approx(5.2), "c0clk": pytest.approx(1.8)}
 
 
 def test_wire_and_pin_are_not_swapped():
     netlist, spef, liberty = texts()
-    spef = spef.replace("0.0081", "0.0011")
-    assert values(clock_load.subcircuit(netlist, spef, liberty, "t"))["c0"] == pytest.approx(3.6)
+    spef = spef.replace("0.0052", "0.0011")
+    liberty = liberty.replace("0.0018000000", "0.0031000000")
+    assert values(clock_load.subcircuit(netlist, spef, liberty, "t")) == {
+        "cwire": pytest.approx(1.1), "c0clk": pytest.approx(3.1)}
 
 
 # MISSING OR GARBLED INPUT
@@ -78,10 +80,17 @@ def test_undriven_port_fails():
         clock_load.subcircuit(netlist.replace(".CLK(clk)", ".CLK(en)"), spef, liberty, "t")
 
 
+def test_missing_cell_fails():
+    netlist, spef, liberty = texts()
+    with pytest.raises(LoadError, match="no cell sky130_fd_sc_hd__dlclkp_1"):
+        clock_load.subcircuit(netlist, spef, liberty.replace("dlclkp_1", "dlclkp_2"), "t")
+
+
 def test_missing_pin_capacitance_fails():
     netlist, spef, liberty = texts()
-    with pytest.raises(LoadError, match="no cell sky130_fd_sc_hd__clkbuf_16"):
-        clock_load.subcircuit(netlist, spef, liberty.replace("clkbuf_16", "clkbuf_8"), "t")
+    liberty = liberty.replace("capacitance : 0.0018000000;", "")
+    with pytest.raises(LoadError, match="no input capacitance for sky130_fd_sc_hd__dlclkp_1 pin CLK"):
+        clock_load.subcircuit(netlist, spef, liberty, "t")
 
 
 def test_missing_file_fails(tmp_path):

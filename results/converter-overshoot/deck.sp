@@ -4,7 +4,6 @@ converter overshoot at ff_hot into the routed wl_cal clock input (see command.tx
 .include div2.spice
 .param vdd=1.98
 .include conv.spice
-.include ../../benches/cal_clock.spice
 vsup vdd 0 {vdd}
 iref vdd ibias 100u
 xmref ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -19,13 +18,17 @@ cd4p inp 0 10f
 cd4n inn 0 10f
 xconv vdd 0 ibias inp inn div4 wl_cml2cmos
 cw div4 0 5f
-xload div4 vdd 0 wl_cal_clock
+* the routed wl_cal's clock input as the first benches/cal_clock.spice of make clock-load drew it: the port's
+* routed wire, the clock gate in transistors (enabled) and its output net's wire and the buffer's input
+cwire div4 0 10.734f
+xgate div4 vdd 0 0 vdd vdd gclk sky130_fd_sc_hd__dlclkp_1
+cgclk gclk 0 8.438f
 .option klu
 .control
 set num_threads=1
 tran 1p 60n 0 1p
 meas tran peak max v(div4) from=30n to=60n
-wrdata wave.dat v(div4) v(xconv.dp) v(xconv.cp) v(xload.n0)
+wrdata wave.dat v(div4) v(xconv.dp) v(xconv.cp) v(gclk)
 meas tran low min v(div4) from=30n to=60n
 meas tran dppk max v(xconv.dp) from=30n to=60n
 .endc

@@ -77,7 +77,7 @@ CI took 2926 s (48.8 minutes) in that clean clone on 8 cores, and 3190 s (53.2 m
 
 ## Using it
 
-The project needs the `signoff` command installed on this machine, which is its sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. It also needs ngspice 45, Verilator, Icarus Verilog, the sky130A PDK under PDK_ROOT, Python 3 with numpy, pytest and matplotlib (for the datasheet's plots), a Python with the klayout module (PYTHON_EXE) for the layout, GNU make, and for `make flow` the OpenROAD flow scripts under FLOW_HOME.
+The project needs the `signoff` command installed on this machine, which is its sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. It also needs ngspice 45, Verilator, Icarus Verilog, the sky130A PDK under PDK_ROOT, Python 3 with numpy, pytest and matplotlib (for the datasheet's plots), a Python with the klayout module (PYTHON_EXE) for the layout, GNU make, and Yosys, OpenROAD and the OpenROAD flow scripts under FLOW_HOME for the logic's flow, which CI runs as a bench.
 
 | Command | What it does |
 |---|---|
@@ -96,7 +96,8 @@ The project needs the `signoff` command installed on this machine, which is its 
 | `make logic` | the logic's self-checking bench around the model and its reset test, in Icarus |
 | `make model-check TARGET=1.80e9 CORNER=tt` | the model bench at one corner: the transistors' code and carrier, the model's, and the two figures; it fails when a model row is missed (needs `make pex` first) |
 | `make model-sweep` | every target from 1.70 to 1.90 GHz and the modulation line at each carrier on the model fitted at each corner, recorded in results/model-sweep |
-| `make flow` | wl_cal through the stock ORFS flow on sky130hd (slow and fast corners, 550 MHz, 5% derate), with its work in build/flow; not yet a bench of the configuration |
+| `make flow` | wl_cal through the stock ORFS flow on sky130hd (slow and fast corners, 550 MHz, 5% derate), with its work in build/flow; the same script is the bench flow of signoff/wrasse_lock.toml (flow/README.md) |
+| `make clock-load` | after `make flow`, writes the routed wl_cal's clock input (the port's routed wire and the clock gate's input capacitance) into benches/cal_clock.spice, the converter's load in every macro bench |
 | `make record-ci`, `make plots` | after `make test`, keep the datasheet's inputs in results/ci, and draw them into doc/plots |
 
 ## Layout of the repository
@@ -107,10 +108,10 @@ The project needs the `signoff` command installed on this machine, which is its 
 | rtl/ | wl_cal.sv and the d_cosim wrapper wl_cal_cosim.v |
 | model/ | wl_vco_model.sv, the real-number model of the macro with wl_cal inside, and tb_model_run.sv, one calibration or one held code |
 | flow/ | the ORFS configuration, constraints and script for wl_cal |
-| benches/ | ngspice decks (cal, codes, range, codestep, startup, reenable, noise, vco), the kmod and model command benches, the logic bench (benches/logic) and the measurement code |
+| benches/ | ngspice decks (cal, codes, range, codestep, startup, reenable, noise, vco), their shared fixture with the routed logic's clock input (cal_clock.spice, made by `make clock-load`), the kmod, model and flow command benches, the logic bench (benches/logic) and the measurement code |
 | layout/ | wl_vco.py, the klayout.db script that draws the VCO core (doc/layout.md) |
 | signoff/ | the configurations of the macro and of the drawn core, their locked limits and the list of open items, pending |
 | tests/ | pytest tests of the measurement code and the scripts, the RTL testbench, and the planted faults (tests/faults) |
 | doc/ | the datasheet and its plots, the design review table and notes on design failures |
 | results/ | recorded sweeps, each with the command that made it |
-| scripts/ | recording, the netlist steps of `make pex` (mim_overlap.py, fold_parallel.py, ground_coupling.py), scale_wiring.py, startup_current.py (writes the benches' seeded start-up current), the crossed-corner table, the model sweep and the datasheet's trace and plots |
+| scripts/ | recording, the netlist steps of `make pex` (mim_overlap.py, fold_parallel.py, ground_coupling.py), scale_wiring.py, startup_current.py (writes the benches' seeded start-up current), the crossed-corner table, the model sweep, clock_load.py (the logic's clock input from the routed block) and the datasheet's trace and plots |

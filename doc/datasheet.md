@@ -103,13 +103,15 @@ At tt code 12 sits 0.14 MHz below the target (1.79987 GHz in the model bench's h
 
 | Check | Result | Source |
 |---|---|---|
-| self-checking bench around the model: every target, 16 reference phases, en dropped in each window, en raised with ref high, targets beyond code 0 and code 31, ref stuck low and high, the clock gate after done, and code 12 half a count below 1.80 GHz at four phases | 52 cases, 0 failures | model with the RTL, logic bench (Icarus) |
+| self-checking bench around the model: every target, 16 reference phases, en dropped in each window, en raised with ref high, targets beyond code 0 and code 31, ref stuck low and high, the clock gate after done, and code 12 half a count below 1.80 GHz at four phases; on an ideal clock, windows of exactly target - 1, target and target + 1 cycles at 170, 180 and 190, and the gate forced open for 16 edges after done | 62 cases, 0 failures | model with the RTL, logic bench (Icarus) |
 | reset test, en low from power-up and again after done | 0 unknown samples of 12,350 | RTL, logic bench (Icarus) |
-| place and route on sky130hd at 550 MHz with a 5% derate | setup slack -1.455 ns at the slow corner, hold +0.160 ns, 0 route violations; setup is missed because the clock gates' enables come from registers clocked below them in the tree | `make flow`, not in CI yet (flow/README.md) |
+| place and route on sky130hd at 550 MHz (1.8182 ns) with a 5% derate, slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries | setup slack +0.127 ns (slow), hold slack +0.138 ns (fast), 0 route violations; 5,121 um^2 of cells in a 105 by 105 um block | routed wl_cal, flow bench (flow/README.md) |
+
+The logic has one clock gate, the first cell of its tree, which stops it after done; its enable is a two-cycle path, because once the last decision is taken no register that reaches code or done changes on the edges that follow. The converter drives the routed block's clock input in every bench: 10.7 fF of routed wire on the clock port and 4.2 fF for the clock gate's input (benches/cal_clock.spice).
 
 ## Area
 
-The drawn VCO core wl_vco is 269 by 454 um (122,106 um^2, figure wl_vco.area_um2 of `signoff run signoff/wl_vco.toml`). It passes KLayout's kit DRC deck, Magic's full rules and LVS. The inductor is a lumped model outside the drawn core, and the dividers, converter, buffer, reset hold and logic are not drawn yet, so no macro outline is given.
+The drawn VCO core wl_vco is 269 by 454 um (122,106 um^2, figure wl_vco.area_um2 of `signoff run signoff/wl_vco.toml`). It passes KLayout's kit DRC deck, Magic's full rules and LVS. The inductor is a lumped model outside the drawn core, and the dividers, converter, buffer and reset hold are not drawn yet, so no macro outline is given. The logic is placed and routed apart, as a 105 by 105 um block (flow/README.md).
 
 ![wl_vco](wl_vco.png)
 
@@ -118,6 +120,5 @@ The drawn VCO core wl_vco is 269 by 454 um (122,106 um^2, figure wl_vco.area_um2
 | Row | Best figure | Reason |
 |---|---|---|
 | modulation gain, 3 to 8 MHz/V | 2.67 MHz/V at ff_hot, 1.70 GHz; 2.98 MHz/V at ff_hot, 1.80 GHz | the varactors' slope at ff_hot; three recorded attempts in doc/notes/kmod-gain-low.md |
-| flow setup slack, at least 0 | -1.455 ns at the slow corner (`make flow`) | the clock gates' enables come from registers below them in the clock tree; the flow is not yet a bench of signoff/wrasse_lock.toml, so none of its rows is judged in CI |
 
-Also open, outside the specification's rows: the converter's output reaches 2.05 V for a moment at ff_hot, and its load in the benches is still a kit inverter rather than the routed logic's clock pin; and Magic's nominal extraction counts the MIM's metal4 over metal3 as wiring, which `make pex` takes out (signoff/pending).
+Also open, outside the specification's rows: the converter's output reaches 2.038 V for a moment at ff_hot into the routed logic's clock input, through the gate-drain capacitance of its output inverter, which no sizing removes (the kit's clock gate behind it reaches 2.032 V under the same edges, doc/notes/converter-overshoot.md); and Magic's nominal extraction counts the MIM's metal4 over metal3 as wiring, which `make pex` takes out (signoff/pending).

@@ -4,7 +4,9 @@ At ff_hot (1.98 V, 85 C) the output inverter of wl_cml2cmos reaches 2.05 V on it
 
 ## Against the routed logic's clock input
 
-The benches now load the converter with the clock input of the routed wl_cal (benches/cal_clock.spice, from `make flow` and `make clock-load`): 10.7 fF of routed wire on the clock port, the clock gate (sky130_fd_sc_hd__dlclkp_1, the first cell of the tree) and 8.4 fF on its output. The startup bench at ff_hot then reads 2.038 V on div4, against 2.052 V with the kit inverter, steady from 40 to 122 ns (results/converter-overshoot/command.txt).
+The benches now load the converter with the clock input of the routed wl_cal (benches/cal_clock.spice, from `make flow` and `make clock-load`): 10.7 fF of routed wire on the clock port and 4.2 fF for the input of the clock gate (sky130_fd_sc_hd__dlclkp_1, the first cell of the tree), from the kit's typical Liberty table. The startup bench at ff_hot then reads 2.038 V on div4, against 2.052 V with the kit inverter and 2 fF, steady from 40 to 122 ns.
+
+A first version held the clock gate as the kit's transistor netlist, with its output net's 8.4 fF of wire and buffer input: 2.038 V too. It made every macro bench slower, by about a tenth in one startup run at tt (whole `signoff sim` runs of 80 s, against 71 s with the kit inverter and 63 s with the capacitances, three at once), and in a CI run the cal and codes runs took about a third longer before it was stopped at 40 minutes. The gate's input as a timing view holds it, a capacitance, is what the converter sees; the tree behind the gate loads it only through the gate.
 
 ## Cause
 
@@ -16,6 +18,6 @@ Sampled at 1 ps, the peak comes while the output stage's input dp rises from 0 t
 | output inverter at half width | 2.036 V |
 | 3 kohm between dp and the output gates | 2.035 V |
 
-None of them gets under 1.98 V, and none can: while the output sits at vdd = 1.98 V, any kick lifts it above. The kit's own clock gate behind it does the same: its output reaches 2.032 V and dips to -0.041 V under these edges. This is the ordinary coupling of every CMOS stage with a fast input, which the device-voltage row of the tank (max_device_v) does not judge.
+None of them gets under 1.98 V, and none can: while the output sits at vdd = 1.98 V, any kick lifts it above. The kit's own clock gate behind it, in transistors on that deck, does the same: its output reaches 2.032 V and dips to -0.041 V under these edges (results/converter-overshoot). This is the ordinary coupling of every CMOS stage with a fast input, which the device-voltage row of the tank (max_device_v) does not judge.
 
 The miss stays listed in signoff/pending (cml2cmos_overshoot) with the figure against the routed load. The converter is unchanged.
