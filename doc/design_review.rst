@@ -106,7 +106,7 @@ The landed schematic was simulated at the locked corners and at crossed points o
      - high
      - cal takes 30 CPU minutes a run and kmod 15, and extraction writes one line per drawn device, about 700 for the core.
      - The tail, reference and enable switch are drawn as 8 and 10 um fingers. The accumulation capacitors and varactors keep 5 um fingers for their gate Q (doc/notes/wide-fingers.md), so the extracted core has 758 devices. The macro's benches simulate it with parallel fingers folded into m by scripts/fold_parallel.py (235 lines), which keeps every device and capacitance, and with the coupling capacitors under 2% of both of their nets grounded by scripts/ground_coupling.py (882 capacitors into 549, every net's total kept; results/pex-reduction). Long benches set minutes.
-     - Extracted device count in doc/layout.md and in the output of ``make pex``; CI wall time in the README: 101 minutes at commit 7f18e72, 3579 s at 2ad8aec after KLU, the 200 ps start-up current and the direct code drive (doc/notes/ci-time.md), 3928 s at 67367fc with the model and logic benches and their faults; 3523 s at 86d8bb4 and 3851 s at 534eefa (comments only) after grounding the small coupling capacitors, stopping the start-up current after 100 ns and running the model bench's search three trials at a time; 2926 s at 3021e38 and 3190 s at c50fdf8 (row 23).
+     - Extracted device count in doc/layout.md and in the output of ``make pex``; CI wall time in the README: 101 minutes at commit 7f18e72, 3579 s at 2ad8aec after KLU, the 200 ps start-up current and the direct code drive (doc/notes/ci-time.md), 3928 s at 67367fc with the model and logic benches and their faults; 3523 s at 86d8bb4 and 3851 s at 534eefa (comments only) after grounding the small coupling capacitors, stopping the start-up current after 100 ns and running the model bench's search three trials at a time; 2926 s at 3021e38 and 3190 s at c50fdf8 (row 23); 4047 s at a928641 with the flow in CI, over the budget (row 23).
    * - 17
      - high
      - A re-trim on the extracted core would treat the tank wiring as fixed, while each bank unit adds about 2 fF on its switch node and Magic's wiring moves by -15% to +30% between its styles.
@@ -155,8 +155,8 @@ Held with the core drawn, the model built and the logic routed. Cases the benche
    * - 23
      - high
      - CI does not stay under 60 minutes once the flow joins it: about 440 core-minutes of macro benches, 24 for the flow and 18 for the vco bench of the drawn core, before a fault phase of 2 to 3 minutes.
-     - The drawn core's configuration simulates Magic's extraction with its parallel fingers folded into m (42 s a vco run against 4 minutes 13 s at tt, the same swing), and its tail fault is the same slip in the schematic and the drawing, which only the swing catches. startup and vco save only the nets they read and end at 122 ns. Not taken, with the reasons in doc/notes/ci-time.md: shorter holds in codes (after code 16 to 15 at ss_cold the carrier is still 0.56 MHz from settled in the bench's window), and fewer code trials in kmod. The flow is not in CI yet.
-     - CI in clean clones with an empty HOME: 2926 s at commit 3021e38 (348 core-minutes of CPU time, 339 minutes of the macro's run folders) and 3190 s at c50fdf8 (386 and 378), the same figures (README, results/ci-time).
+     - The drawn core's configuration simulates Magic's extraction with its parallel fingers folded into m (42 s a vco run against 4 minutes 13 s at tt, the same swing), and its tail fault is the same slip in the schematic and the drawing, which only the swing catches. startup and vco save only the nets they read and end at 122 ns. Not taken, with the reasons in doc/notes/ci-time.md: shorter holds in codes (after code 16 to 15 at ss_cold the carrier is still 0.56 MHz from settled in the bench's window), and fewer code trials in kmod. The flow joined CI as a bench of the macro's configuration; the cut of 60 core-minutes that it needs is not made yet, and CI is over its 60 minutes (doc/notes/ci-time.md, fourth round).
+     - CI in clean clones with an empty HOME: 2926 s at commit 3021e38 (348 core-minutes of CPU time, 339 minutes of the macro's run folders) and 3190 s at c50fdf8 (386 and 378), the same figures; with the flow in it, 4047 s at a928641 (426 and 446), over the budget (README, results/ci-time).
    * - 24
      - medium
      - A two-cycle setup exception alone moves the hold check to the next edge, giving -1.1 ns of hold at the fast corner, and each delay cell added for it costs about 1.1 ns at the slow corner.

@@ -27,37 +27,37 @@ An NMOS cross-coupled pair drives a tank made of a lumped 3 nH differential indu
 
 ## Results
 
-The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from its layout, through Magic's extraction with the MIM overlap that Magic counts twice taken out (signoff/pending, row mim_overlap_extraction); the rest of the macro is the schematic with estimated wire loads between blocks. signoff's tables call every macro row "on the schematic", since its layout key covers wl_vco only. Everything runs in ngspice 45 on the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless a row says otherwise, the figures come from `.ci/run` in a clean clone of commit 3021e38 with an empty HOME, which ended SIGNOFF PASS for signoff/wl_vco.toml and SIGNOFF OPEN for signoff/wrasse_lock.toml (the rows left open are the modulation gain and the flow, listed in signoff/pending; both planted faults of the macro were caught). doc/datasheet.md gives the same figures for a designer who places the macro, with its plots.
+The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from its layout, through Magic's extraction with the MIM overlap that Magic counts twice taken out (signoff/pending, row mim_overlap_extraction); the rest of the macro is the schematic with estimated wire loads between blocks. signoff's tables call every macro row "on the schematic", since its layout key covers wl_vco only. Everything runs in ngspice 45 on the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless a row says otherwise, the figures come from `.ci/run` in a clean clone of commit a928641 with an empty HOME, which ended SIGNOFF PASS for signoff/wl_vco.toml and SIGNOFF OPEN for signoff/wrasse_lock.toml (the one row left open is the modulation gain, listed in signoff/pending; both planted faults of the macro were caught). doc/datasheet.md gives the same figures for a designer who places the macro, with its plots.
 
 ![wl_vco](doc/wl_vco.png)
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| carrier error at 1.70 / 1.80 / 1.90 GHz | within 30 MHz | extracted core | -3.1 / -0.6 / -7.2 MHz (codes 21, 12, 5) | 1.80 GHz: +3.6 MHz (code 9) | 1.80 GHz: +1.8 MHz (code 15) |
-| settling time, worst reference phase | at most 2.5 us | extracted core | 2.442 / 2.441 / 2.441 us | 2.439 us | 2.438 us |
-| power after calibration, 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | extracted core | 18.35 / 18.37 / 18.39 mW | | |
+| carrier error at 1.70 / 1.80 / 1.90 GHz | within 30 MHz | extracted core | -3.1 / -0.9 / +7.3 MHz (codes 21, 12, 4) | 1.80 GHz: +3.6 MHz (code 9) | 1.80 GHz: +1.8 MHz (code 15) |
+| settling time, worst reference phase | at most 2.5 us | extracted core | 2.446 / 2.445 / 2.443 us | 2.443 us | 2.440 us |
+| power after calibration, 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | extracted core | 18.37 / 18.39 / 18.41 mW | | |
 | code 0 (range top) | at least 1.94 GHz | extracted core | 1.9687 GHz | 1.9498 GHz | 1.9851 GHz |
 | code 31 (range bottom) | at most 1.66 GHz | extracted core | 1.6028 GHz | 1.5500 GHz | 1.6546 GHz |
 | code 0 at ss, -40 C, 1.98 V / code 31 at ff, 85 C, 1.62 V (project rows range_top_hv, range_bottom_lv) | at least 1.94 / at most 1.66 GHz | extracted core | | 1.9500 GHz | 1.6552 GHz |
 | the same with the tank wiring 30% high / 15% low (`make wiring-spread`) | at least 1.94 / at most 1.66 GHz | extracted core, wiring scaled | | 1.9429 GHz (results/wiring-spread) | 1.6578 GHz (results/wiring-spread) |
 | largest step between codes | at most 20 MHz | extracted core | 15.98 MHz | 18.11 MHz | 13.98 MHz |
-| smallest fall between codes | above 0 | extracted core | 8.50 MHz | 8.94 MHz | 8.01 MHz |
+| smallest fall between codes | above 0 | extracted core | 8.50 MHz | 8.95 MHz | 8.01 MHz |
 | swing, lowest over the codes | at least 0.4 V peak | extracted core | 0.628 V | 0.558 V | 0.680 V |
 | swing at ss, 85 C, 1.62 V, codes 0 and 31 (project row swing_slow_hot) | at least 0.4 V peak | extracted core | | 0.480 V | |
 | swing of wl_vco alone with Magic's own extraction, parallel fingers folded (wl_vco configuration) | at least 0.4 V peak | extracted core | 0.610 V | 0.542 V | 0.659 V |
-| device voltage on the tank swing (project row) | at most 1.98 V | extracted core | 1.833 V | 1.791 V | 1.914 V (LSB switch, code 1) |
+| device voltage on the tank swing (project row) | at most 1.98 V | extracted core | 1.834 V | 1.791 V | 1.914 V (LSB switch, code 1) |
 | carrier 100 ns after every bank bit changes, against 370 ns after (project row code_settle) | at most 1 MHz | extracted core | 0.13 MHz | 0.24 MHz | 0.04 MHz |
-| modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | extracted core | 4.09 / 5.04 / 5.86 MHz/V | 6.09 / 6.75 / 7.35 MHz/V | 2.67 / 2.98 / 3.72 MHz/V (missed at 1.70 and 1.80 GHz) |
-| modulation nonlinearity, drift taken out | at most 5% | extracted core | 2.14 / 1.81 / 1.51% | 0.93 / 0.92 / 0.91% | 2.79 / 2.67 / 2.37% |
-| 0 mV repeated at the end of the modulation sweep (plan: within 5 kHz) | not a row | extracted core | +66 / +79 / +94 kHz | +75 / +98 / +132 kHz | +55 / +57 / +55 kHz |
-| divide ratio, code 31 and code 0 (worse one) | 3.96 to 4.04 | extracted core | 3.99999 | 4.00011 | 3.99996 |
-| divide ratio, 20 mismatch samples at 1.62 V, -40 and 85 C | 3.96 to 4.04 | extracted core, schematic mismatch of the rest | | 3.99993 to 4.00024 over the 40 runs | |
+| modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | extracted core | 4.09 / 5.04 / 5.86 MHz/V | 6.08 / 6.75 / 7.35 MHz/V | 2.67 / 2.98 / 3.72 MHz/V (missed at 1.70 and 1.80 GHz) |
+| modulation nonlinearity, drift taken out | at most 5% | extracted core | 2.14 / 1.81 / 1.51% | 0.86 / 0.92 / 0.92% | 2.76 / 2.61 / 2.37% |
+| 0 mV repeated at the end of the modulation sweep (plan: within 5 kHz) | not a row | extracted core | +66 / +79 / +94 kHz | +74 / +98 / +131 kHz | +55 / +61 / +55 kHz |
+| divide ratio, code 31 and code 0 (worse one) | 3.96 to 4.04 | extracted core | 3.99993 | 4.00011 | 3.99993 |
+| divide ratio, 20 mismatch samples at 1.62 V, -40 and 85 C | 3.96 to 4.04 | extracted core, schematic mismatch of the rest | | 3.99994 to 4.00024 over the 40 runs | |
 | logic held until the tank has 90% of its swing, first / second enable (project rows reset_hold, reset_rehold) | margin at least 0 ns | extracted core | 7.1 / 6.4 ns | 8.5 / 8.2 ns | 6.1 / 5.9 ns |
 | phase noise at 400 kHz, estimate from .noise (stretch) | at most -107 dBc/Hz | extracted core | -116.6 dBc/Hz | -117.1 dBc/Hz | -116.0 dBc/Hz |
 | model code less transistors' code at 1.80 GHz | within 1 | model and extracted core | +1 (12 against 11) | 0 (9) | 0 (15) |
 | model carrier at the transistors' code less their carrier | within 8 MHz | model and extracted core | +0.12 MHz | -0.52 MHz | +1.61 MHz |
-| logic bench around the model / reset test (Icarus) | 0 failures / 0 unknowns | model with the RTL | 0 of 52 cases / 0 of 12,350 samples | | |
-| flow timing and routing of wl_cal (`make flow`, not in CI yet) | period 1.8182 ns, derate 5%, slack at least 0, no violations | routed wl_cal | setup -1.455 ns (slow corner), hold +0.160 ns, 0 violations (flow/README.md) | | |
+| logic bench around the model / reset test (Icarus) | 0 failures / 0 unknowns | model with the RTL | 0 of 62 cases / 0 of 12,350 samples | | |
+| flow timing and routing of wl_cal (bench flow, slow and fast libraries) | period 1.8182 ns, derate 5%, slack at least 0, no violations | routed wl_cal | setup +0.127 ns (slow corner), hold +0.138 ns (fast corner), 0 violations (flow/README.md) | | |
 
 The drawn core is 269 by 454 um (122,106 um^2, `signoff run signoff/wl_vco.toml`, figure wl_vco.area_um2). It passes KLayout's kit deck, Magic's full rules and the LVS match. The extracted core has 758 devices, which `make pex` folds into 235 lines for the macro's benches and for the drawn core's own configuration, and 882 wiring capacitors, of which it grounds the 333 couplings under 2% of both of their nets (doc/notes/ci-time.md). After the MIM overlap is taken out, each tank node carries about 121 fF of wiring, against the 60 fF a side of the plan (doc/notes/tank-wiring.md).
 
@@ -71,9 +71,9 @@ Each block's shortest bench (range, startup, reenable, divider, codestep) was ru
 
 The halved time step was run on this tree's extracted core (`make timestep`; results/timestep-cal and results/timestep-cal-6ps): with 3 ps the search at tt and 1.80 GHz ended on code 12 at 1.7996 GHz (-0.428 MHz), and with 6 ps on code 12 at 1.7994 GHz (-0.603 MHz), a move of 0.18 MHz. With 3 ps every code of the codes bench at tt moved by +0.32 to +0.48 MHz against the 6 ps run on the same netlist (results/timestep-codes/comparison.txt, against results/pex-reduction/codes-tt, whose start-up current still ran to the end). The cal deck merges breakpoints closer than 0.1 fs, which is what stopped the 3 ps run at 2.025 us before (doc/notes/timestep-cal-abort.md). kmod sweeps vmod at 10 ps, because its gain is a difference of carriers: against 6 ps the gain moved by -0.04% at tt, 1.80 GHz and -0.4% at ff_hot, 1.70 GHz (results/kmod-step).
 
-The modulation gain misses its window at ff_hot below 1.90 GHz, and stands in `signoff/pending` with its three recorded attempts, together with the flow, which is written (`make flow`) but is not yet a bench of the configuration, and the project's own open finds. kmod's nonlinearity is 0.91 to 2.79% at the nine points; the 0 mV repeat is +55 to +132 kHz, a drift that decays over a few hundred nanoseconds after start-up and is not yet traced (signoff/pending, row kmod_repeat). The sweep order keeps it out of the gain.
+The modulation gain misses its window at ff_hot below 1.90 GHz, and stands in `signoff/pending` with its three recorded attempts, together with the project's own open finds. kmod's nonlinearity is 0.86 to 2.76% at the nine points; the 0 mV repeat is +55 to +131 kHz, a drift that decays over a few hundred nanoseconds after start-up and is not yet traced (signoff/pending, row kmod_repeat). The sweep order keeps it out of the gain.
 
-CI took 2926 s (48.8 minutes) in that clean clone on 8 cores, and 3190 s (53.2 minutes) in a clean clone of commit c50fdf8, which changes only docs, results, signoff/pending and the planted tail fault's description, with the same figures to the last digit: under the plan's 60 minutes, by 6.8 minutes in the slower run, while the aim of 30 is not reached. In the first run `make test` took 2917 s of wall time and 348 core-minutes of CPU time (20,722 s user and 144 s system, which `.ci/run` prints), and the run folders of the macro's benches add up to 339 minutes, the drawn core's to 3; in the second 386 core-minutes and 378 minutes (results/ci-time, whose command.txt says how they were summed). The macro's benches took 2668 and 2936 s, and its two planted faults 158 and 169 s after them; the drawn core's configuration, with both of its faults, ended within its first 3 minutes. The five cal runs took 26.8 to 28.0 and 29.3 to 31.5 minutes, about as long as one alone on the machine (29.4 minutes at tt beside one or two other runs), against 35.4 to 39.0 minutes in the two clean-clone runs before this round, which took 3523 and 3851 s. Of the macro's decks only startup changed. The drawn core's configuration did: its vco bench simulated Magic's extraction as 758 device lines, six times over (three corners, then under the tail fault), beside the macro's first runs, and now simulates the same extraction with its parallel fingers folded into m, 42 s a run against 4 minutes 13 s at tt with the same swing. The startup and vco decks also save only the nets they read and end at 122 ns (doc/notes/ci-time.md). The flow, about 24 core-minutes on two threads, is not in CI yet, and would take about 3 minutes of the slower run's margin. The cal runs set CI's floor: each is 2.56 us of the whole macro at 6 ps, 428,098 time points, and they fill five cores for the first 28 minutes.
+CI took 4047 s (67.5 minutes) in that clean clone on 8 cores, over the plan's 60 minutes, now that the flow runs in it. `make test` took 4039 s of wall time and 426 core-minutes of CPU time (25,411 s user and 172 s system, which `.ci/run` prints), and the macro's run folders add up to 446 minutes (results/ci-time/run-folders-a928641.txt, summed as its command.txt says): cal 189, kmod 90, codes 60, startup 42, codestep 18, the flow 15, model 14, noise 9, range 6 and reenable 4. The macro's benches took 3765 s and its two planted faults 187 s after them; the drawn core's configuration, with both of its faults, ended within its first minutes. signoff starts the runs in the order of the specification's rows, and the flow's rows come after the model's, so the flow started at minute 47.6 and ended last, at minute 62.6, six minutes after the last codestep run. The five cal runs took 37.4 to 38.4 minutes and the codes runs 19.6 to 20.5, against 26.8 to 31.5 and 13.7 to 14.7 in the clean-clone runs of the round before (commits 3021e38 and c50fdf8, 2926 and 3190 s), while the benches that ran after them took as long as then or less (kmod 90 against 84 minutes, startup 42 against 44, codestep 18 against 21). Their decks changed only in the converter's load, which is lighter than the kit inverter it replaced (a startup run at tt: 63 s against 71 s, three at once), so the machine being slower in those first 40 minutes is the likely cause; it was not measured. A first run of this round, with the clock gate held in transistors, was stopped at 40 minutes with its cal runs still going (doc/notes/converter-overshoot.md). The cut that brings CI back under its budget with the flow in it is still to make (doc/notes/ci-time.md, fourth round). The cal runs set CI's floor: each is 2.56 us of the whole macro at 6 ps, and they fill five cores for the first 38 minutes.
 
 ## Using it
 

@@ -2,7 +2,7 @@
 
 wrasse-lock is a 1.8 GHz LC VCO hard macro on SKY130 for the phase path of a polar transmitter. When en rises it calibrates its 5-bit capacitor bank against a 2.5 MHz reference, so that the carrier lands within 30 MHz of a target between 1.70 and 1.90 GHz in under 2.5 us. A differential modulation input then moves the carrier by 3 to 8 MHz/V, and a fine input, held at 0.9 V during the search, is left for a later fine-tuning loop.
 
-Every figure below names its source: extracted (the drawn VCO core from its layout, with the rest of the macro as schematic with estimated wire loads between blocks), schematic, or model (the real-number model wl_vco_model fitted at the same corner). Unless a line says otherwise it comes from `.ci/run` in a clean clone of commit 3021e38, the run recorded in results/ci by `make record-ci`.
+Every figure below names its source: extracted (the drawn VCO core from its layout, with the rest of the macro as schematic with estimated wire loads between blocks), schematic, or model (the real-number model wl_vco_model fitted at the same corner). Unless a line says otherwise it comes from `.ci/run` in a clean clone of commit a928641, the run recorded in results/ci by `make record-ci`.
 
 ## Pins
 
@@ -44,8 +44,8 @@ The time from en to a settled code is at most the arming time plus one reference
 
 | Quantity | Figure | Source |
 |---|---|---|
-| arming after en | 26 to 29 ns | schematic logic, extracted core, cal |
-| settle time, worst reference phase | 2.438 to 2.442 us at 1.70, 1.80 and 1.90 GHz and every corner | extracted, cal |
+| arming after en | 28.0 to 32.0 ns | schematic logic, extracted core, cal |
+| settle time, worst reference phase | 2.440 to 2.446 us at 1.70, 1.80 and 1.90 GHz and every corner | extracted, cal |
 | settle time over 16 reference phases, every target and the one-count case | at most 2.5 us, checked in each case | model with the RTL, logic bench |
 
 ![calibration](plots/calibration.png)
@@ -56,19 +56,19 @@ The plot shows the cal run at tt onto 1.80 GHz (results/ci/cal-trace.csv): the c
 
 | Quantity | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| carrier error after calibration | 1.70 / 1.80 / 1.90 GHz | within 30 MHz | -3.1 / -0.6 / -7.2 MHz | 1.80 GHz: +3.6 MHz | 1.80 GHz: +1.8 MHz | extracted, cal |
-| settle time from en, worst reference phase | 1.70 / 1.80 / 1.90 GHz | at most 2.5 us | 2.442 / 2.441 / 2.441 us | 2.439 us | 2.438 us | extracted, cal |
-| supply power after calibration, logic clock gated | 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | 18.35 / 18.37 / 18.39 mW | | | extracted, cal |
+| carrier error after calibration | 1.70 / 1.80 / 1.90 GHz | within 30 MHz | -3.1 / -0.9 / +7.3 MHz | 1.80 GHz: +3.6 MHz | 1.80 GHz: +1.8 MHz | extracted, cal |
+| settle time from en, worst reference phase | 1.70 / 1.80 / 1.90 GHz | at most 2.5 us | 2.446 / 2.445 / 2.443 us | 2.443 us | 2.440 us | extracted, cal |
+| supply power after calibration, logic clock gated | 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | 18.37 / 18.39 / 18.41 mW | | | extracted, cal |
 | code 0 | vfine 0.9 V | at least 1.94 GHz | 1.9687 GHz | 1.9498 GHz (1.9500 GHz at 1.98 V) | 1.9851 GHz | extracted, codes and range |
 | code 31 | vfine 0.9 V | at most 1.66 GHz | 1.6028 GHz | 1.5500 GHz | 1.6546 GHz (1.6552 GHz at 1.62 V) | extracted, codes and range |
 | largest step between adjacent codes | | at most 20 MHz | 15.98 MHz | 18.11 MHz | 13.98 MHz | extracted, codes |
-| smallest fall between adjacent codes | | above 0 | 8.50 MHz | 8.94 MHz | 8.01 MHz | extracted, codes |
+| smallest fall between adjacent codes | | above 0 | 8.50 MHz | 8.95 MHz | 8.01 MHz | extracted, codes |
 | differential swing, peak, lowest code | | at least 0.4 V | 0.628 V | 0.558 V (0.480 V at 85 C) | 0.680 V | extracted, codes and range |
 | carrier 100 ns after every bank bit changes, against 370 ns after | | at most 1 MHz | 0.13 MHz | 0.24 MHz | 0.04 MHz | extracted, codestep |
-| divide ratio after start-up | code 31 and code 0 | 3.96 to 4.04 | 3.99999 | 4.00011 | 3.99996 | extracted, startup |
-| divide ratio, 20 mismatch samples | ss, 1.62 V, -40 and 85 C | 3.96 to 4.04 | | 3.99993 to 4.00024 | | extracted core, schematic mismatch of the rest, startup |
+| divide ratio after start-up | code 31 and code 0 | 3.96 to 4.04 | 3.99993 | 4.00011 | 3.99993 | extracted, startup |
+| divide ratio, 20 mismatch samples | ss, 1.62 V, -40 and 85 C | 3.96 to 4.04 | | 3.99994 to 4.00024 | | extracted core, schematic mismatch of the rest, startup |
 | logic held until the tank has 90% of its swing | first / second enable | margin at least 0 | 7.1 / 6.4 ns | 8.5 / 8.2 ns | 6.1 / 5.9 ns | extracted, startup and reenable |
-| largest device voltage on the tank swing | all codes | at most 1.98 V | 1.833 V | 1.791 V | 1.914 V | extracted, codes |
+| largest device voltage on the tank swing | all codes | at most 1.98 V | 1.834 V | 1.791 V | 1.914 V | extracted, codes |
 | phase noise at 400 kHz from 1.80 GHz | estimate from .noise, linear time-invariant | stretch: at most -107 dBc/Hz | -116.6 dBc/Hz | -117.1 dBc/Hz | -116.0 dBc/Hz | extracted, noise (an estimate) |
 
 ![codes](plots/codes.png)
@@ -79,11 +79,11 @@ The gain is measured by the kmod bench at the code that its own search finds for
 
 | Target | tt: code, gain, nonlinearity | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| 1.70 GHz | 20, 4.09 MHz/V, 2.14% | 16, 6.09 MHz/V, 0.93% | 25, 2.67 MHz/V, 2.79% | extracted, kmod |
-| 1.80 GHz | 11, 5.04 MHz/V, 1.81% | 9, 6.75 MHz/V, 0.92% | 15, 2.98 MHz/V, 2.67% | extracted, kmod |
-| 1.90 GHz | 4, 5.86 MHz/V, 1.51% | 2, 7.35 MHz/V, 0.91% | 6, 3.72 MHz/V, 2.37% | extracted, kmod |
+| 1.70 GHz | 20, 4.09 MHz/V, 2.14% | 16, 6.08 MHz/V, 0.86% | 25, 2.67 MHz/V, 2.76% | extracted, kmod |
+| 1.80 GHz | 11, 5.04 MHz/V, 1.81% | 9, 6.75 MHz/V, 0.92% | 15, 2.98 MHz/V, 2.61% | extracted, kmod |
+| 1.90 GHz | 4, 5.86 MHz/V, 1.51% | 2, 7.35 MHz/V, 0.92% | 6, 3.72 MHz/V, 2.37% | extracted, kmod |
 
-The specification asks for 3 to 8 MHz/V and 5% of full scale. The gain is missed at ff_hot below 1.90 GHz (2.67 and 2.98 MHz/V), because the varactors' C-V slope falls by half from ss_cold to ff_hot, more than the cube law leaves room for (signoff/pending). The 0 mV point repeats within +55 to +132 kHz at the end of the sweep, against the 5 kHz planned: a drift that decays over a few hundred nanoseconds after start-up, which the sweep order keeps out of the gain. The model's line is straighter than the transistors' (0.04 to 0.14%, results/model-sweep), since it holds the modulation capacitance linear in vmod.
+The specification asks for 3 to 8 MHz/V and 5% of full scale. The gain is missed at ff_hot below 1.90 GHz (2.67 and 2.98 MHz/V), because the varactors' C-V slope falls by half from ss_cold to ff_hot, more than the cube law leaves room for (signoff/pending). The 0 mV point repeats within +55 to +131 kHz at the end of the sweep, against the 5 kHz planned: a drift that decays over a few hundred nanoseconds after start-up, which the sweep order keeps out of the gain. The model's line is straighter than the transistors' (0.04 to 0.14%, results/model-sweep), since it holds the modulation capacitance linear in vmod.
 
 ![modulation](plots/modulation.png)
 

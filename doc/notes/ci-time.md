@@ -85,3 +85,17 @@ Result: `.ci/run` took 2926 s (48.8 minutes) in a clean clone of commit 3021e38 
 The cal runs gained most, although nothing in their deck changed: 26.8 to 28.0 minutes against 35.4 to 39.0, and the codes runs 13.7 to 14.1 minutes against 20.4 to 21.6. In the rounds before, the drawn core's six long vco runs shared the machine with the macro's first eight runs, which most likely left the cal runs, which start first and set CI's floor, less than a core each; this was not measured apart. A cal run now takes about as long under CI's load as alone, so what is left is the work itself: five cal runs of 428,098 time points each fill five cores for 28 minutes, and the other benches fill the rest until the macro's benches end, 44.5 minutes after they start. The flow, about 24 core-minutes on two threads, is not in CI yet and would add about 3 minutes.
 
 A second clean clone, of commit c50fdf8 (docs, results, signoff/pending and the tail fault's description after 3021e38), took 3190 s (53.2 minutes) with every figure the same to the last digit: 386 core-minutes of CPU time, 378 minutes of the macro's run folders, cal runs of 29.3 to 31.5 minutes, the macro's benches 2936 s and its faults 169 s (results/ci-time/run-folders-c50fdf8.txt). The two runs differ by 9%, as the two of the second round did, so the machine's speed under this load moves by that much between runs. Both are under the 60 minutes, the slower by 6.8 minutes; the flow's 3 minutes would leave under 4.
+
+## Fourth round: the flow joins CI
+
+Seen: `.ci/run` took 4047 s (67.5 minutes) in a clean clone of commit a928641 with an empty HOME, exit 0, SIGNOFF OPEN for the macro (open only kmod_gain) and SIGNOFF PASS for wl_vco, all four planted faults caught. `make test` used 426 core-minutes of CPU time, and the macro's run folders add up to 446 minutes (results/ci-time/run-folders-a928641.txt).
+
+Cause, from the run folders' file times:
+
+- The flow is one run of 15 minutes, most of it in detailed routing on two threads. signoff starts the runs in the order of the specification's rows, and the flow's rows come after those of cal, codes, kmod, startup, model and logic, so it started at minute 47.6 and ended last, at minute 62.6, six minutes after the last codestep run. Without it the spec phase would have ended near minute 56.5.
+- The five cal runs took 37.4 to 38.4 minutes and the three codes runs 19.6 to 20.5, against 26.8 to 31.5 and 13.7 to 14.7 in the third round, while kmod, startup, codestep, model, noise, range and reenable, which run after them, took as long as then or less. cal's and codes' decks changed only in the converter's load, which got lighter (the port's wire and the clock gate's input as 14.9 fF, in place of a kit inverter and 2 fF; a startup run at tt took 63 s against 71 s, three at once). So the machine was most likely slower in those first 40 minutes; nothing here measured it.
+- An earlier run of this round (commit 769543b) held the clock gate in transistors as the converter's load. Its codes runs took about 21 minutes too, and it was stopped at 40 minutes with the cal runs still going; a startup run at tt took 80 s with that load against 71 s with the kit inverter, so the transistor copy was taken out (doc/notes/converter-overshoot.md).
+
+Tried: the flow with a 125 um die (core 115 um, 38% of it in cells, against 58% in the 105 um die) took 10.3 minutes beside CI's last runs, against 15.0, with setup +0.097 ns, hold +0.035 ns and no route violations (run outside the repository on a copy of this tree, not committed). It is not taken in this round: its clock input would change the converter's load that every figure of the CI run above stands on, and with the flow still starting at minute 47.6 it would end near minute 58, over the budget with the fault phase.
+
+Not done: the cut of at least 60 core-minutes that the plan asks for once the flow is in CI (finding 23), whose candidates are kmod's code trials, the held times in codes and a shorter flow. Until it is made CI is over its 60 minutes.
