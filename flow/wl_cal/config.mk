@@ -32,8 +32,9 @@ export FAST_LIB_FILES = $(WL_CAL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 override export LIB_FILES = $(SLOW_LIB_FILES)
 
 # FLOORPLAN
-# About 5,600 um^2 of cells after repair fill 63% of this core. A 100 um die
-# (71%) also routed clean, but its detailed routing took twice as long.
+# About 5,100 um^2 of cells after repair fill 58% of this core. A 100 um die
+# also routed clean with the first RTL, but its detailed routing took twice as
+# long; a 125 um die took a third less time than this one (doc/notes/ci-time.md).
 export DIE_AREA  = 0 0 105 105
 export CORE_AREA = 5 5 100 100
 export PLACE_DENSITY = 0.55
