@@ -96,6 +96,6 @@ Cause, from the run folders' file times:
 - The five cal runs took 37.4 to 38.4 minutes and the three codes runs 19.6 to 20.5, against 26.8 to 31.5 and 13.7 to 14.7 in the third round, while kmod, startup, codestep, model, noise, range and reenable, which run after them, took as long as then or less. cal's and codes' decks changed only in the converter's load, which got lighter (the port's wire and the clock gate's input as 14.9 fF, in place of a kit inverter and 2 fF; a startup run at tt took 63 s against 71 s, three at once). So the machine was most likely slower in those first 40 minutes; nothing here measured it.
 - An earlier run of this round (commit 769543b) held the clock gate in transistors as the converter's load. Its codes runs took about 21 minutes too, and it was stopped at 40 minutes with the cal runs still going; a startup run at tt took 80 s with that load against 71 s with the kit inverter, so the transistor copy was taken out (doc/notes/converter-overshoot.md).
 
-Tried: the flow with a 125 um die (core 115 um, 38% of it in cells, against 58% in the 105 um die) took 10.3 minutes beside CI's last runs, against 15.0, with setup +0.097 ns, hold +0.035 ns and no route violations (run outside the repository on a copy of this tree, not committed). It is not taken in this round: its clock input would change the converter's load that every figure of the CI run above stands on, and with the flow still starting at minute 47.6 it would end near minute 58, over the budget with the fault phase.
+Tried: the flow with a 125 um die (core 115 um, 38% of it in cells, against 58% in the 105 um die) took 10.3 minutes beside CI's last runs, against 15.0, with setup +0.097 ns, hold +0.035 ns and no route violations (run outside the repository on a copy of this tree, not committed). With four threads instead of two, alone on the machine, it took 9.9 minutes (13.5 core-minutes), 7.5 of them in detailed routing, so more threads do not shorten it much. It is not taken in this round: its clock input would change the converter's load that every figure of the CI run above stands on, and with the flow still starting at minute 47.6 it would end near minute 58, over the budget with the fault phase.
 
 Not done: the cut of at least 60 core-minutes that the plan asks for once the flow is in CI (finding 23), whose candidates are kmod's code trials, the held times in codes and a shorter flow. Until it is made CI is over its 60 minutes.
