@@ -94,40 +94,23 @@ def read_pin_caps(text, cells):
     return caps
 
 
-def first_stage(instances, port=CLOCK_PORT):
-    """Cells whose input pins the port's net reaches, with their output nets."""
-    stage = []
-    for name, (cell, pins) in sorted(instances.items()):
-        inputs = [pin for pin, net in pins.items() if net == port and pin not in OUTPUT_PINS | SUPPLY_PINS]
-        if inputs:
-            outputs = [net for pin, net in pins.items() if pin in OUTPUT_PINS]
-            if len(outputs) != 1:
-                raise LoadError(f"{name} ({cell}) has {len(outputs)} outputs, expected one")
-            stage.append((name, cell, pins, outputs[0]))
-    if not stage:
+def clock_pins(instances, port=CLOCK_PORT):
+    """(instance, cell, pin) of every cell input on the port's net, by instance and pin name."""
+    found = [(name, cell, pin) for name, (cell, pins) in sorted(instances.items())
+             for pin, net in sorted(pins.items()) if net == port and pin not in OUTPUT_PINS | SUPPLY_PINS]
+    if not found:
         raise LoadError(f"no cell is driven by the port {port}")
-    return stage
-
-
-def sinks(instances, net):
-    """(cell, pin) of every input pin on a net."""
-    found = []
-    for cell, pins in instances.values():
-        for pin, connected in pins.items():
-            if connected == net and pin not in OUTPUT_PINS | SUPPLY_PINS:
-                found.append((cell, pin))
     return found
 
 
 def subcircuit(netlist_text, spef_text, liberty_text, source):
     instances = read_instances(netlist_text)
     wires = read_spef_caps(spef_text)
-    stage = first_stage(instances)
+    loads = clock_pins(instances)
     if CLOCK_PORT not in wires:
         raise LoadError(f"the SPEF has no net {CLOCK_PORT}")
-    loads = sinks(instances, CLOCK_PORT)
-    pin_caps = read_pin_caps(liberty_text, {cell for cell, _ in loads})
-    missing = [pair for pair in loads if pair not in pin_caps]
+    pin_caps = read_pin_caps(liberty_text, {cell for _, cell, _ in loads})
+    missing = [(cell, pin) for _, cell, pin in loads if (cell, pin) not in pin_caps]
     if missing:
         raise LoadError(f"no input capacitance for {missing[0][0]} pin {missing[0][1]}")
 
@@ -135,11 +118,9 @@ def subcircuit(netlist_text, spef_text, liberty_text, source):
              f"* scripts/clock_load.py (make clock-load) from {source}; do not edit.",
              f".subckt wl_cal_clock {CLOCK_PORT} vdd vss",
              f"cwire {CLOCK_PORT} vss {wires[CLOCK_PORT] * 1e15:.3f}f $ routed wire of {CLOCK_PORT}"]
-    for index, (name, cell, pins, output) in enumerate(stage):
-        for pin, net in sorted(pins.items()):
-            if net == CLOCK_PORT and pin not in OUTPUT_PINS | SUPPLY_PINS:
-                lines.append(f"c{index}{pin.lower()} {CLOCK_PORT} vss {pin_caps[(cell, pin)] * 1e15:.3f}f "
-                             f"$ pin {pin} of {name} ({cell})")
+    for index, (name, cell, pin) in enumerate(loads):
+        lines.append(f"c{index}{pin.lower()} {CLOCK_PORT} vss {pin_caps[(cell, pin)] * 1e15:.3f}f "
+                     f"$ pin {pin} of {name} ({cell})")
     lines.append(".ends wl_cal_clock")
     return "\n".join(lines) + "\n"
 

@@ -29,7 +29,7 @@ module tb_wl_cal;
   bit  x_check = 1'b0;
   int  x_errors = 0;
   int  gclk_rises = 0;
-  bit  lfsr_hold;
+  bit  reached_kept;
   int  lfsr_errors = 0;
   int  ref_rises = 0;
   int  passed = 0;
@@ -77,9 +77,9 @@ module tb_wl_cal;
 
   always @(posedge dut.gclk)
     if (dut.rst_n === 1'b1) begin
-      lfsr_hold = dut.reached && !dut.rise_pipe[3];
+      reached_kept = dut.reached && !dut.rise_pipe[3];
       #1;
-      if (dut.lfsr === 8'h00 || (lfsr_hold && dut.reached !== 1'b1))
+      if (dut.lfsr === 8'h00 || (reached_kept && dut.reached !== 1'b1))
         lfsr_errors++;
     end
 
