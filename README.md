@@ -73,7 +73,7 @@ The halved time step was run on this tree's extracted core (`make timestep`; res
 
 The modulation gain misses its window at ff_hot below 1.90 GHz, and stands in `signoff/pending` with its three recorded attempts, together with the project's own open finds. kmod's nonlinearity is 0.86 to 2.76% at the nine points; the 0 mV repeat is +55 to +131 kHz, a drift that decays over a few hundred nanoseconds after start-up and is not yet traced (signoff/pending, row kmod_repeat). The sweep order keeps it out of the gain.
 
-CI took 4047 s (67.5 minutes) in that clean clone on 8 cores, over the plan's 60 minutes, now that the flow runs in it. `make test` took 4039 s of wall time and 426 core-minutes of CPU time (25,411 s user and 172 s system, which `.ci/run` prints), and the macro's run folders add up to 446 minutes (results/ci-time/run-folders-a928641.txt, summed as its command.txt says): cal 189, kmod 90, codes 60, startup 42, codestep 18, the flow 15, model 14, noise 9, range 6 and reenable 4. The macro's benches took 3765 s and its two planted faults 187 s after them; the drawn core's configuration, with both of its faults, ended within its first minutes. signoff starts the runs in the order of the specification's rows, and the flow's rows come after the model's, so the flow started at minute 47.6 and ended last, at minute 62.6, six minutes after the last codestep run. The five cal runs took 37.4 to 38.4 minutes and the codes runs 19.6 to 20.5, against 26.8 to 31.5 and 13.7 to 14.7 in the clean-clone runs of the round before (commits 3021e38 and c50fdf8, 2926 and 3190 s), while the benches that ran after them took as long as then or less (kmod 90 against 84 minutes, startup 42 against 44, codestep 18 against 21). Their decks changed only in the converter's load, which is lighter than the kit inverter it replaced (a startup run at tt: 63 s against 71 s, three at once), so the machine being slower in those first 40 minutes is the likely cause; it was not measured. A first run of this round, with the clock gate held in transistors, was stopped at 40 minutes with its cal runs still going (doc/notes/converter-overshoot.md). The cut that brings CI back under its budget with the flow in it is still to make (doc/notes/ci-time.md, fourth round). The cal runs set CI's floor: each is 2.56 us of the whole macro at 6 ps, and they fill five cores for the first 38 minutes.
+CI took 4047 s (67.5 minutes) in that clean clone on 8 cores, over the plan's 60 minutes, now that the flow runs in it. `make test` took 4039 s of wall time and 426 core-minutes of CPU time (25,411 s user and 172 s system, which `.ci/run` prints), and the macro's run folders add up to 446 minutes (results/ci-time/run-folders-a928641.txt, summed as its command.txt says): cal 189, kmod 90, codes 60, startup 42, codestep 18, the flow 15, model 14, noise 9, range 6 and reenable 4. The macro's benches took 3765 s and its two planted faults 187 s after them; the drawn core's configuration, with both of its faults, ended within its first minutes. signoff starts the runs in the order of the specification's rows, and the flow's rows come after the model's, so the flow started at minute 47.6 and ended last, at minute 62.6, six minutes after the last codestep run. The five cal runs took 37.4 to 38.4 minutes and the codes runs 19.6 to 20.5, against 26.8 to 31.5 and 13.7 to 14.7 in the clean-clone runs of the round before (commits 3021e38 and c50fdf8, 2926 and 3190 s), while the benches that ran after them took as long as then or less (kmod 90 against 84 minutes, startup 42 against 44, codestep 18 against 21). Their decks changed only in the converter's load, which is lighter than the kit inverter it replaced (a startup run at tt: 63 s against 71 s, three at once), so the machine being slower in those first 40 minutes is the likely cause; it was not measured. A first run of this round, with the clock gate held in transistors, was stopped at 40 minutes with its cal runs still going (doc/notes/converter-overshoot.md). A second clean clone, of commit 46da77d (docs, comments and a refactor of scripts/clock_load.py that leaves its file unchanged), took 3852 s (64.2 minutes), 416 core-minutes of CPU time and 414 minutes of run folders, with every figure the same to the last digit (results/ci-time/run-folders-46da77d.txt). The cut that brings CI back under its budget with the flow in it is still to make (doc/notes/ci-time.md, fourth round). The cal runs set CI's floor: each is 2.56 us of the whole macro at 6 ps, and they fill five cores for the first 38 minutes.
 
 ## Using it
 

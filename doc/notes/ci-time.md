@@ -98,4 +98,6 @@ Cause, from the run folders' file times:
 
 Tried: the flow with a 125 um die (core 115 um, 38% of it in cells, against 58% in the 105 um die) took 10.3 minutes beside CI's last runs, against 15.0, with setup +0.097 ns, hold +0.035 ns and no route violations (run outside the repository on a copy of this tree, not committed). With four threads instead of two, alone on the machine, it took 9.9 minutes (13.5 core-minutes), 7.5 of them in detailed routing, so more threads do not shorten it much. It is not taken in this round: its clock input would change the converter's load that every figure of the CI run above stands on, and with the flow still starting at minute 47.6 it would end near minute 58, over the budget with the fault phase.
 
+A second clean clone, of commit 46da77d, took 3852 s (64.2 minutes) with the same figures: 416 core-minutes of CPU time, cal runs of 34.2 to 34.8 minutes and codes runs of about 17 (results/ci-time/run-folders-46da77d.txt).
+
 Not done: the cut of at least 60 core-minutes that the plan asks for once the flow is in CI (finding 23), whose candidates are kmod's code trials, the held times in codes and a shorter flow. Until it is made CI is over its 60 minutes.
