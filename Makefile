@@ -86,15 +86,18 @@ unit: cosim
 logic:
 	$(PYTHON) benches/logic.py
 
-# Both configurations run at once, since the drawn core's checks are mostly
-# single-threaded while the macro's benches fill the cores; the core's report is
-# printed when both have ended, and either failing fails make.
-test: unit pex
+# The unit tests and both configurations run at once, since the tests and the
+# drawn core's checks are mostly single-threaded while the macro's benches fill
+# the cores. Their reports are printed when all have ended, and any failing
+# fails make.
+test: cosim pex
 	status=0; \
+	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
 	signoff run $(VCO_CONFIG) > build/wl_vco.signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) || status=1; \
 	wait $$core || status=1; \
-	cat build/wl_vco.signoff.log; exit $$status
+	wait $$unit || status=1; \
+	cat build/wl_vco.signoff.log build/unit.log; exit $$status
 
 # DATASHEET
 # record-ci keeps the datasheet's inputs from the last signoff run of the macro

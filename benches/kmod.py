@@ -30,7 +30,9 @@ LEVELS = (0.0, -0.035, 0.070, 0.0, -0.070, 0.035, 0.0)  # V, differential vmod i
 SWEEP = slice(1, 6)  # the five levels of the fit
 CENTRE = 3  # the 0 mV point inside the sweep, also its middle in time
 SETTLE = 20e-9  # s, after each vmod step: vmod reaches the varactors through 1 kohm in about 1 ns
-CYCLES = 200
+# 200 cycles made the sweep 1.16 us long against 0.75 us, and gave a gain under
+# 1% apart at tt 1.80 GHz and ss_cold 1.90 GHz (doc/notes/ci-time.md).
+CYCLES = 100
 MARGIN = 1.05  # window length over CYCLES periods at the target
 EDGE = 1e-9
 COMMON = 0.9  # V, vmp and vmn at vmod = 0

@@ -98,7 +98,7 @@ def test_schedule_windows(target):
     assert segments[0].step >= 30e-9
     for segment in segments:
         assert segment.start - segment.step == pytest.approx(20e-9)
-        assert (segment.stop - segment.start) * target >= kmod.CYCLES + 5
+        assert (segment.stop - segment.start) * target >= kmod.CYCLES + 4
     for before, after in zip(segments, segments[1:]):
         assert after.step >= before.stop
 
@@ -170,23 +170,23 @@ def test_gain_from_known_line():
 
 
 def test_linear_drift_leaves_the_gain():
-    # 40 kHz/us is about the largest repeat seen, 43 kHz over the sweep's 1.1 us
+    # 240 kHz/us is about the largest drift seen (ss_cold, 1.90 GHz)
     segments = kmod.schedule(1.8e9)
-    figures = kmod.modulation_figures(segments, carriers_for(5e6, drift=40e3 / 1e-6))
+    figures = kmod.modulation_figures(segments, carriers_for(5e6, drift=240e3 / 1e-6))
     assert figures["gain_mhz_per_v"] == pytest.approx(5.0, rel=1e-9)
-    assert figures["drift_khz_per_us"] == pytest.approx(40.0, rel=1e-9)
+    assert figures["drift_khz_per_us"] == pytest.approx(240.0, rel=1e-9)
     times = window_times(segments)
-    assert figures["repeat_khz"] == pytest.approx(40.0 * (times[-1] - times[0]) / 1e-6, rel=1e-9)
+    assert figures["repeat_khz"] == pytest.approx(240.0 * (times[-1] - times[0]) / 1e-6, rel=1e-9)
     assert figures["nonlinearity_pct"] == pytest.approx(0.0, abs=1e-6)
     # uncorrected, the drift shows as a residual of 2 window spacings on the 700 kHz span
     spacing = times[1] - times[0]
-    assert figures["nonlinearity_raw_pct"] == pytest.approx(100 * 40e9 * 2 * spacing / (5e6 * 0.140), rel=1e-6)
+    assert figures["nonlinearity_raw_pct"] == pytest.approx(100 * 240e9 * 2 * spacing / (5e6 * 0.140), rel=1e-6)
 
 
 def test_drift_would_enter_a_monotonic_sweep():
     # the check above has teeth: the same drift on a one-way sweep moves the gain by a few percent
     monotonic = kmod.schedule(1.8e9, levels=(0.0, -0.070, -0.035, 0.0, 0.035, 0.070, 0.0))
-    figures = kmod.modulation_figures(monotonic, carriers_for(5e6, drift=40e3 / 1e-6, segments=monotonic))
+    figures = kmod.modulation_figures(monotonic, carriers_for(5e6, drift=240e3 / 1e-6, segments=monotonic))
     assert abs(figures["gain_mhz_per_v"] / 5.0 - 1) > 0.02
 
 
@@ -261,7 +261,7 @@ def test_carrier_of_a_sine():
 def test_too_few_cycles_fail():
     data = sine_data(1.8e9, 160e-9)
     with pytest.raises(kmod.BenchError, match="cycles"):
-        kmod.crossings(data, 30e-9, 100e-9, kmod.CYCLES)
+        kmod.crossings(data, 30e-9, 80e-9, kmod.CYCLES)
 
 
 def test_dead_tank_fails():

@@ -32,12 +32,13 @@ export FAST_LIB_FILES = $(WL_CAL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 override export LIB_FILES = $(SLOW_LIB_FILES)
 
 # FLOORPLAN
-# About 5,100 um^2 of cells after repair fill 58% of this core. A 100 um die
-# also routed clean with the first RTL, but its detailed routing took twice as
-# long; a 125 um die took a third less time than this one (doc/notes/ci-time.md).
-export DIE_AREA  = 0 0 105 105
-export CORE_AREA = 5 5 100 100
-export PLACE_DENSITY = 0.55
+# About 5,200 um^2 of cells after repair fill 48% of this core. Denser floorplans
+# route clean too, but the detailed router then spends minutes on met1 shorts
+# among the pins: 10 minutes at 58% (105 um die), against 4 to 6 here
+# (doc/notes/ci-time.md).
+export DIE_AREA  = 0 0 115 115
+export CORE_AREA = 5 5 110 110
+export PLACE_DENSITY = 0.50
 
 # TIMING REPAIR
 # Output delays count from the mean clock arrival at the registers, which is

@@ -21,3 +21,7 @@ Sampled at 1 ps, the peak comes while the output stage's input dp rises from 0 t
 None of them gets under 1.98 V, and none can: while the output sits at vdd = 1.98 V, any kick lifts it above. The kit's own clock gate behind it, in transistors on that deck, does the same: its output reaches 2.032 V and dips to -0.041 V under these edges (results/converter-overshoot). This is the ordinary coupling of every CMOS stage with a fast input, which the device-voltage row of the tank (max_device_v) does not judge.
 
 The miss stays listed in signoff/pending (cml2cmos_overshoot) with the figure against the routed load. The converter is unchanged.
+
+## A shorter clock wire
+
+The flow's floorplan later grew from 105 to 115 um to shorten its detailed routing (doc/notes/ci-time.md, fifth round). The clock port then sits nearer the clock gate, and its wire fell from 10.7 to 3.3 fF. With the lighter load the startup bench at ff_hot reads 2.046 V on div4, against 2.038 V (results/converter-overshoot). This is the same coupling as above, and the row keeps the new figure.
