@@ -13,26 +13,33 @@ SHELL := /bin/bash
 
 include mk/rtl.mk
 
-.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check model-sweep crossed wiring-spread supply-pushing logic record-ci plots flow clock-load
+# The macro's benches simulate this netlist of make pex. Each target that
+# simulates the macro builds it once when it is missing or older than its
+# sources; make pex itself rebuilds it whenever it is called.
+EXTRACTED := build/extracted/wl_vco_reduced.spice
+EXTRACTION_SOURCES := layout/wl_vco.py signoff/wl_vco.toml scripts/fold_parallel.py scripts/mim_overlap.py \
+	scripts/ground_coupling.py
+
+.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check model-sweep crossed wiring-spread supply-pushing varactor-cv logic record-ci plots flow clock-load
 
 # MAIN JOB
 # The whole macro with wl_cal in the loop at one corner and one carrier.
-sim: cosim
+sim: cosim $(EXTRACTED)
 	signoff sim $(CONFIG) cal --corner $(CORNER) --samples 0 --at ftarget=$(TARGET) | tee build/sim.log
 	@grep -Eo "code=[0-9]+|carrier_ghz=[0-9.]+" build/sim.log | tr '\n' ' '; echo
 
 # SWEEPS
 # Each writes its figures and the command that made them under results/.
-corners: cosim
+corners: cosim $(EXTRACTED)
 	scripts/record.sh results/corners cal --samples 0 --at ftarget=1.8e9
 	scripts/record.sh results/corners-startup startup --samples 0
 	scripts/record.sh results/corners-reenable reenable --samples 0
 
 # CORNER=ss names the slow corner of the configuration, ss_cold
-mc:
+mc: $(EXTRACTED)
 	scripts/record.sh results/mc-$(CORNER)-$(VDD) startup --corner $(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(CORNER))) --samples $(SEEDS) --at vdd=$(VDD)
 
-sweep-codes:
+sweep-codes: $(EXTRACTED)
 	scripts/record.sh results/sweep-codes codes --samples 0
 
 # Crossed points of supply, temperature and the kit's passives, one run of each
@@ -43,7 +50,7 @@ CROSSED_GROUPS := ss_cold_hv,ff_rchigh_cold:1.98:-40 ss_hot_lv,ff_hot_lv,ss_rclo
 	ff_cold_lv,ss_rclow_cold:1.62:-40 ff_rchigh_hot:1.98:85
 # The four groups of a bench run at once, two cores each; each run's output is
 # in its folder, and a failed run fails make once the table is written.
-crossed: cosim pex
+crossed: $(EXTRACTED)
 	status=0; \
 	for bench in range startup reenable divider codestep; do \
 	  pids=""; \
@@ -59,7 +66,7 @@ crossed: cosim pex
 
 # Range ends with the tank's wiring capacitance scaled to the ends of the spread
 # between Magic's low and high styles, which CI's nominal extraction never sees.
-wiring-spread: pex
+wiring-spread: $(EXTRACTED)
 	for factor in 0.85 1.30; do \
 	  $(PYTHON) scripts/scale_wiring.py build/extracted/wl_vco_folded.spice build/extracted/wl_vco_scaled$$factor.spice $$factor tankp tankn || exit 1; \
 	  $(PYTHON) scripts/ground_coupling.py build/extracted/wl_vco_scaled$$factor.spice build/extracted/wl_vco_wiring$$factor.spice --keep tankp,tankn || exit 1; \
@@ -68,12 +75,20 @@ wiring-spread: pex
 	done
 
 # Supply pushing: codes 0 and 31 at both ends of the supply at each locked corner's process and temperature.
-supply-pushing: pex
+supply-pushing: $(EXTRACTED)
 	scripts/record.sh results/supply-pushing/tt range --corner tt --at vdd=1.62,1.98 --at temp=27 --samples 0 -j 2
 	scripts/record.sh results/supply-pushing/ss_cold range --corner ss_cold --at vdd=1.62,1.98 --at temp=-40 --samples 0 -j 2
 	scripts/record.sh results/supply-pushing/ff_hot range --corner ff_hot --at vdd=1.62,1.98 --at temp=85 --samples 0 -j 2
 
-timestep: cosim
+# One modulation varactor's C-V at each corner, and its slope weighted over a
+# swing against bias, for the choice of the pair's bias.
+# Each corner runs alone, since the deck has no supply for signoff to set.
+varactor-cv:
+	for corner in tt ss_cold ff_hot; do \
+	  scripts/record.sh results/varactor-cv/$$corner cv --corner $$corner --samples 0 > /dev/null || exit 1; \
+	done
+
+timestep: cosim $(EXTRACTED)
 	scripts/record.sh results/timestep-codes codes --corner tt --samples 0 --at tstep=3e-12
 	scripts/record.sh results/timestep-cal cal --corner tt --samples 0 --at ftarget=1.8e9 --at tstep=3e-12
 	scripts/record.sh results/timestep-cal-6ps cal --corner tt --samples 0 --at ftarget=1.8e9
@@ -136,18 +151,21 @@ pex: layout
 	$(PYTHON) scripts/fold_parallel.py build/extracted/wl_vco.spice build/extracted/wl_vco_magic_folded.spice
 	$(PYTHON) scripts/mim_overlap.py build/extracted/wl_vco.spice build/extracted/wl_vco_shielded.spice
 	$(PYTHON) scripts/fold_parallel.py build/extracted/wl_vco_shielded.spice build/extracted/wl_vco_folded.spice
-	$(PYTHON) scripts/ground_coupling.py build/extracted/wl_vco_folded.spice build/extracted/wl_vco_reduced.spice --keep tankp,tankn
+	$(PYTHON) scripts/ground_coupling.py build/extracted/wl_vco_folded.spice $(EXTRACTED) --keep tankp,tankn
+
+$(EXTRACTED): $(EXTRACTION_SOURCES)
+	$(MAKE) pex
 
 # MODEL
 # The model bench at one corner on the netlist of make pex: the transistors'
 # search and held codes, the model fitted to them, and the two figures with the
 # codes and carriers behind them. It fails when a model row is missed.
-model-check: cosim
+model-check: $(EXTRACTED)
 	signoff sim $(CONFIG) model --corner $(CORNER) --at ftarget=$(TARGET) --out build/model-check | tee build/model-check.log
 
 # Every target from 1.70 to 1.90 GHz and the modulation line at each carrier, on
 # the model with the parameters that the model bench fits at each corner.
-model-sweep: cosim
+model-sweep: $(EXTRACTED)
 	scripts/record.sh results/model-sweep/runs model --samples 0 -j 3
 	$(PYTHON) scripts/model_sweep.py build/record/results-model-sweep-runs/spec/model results/model-sweep
 

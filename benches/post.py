@@ -340,8 +340,63 @@ def vco(folder, vdd):
     print(f"min_swing_v = {min(swing.values()):.6f}")
 
 
+# MODULATION VARACTOR C-V
+# Swings are peak volts at the varactor, biases its Vgw at rest.
+CV_SWINGS = (0.20, 0.25, 0.30)
+CV_BIASES = tuple(round(0.05 * step, 2) for step in range(-2, 9))
+CV_DELTA = 0.01  # V, half the step of the slope's central difference
+
+
+def check_cv(vgw, capacitance):
+    if len(vgw) < 5 or len(vgw) != len(capacitance):
+        raise ValueError(f"{len(vgw)} bias points and {len(capacitance)} capacitances")
+    if not (np.all(np.isfinite(vgw)) and np.all(np.isfinite(capacitance))):
+        raise ValueError("C-V holds a value that is not a finite number")
+    if not np.all(np.diff(vgw) > 0):
+        raise ValueError("the C-V bias does not rise monotonically")
+    if np.any(capacitance <= 0):
+        raise ValueError("C-V holds a capacitance that is not positive")
+
+
+def weighted_capacitance(vgw, capacitance, bias, swing, steps=256):
+    """Large-signal capacitance at the first harmonic: (1/pi) times the integral of C(bias + A cos t) sin^2 t over a cycle."""
+    phase = (np.arange(steps) + 0.5) * 2 * math.pi / steps
+    volts = bias + swing * np.cos(phase)
+    if volts.min() < vgw[0] or volts.max() > vgw[-1]:
+        raise ValueError(f"{bias:+.3f} V with {swing:.3f} V of swing leaves the C-V's {vgw[0]:+.3f} to {vgw[-1]:+.3f} V")
+    return 2 * float(np.mean(np.interp(volts, vgw, capacitance) * np.sin(phase) ** 2))
+
+
+def weighted_slope(vgw, capacitance, bias, swing, delta=CV_DELTA):
+    upper = weighted_capacitance(vgw, capacitance, bias + delta, swing)
+    lower = weighted_capacitance(vgw, capacitance, bias - delta, swing)
+    return (upper - lower) / (2 * delta)
+
+
+def accumulation_edge(vgw, capacitance):
+    """Vgw of the steepest small-signal slope, the middle of the accumulation edge."""
+    slope = np.gradient(capacitance, vgw)
+    return float(vgw[int(np.argmax(slope))])
+
+
+def capacitance_voltage(folder, vdd):
+    """Accumulation edge, small-signal slope at rest and the swing-weighted slope against bias, of one varactor."""
+    data = wm.read_wrdata(folder / "cv.dat")
+    if set(data) != {"vgw", "c_ff"}:
+        raise ValueError(f"cv.dat holds {', '.join(data)}, not vgw and c_ff")
+    vgw, capacitance = data["vgw"], data["c_ff"]
+    check_cv(vgw, capacitance)
+    for swing in CV_SWINGS:
+        for bias in CV_BIASES:
+            print(f"swing {swing:.2f} V, bias {bias:+.2f} V: C {weighted_capacitance(vgw, capacitance, bias, swing):7.2f} fF, "
+                  f"slope {weighted_slope(vgw, capacitance, bias, swing):7.2f} fF/V")
+    print(f"edge_vgw_v = {accumulation_edge(vgw, capacitance):.3f}")
+    print(f"c_at_0_ff = {float(np.interp(0.0, vgw, capacitance)):.3f}")
+    print(f"slope_at_0_ff_per_v = {float(np.interp(0.0, vgw, np.gradient(capacitance, vgw))):.3f}")
+
+
 BENCHES = {"vco": vco, "startup": startup, "reenable": reenable, "codes": codes, "range": range_ends,
-           "codestep": code_settling, "cal": calibration, "noise": noise}
+           "codestep": code_settling, "cal": calibration, "noise": noise, "cv": capacitance_voltage}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
