@@ -342,7 +342,7 @@ def vco(folder, vdd):
 
 # MODULATION VARACTOR C-V
 # Swings are peak volts at the varactor, biases its Vgw at rest.
-CV_SWINGS = (0.20, 0.25, 0.30)
+CV_SWINGS = (0.25, 0.30, 0.35, 0.40)
 CV_BIASES = tuple(round(0.05 * step, 2) for step in range(-2, 9))
 CV_DELTA = 0.01  # V, half the step of the slope's central difference
 

@@ -145,8 +145,8 @@ Held with the core drawn, the model built and the logic routed. Cases the benche
    * - 21
      - high
      - kmod_gain is 2.67 MHz/V at ff_hot and 1.70 GHz and 7.35 MHz/V at ss_cold and 1.90 GHz. The modulation pair sits at the foot of its accumulation edge, where the varactor's slope averaged over the swing moves by 2.4 over the corners, while the cube law leaves room for 1.9.
-     - Not built yet. The pair is to be biased on the edge, about 0.2 V into accumulation, from a ratio of resistors times vcm, and shrunk by about a third.
-     - Not built yet: ``kmod`` at every corner (rows kmod_gain and kmod_linearity; kmod_gain is in ``signoff/pending`` with its three attempts in doc/notes/kmod-gain-low.md) and a C-V deck of the varactor at the three corners.
+     - Not built yet. The pair is to be biased on the edge, about 0.2 V into accumulation, from a ratio of resistors times vcm, and shrunk by about a third. The C-V record gives the edge at +0.125, +0.26 and +0.38 V at ss_cold, tt and ff_hot, and with the swing that the pair sees on the extracted core (0.29 to 0.40 V peak) a spread of 2.83 over the nine points at today's bias against 1.36 to 1.41 at +0.2 to +0.25 V (doc/notes/kmod-gain-low.md).
+     - ``make varactor-cv`` (results/varactor-cv, with the swing in swing.txt). Not built yet: ``kmod`` at every corner on the biased pair (rows kmod_gain and kmod_linearity; kmod_gain is in ``signoff/pending`` with its three attempts in doc/notes/kmod-gain-low.md).
    * - 22
      - high
      - An enable mux in place of the SAR's clock gate does not fit at the slow corner: a flop's falling Q, an a21o, a mux2 and setup take 2.50 ns with the 5% derate, against the 1.818 ns period.
@@ -155,8 +155,8 @@ Held with the core drawn, the model built and the logic routed. Cases the benche
    * - 23
      - high
      - CI does not stay under 60 minutes once the flow joins it: about 440 core-minutes of macro benches, 24 for the flow and 18 for the vco bench of the drawn core, before a fault phase of 2 to 3 minutes.
-     - The drawn core's configuration simulates Magic's extraction with its parallel fingers folded into m (42 s a vco run against 4 minutes 13 s at tt, the same swing), and its tail fault is the same slip in the schematic and the drawing, which only the swing catches. startup and vco save only the nets they read and end at 122 ns. Not taken, with the reasons in doc/notes/ci-time.md: shorter holds in codes (after code 16 to 15 at ss_cold the carrier is still 0.56 MHz from settled in the bench's window), and fewer code trials in kmod. The flow joined CI as a bench of the macro's configuration; the cut of 60 core-minutes that it needs is not made yet, and CI is over its 60 minutes (doc/notes/ci-time.md, fourth round).
-     - CI in clean clones with an empty HOME: 2926 s at commit 3021e38 (348 core-minutes of CPU time, 339 minutes of the macro's run folders) and 3190 s at c50fdf8 (386 and 378), the same figures; with the flow in it, 4047 s at a928641 (426 and 446), over the budget (README, results/ci-time).
+     - The drawn core's configuration simulates Magic's extraction with its parallel fingers folded into m (42 s a vco run against 4 minutes 13 s at tt, the same swing), and its tail fault is the same slip in the schematic and the drawing, which only the swing catches. startup and vco save only the nets they read and end at 122 ns. Not taken, with the reasons in doc/notes/ci-time.md: shorter holds in codes (after code 16 to 15 at ss_cold the carrier is still 0.56 MHz from settled in the bench's window), and fewer code trials in kmod. The flow joined CI as a bench of the macro's configuration. kmod then measured each vmod level over 100 carrier cycles in place of 200 (90 to 69 minutes of run folders, gain within 1%), the flow placed wl_cal in a 115 um die at density 0.50 (15 to 12 minutes under CI's load), and the unit tests ran beside signoff (doc/notes/ci-time.md, fifth round). The flow still starts at about minute 43, after the model's rows, and ends last.
+     - CI in clean clones with an empty HOME: 2926 s at commit 3021e38 (348 core-minutes of CPU time, 339 minutes of the macro's run folders) and 3190 s at c50fdf8 (386 and 378), the same figures; with the flow in it, 4047 s at a928641 (426 and 446), over the budget, and 3571 s at 645da43 (411 and 412), under it by half a minute (README, results/ci-time).
    * - 24
      - medium
      - A two-cycle setup exception alone moves the hold check to the next edge, giving -1.1 ns of hold at the fast corner, and each delay cell added for it costs about 1.1 ns at the slow corner.

@@ -27,15 +27,15 @@ An NMOS cross-coupled pair drives a tank made of a lumped 3 nH differential indu
 
 ## Results
 
-The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from its layout, through Magic's extraction with the MIM overlap that Magic counts twice taken out (signoff/pending, row mim_overlap_extraction); the rest of the macro is the schematic with estimated wire loads between blocks. signoff's tables call every macro row "on the schematic", since its layout key covers wl_vco only. Everything runs in ngspice 45 on the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless a row says otherwise, the figures come from `.ci/run` in a clean clone of commit a928641 with an empty HOME, which ended SIGNOFF PASS for signoff/wl_vco.toml and SIGNOFF OPEN for signoff/wrasse_lock.toml (the one row left open is the modulation gain, listed in signoff/pending; both planted faults of the macro were caught). doc/datasheet.md gives the same figures for a designer who places the macro, with its plots.
+The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from its layout, through Magic's extraction with the MIM overlap that Magic counts twice taken out (signoff/pending, row mim_overlap_extraction); the rest of the macro is the schematic with estimated wire loads between blocks. signoff's tables call every macro row "on the schematic", since its layout key covers wl_vco only. Everything runs in ngspice 45 on the sky130A models. The columns tt, ss_cold and ff_hot are the corners of `signoff/wrasse_lock.toml` (1.80 V 27 C; ss, 1.62 V, -40 C, R and C high; ff, 1.98 V, 85 C, R and C low). Unless a row says otherwise, the figures come from `.ci/run` in a clean clone of commit 645da43 with an empty HOME, which ended SIGNOFF PASS for signoff/wl_vco.toml and SIGNOFF OPEN for signoff/wrasse_lock.toml (the one row left open is the modulation gain, listed in signoff/pending; both planted faults of the macro were caught). doc/datasheet.md gives the same figures for a designer who places the macro, with its plots.
 
 ![wl_vco](doc/wl_vco.png)
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| carrier error at 1.70 / 1.80 / 1.90 GHz | within 30 MHz | extracted core | -3.1 / -0.9 / +7.3 MHz (codes 21, 12, 4) | 1.80 GHz: +3.6 MHz (code 9) | 1.80 GHz: +1.8 MHz (code 15) |
+| carrier error at 1.70 / 1.80 / 1.90 GHz | within 30 MHz | extracted core | -3.1 / -0.8 / +7.3 MHz (codes 21, 12, 4) | 1.80 GHz: +3.6 MHz (code 9) | 1.80 GHz: +1.8 MHz (code 15) |
 | settling time, worst reference phase | at most 2.5 us | extracted core | 2.446 / 2.445 / 2.443 us | 2.443 us | 2.440 us |
-| power after calibration, 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | extracted core | 18.37 / 18.39 / 18.41 mW | | |
+| power after calibration, 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | extracted core | 18.36 / 18.38 / 18.40 mW | | |
 | code 0 (range top) | at least 1.94 GHz | extracted core | 1.9687 GHz | 1.9498 GHz | 1.9851 GHz |
 | code 31 (range bottom) | at most 1.66 GHz | extracted core | 1.6028 GHz | 1.5500 GHz | 1.6546 GHz |
 | code 0 at ss, -40 C, 1.98 V / code 31 at ff, 85 C, 1.62 V (project rows range_top_hv, range_bottom_lv) | at least 1.94 / at most 1.66 GHz | extracted core | | 1.9500 GHz | 1.6552 GHz |
@@ -45,19 +45,19 @@ The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from it
 | swing, lowest over the codes | at least 0.4 V peak | extracted core | 0.628 V | 0.558 V | 0.680 V |
 | swing at ss, 85 C, 1.62 V, codes 0 and 31 (project row swing_slow_hot) | at least 0.4 V peak | extracted core | | 0.480 V | |
 | swing of wl_vco alone with Magic's own extraction, parallel fingers folded (wl_vco configuration) | at least 0.4 V peak | extracted core | 0.610 V | 0.542 V | 0.659 V |
-| device voltage on the tank swing (project row) | at most 1.98 V | extracted core | 1.834 V | 1.791 V | 1.914 V (LSB switch, code 1) |
+| device voltage on the tank swing (project row) | at most 1.98 V | extracted core | 1.833 V | 1.791 V | 1.914 V (LSB switch, code 1) |
 | carrier 100 ns after every bank bit changes, against 370 ns after (project row code_settle) | at most 1 MHz | extracted core | 0.13 MHz | 0.24 MHz | 0.04 MHz |
-| modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | extracted core | 4.09 / 5.04 / 5.86 MHz/V | 6.08 / 6.75 / 7.35 MHz/V | 2.67 / 2.98 / 3.72 MHz/V (missed at 1.70 and 1.80 GHz) |
-| modulation nonlinearity, drift taken out | at most 5% | extracted core | 2.14 / 1.81 / 1.51% | 0.86 / 0.92 / 0.92% | 2.76 / 2.61 / 2.37% |
-| 0 mV repeated at the end of the modulation sweep (plan: within 5 kHz) | not a row | extracted core | +66 / +79 / +94 kHz | +74 / +98 / +131 kHz | +55 / +61 / +55 kHz |
-| divide ratio, code 31 and code 0 (worse one) | 3.96 to 4.04 | extracted core | 3.99993 | 4.00011 | 3.99993 |
+| modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | extracted core | 4.07 / 5.01 / 5.83 MHz/V | 6.05 / 6.70 / 7.29 MHz/V | 2.66 / 2.97 / 3.70 MHz/V (missed at 1.70 and 1.80 GHz) |
+| modulation nonlinearity, drift taken out | at most 5% | extracted core | 2.03 / 1.71 / 1.44% | 1.07 / 0.92 / 0.92% | 2.47 / 2.45 / 2.18% |
+| 0 mV repeated at the end of the modulation sweep (plan: within 5 kHz) | not a row | extracted core | +55 / +66 / +78 kHz | +62 / +81 / +108 kHz | +47 / +50 / +46 kHz |
+| divide ratio, code 31 and code 0 (worse one) | 3.96 to 4.04 | extracted core | 3.99997 | 4.00011 | 4.00012 |
 | divide ratio, 20 mismatch samples at 1.62 V, -40 and 85 C | 3.96 to 4.04 | extracted core, schematic mismatch of the rest | | 3.99994 to 4.00024 over the 40 runs | |
 | logic held until the tank has 90% of its swing, first / second enable (project rows reset_hold, reset_rehold) | margin at least 0 ns | extracted core | 7.1 / 6.4 ns | 8.5 / 8.2 ns | 6.1 / 5.9 ns |
 | phase noise at 400 kHz, estimate from .noise (stretch) | at most -107 dBc/Hz | extracted core | -116.6 dBc/Hz | -117.1 dBc/Hz | -116.0 dBc/Hz |
 | model code less transistors' code at 1.80 GHz | within 1 | model and extracted core | +1 (12 against 11) | 0 (9) | 0 (15) |
 | model carrier at the transistors' code less their carrier | within 8 MHz | model and extracted core | +0.12 MHz | -0.52 MHz | +1.61 MHz |
 | logic bench around the model / reset test (Icarus) | 0 failures / 0 unknowns | model with the RTL | 0 of 62 cases / 0 of 12,350 samples | | |
-| flow timing and routing of wl_cal (bench flow, slow and fast libraries) | period 1.8182 ns, derate 5%, slack at least 0, no violations | routed wl_cal | setup +0.127 ns (slow corner), hold +0.138 ns (fast corner), 0 violations (flow/README.md) | | |
+| flow timing and routing of wl_cal (bench flow, slow and fast libraries) | period 1.8182 ns, derate 5%, slack at least 0, no violations | routed wl_cal | setup +0.077 ns (slow corner), hold +0.127 ns (fast corner), 0 violations (flow/README.md) | | |
 
 The drawn core is 269 by 454 um (122,106 um^2, `signoff run signoff/wl_vco.toml`, figure wl_vco.area_um2). It passes KLayout's kit deck, Magic's full rules and the LVS match. The extracted core has 758 devices, which `make pex` folds into 235 lines for the macro's benches and for the drawn core's own configuration, and 882 wiring capacitors, of which it grounds the 333 couplings under 2% of both of their nets (doc/notes/ci-time.md). After the MIM overlap is taken out, each tank node carries about 121 fF of wiring, against the 60 fF a side of the plan (doc/notes/tank-wiring.md).
 
@@ -71,9 +71,9 @@ Each block's shortest bench (range, startup, reenable, divider, codestep) was ru
 
 The halved time step was run on this tree's extracted core (`make timestep`; results/timestep-cal and results/timestep-cal-6ps): with 3 ps the search at tt and 1.80 GHz ended on code 12 at 1.7996 GHz (-0.428 MHz), and with 6 ps on code 12 at 1.7994 GHz (-0.603 MHz), a move of 0.18 MHz. With 3 ps every code of the codes bench at tt moved by +0.32 to +0.48 MHz against the 6 ps run on the same netlist (results/timestep-codes/comparison.txt, against results/pex-reduction/codes-tt, whose start-up current still ran to the end). The cal deck merges breakpoints closer than 0.1 fs, which is what stopped the 3 ps run at 2.025 us before (doc/notes/timestep-cal-abort.md). kmod sweeps vmod at 10 ps, because its gain is a difference of carriers: against 6 ps the gain moved by -0.04% at tt, 1.80 GHz and -0.4% at ff_hot, 1.70 GHz (results/kmod-step).
 
-The modulation gain misses its window at ff_hot below 1.90 GHz, and stands in `signoff/pending` with its three recorded attempts, together with the project's own open finds. kmod's nonlinearity is 0.86 to 2.76% at the nine points; the 0 mV repeat is +55 to +131 kHz, a drift that decays over a few hundred nanoseconds after start-up and is not yet traced (signoff/pending, row kmod_repeat). The sweep order keeps it out of the gain.
+The modulation gain misses its window at ff_hot below 1.90 GHz, and stands in `signoff/pending` with its three recorded attempts, together with the project's own open finds. kmod's nonlinearity is 0.92 to 2.47% at the nine points; the 0 mV repeat is +46 to +108 kHz, from vacc, the wells of the fixed capacitors, which settles after start-up with a time constant of 470 ns (results/kmod-drift; signoff/pending, row kmod_repeat). The sweep order keeps it out of the gain. The C-V record of the varactor (`make varactor-cv`) places the pair at the foot of its accumulation edge and shows a spread of 1.4 over the nine points once biased 0.2 to 0.25 V into it (doc/notes/kmod-gain-low.md).
 
-CI took 4047 s (67.5 minutes) in that clean clone on 8 cores, over the plan's 60 minutes, now that the flow runs in it. `make test` took 4039 s of wall time and 426 core-minutes of CPU time (25,411 s user and 172 s system, which `.ci/run` prints), and the macro's run folders add up to 446 minutes (results/ci-time/run-folders-a928641.txt, summed as its command.txt says): cal 189, kmod 90, codes 60, startup 42, codestep 18, the flow 15, model 14, noise 9, range 6 and reenable 4. The macro's benches took 3765 s and its two planted faults 187 s after them; the drawn core's configuration, with both of its faults, ended within its first minutes. signoff starts the runs in the order of the specification's rows, and the flow's rows come after the model's, so the flow started at minute 47.6 and ended last, at minute 62.6, six minutes after the last codestep run. The five cal runs took 37.4 to 38.4 minutes and the codes runs 19.6 to 20.5, against 26.8 to 31.5 and 13.7 to 14.7 in the clean-clone runs of the round before (commits 3021e38 and c50fdf8, 2926 and 3190 s), while the benches that ran after them took as long as then or less (kmod 90 against 84 minutes, startup 42 against 44, codestep 18 against 21). Their decks changed only in the converter's load, which is lighter than the kit inverter it replaced (a startup run at tt: 63 s against 71 s, three at once), so the machine being slower in those first 40 minutes is the likely cause; it was not measured. A first run of this round, with the clock gate held in transistors, was stopped at 40 minutes with its cal runs still going (doc/notes/converter-overshoot.md). A second clean clone, of commit 46da77d (docs, comments and a refactor of scripts/clock_load.py that leaves its file unchanged), took 3852 s (64.2 minutes), 416 core-minutes of CPU time and 414 minutes of run folders, with every figure the same to the last digit (results/ci-time/run-folders-46da77d.txt). The cut that brings CI back under its budget with the flow in it is still to make (doc/notes/ci-time.md, fourth round). The cal runs set CI's floor: each is 2.56 us of the whole macro at 6 ps, and they fill five cores for the first 38 minutes.
+CI took 3571 s (59.5 minutes) in that clean clone on 8 cores, under the plan's 60 minutes by half a minute, with the flow in it. `make test` took 3561 s of wall time and 411 core-minutes of CPU time (24,483 s user and 168 s system, which `.ci/run` prints), and the macro's run folders add up to 412 minutes (results/ci-time/run-folders-645da43.txt, summed as its command.txt says): cal 181, kmod 69, codes 54, startup 43, codestep 20, the flow 12, model 13, noise 8, range 7 and reenable 4. The macro's benches took 3349 s and its two planted faults 178 s after them; the drawn core's configuration and the unit tests ran beside them. The five cal runs set CI's floor: each is 2.56 us of the whole macro at 6 ps, and they took 36.0 to 36.5 minutes on five cores. signoff starts the runs in the order of the specification's rows, so the flow started at minute 43.4, after the model's runs, and ended last at minute 55.6, 2.7 minutes after the last codestep run. Against the runs before (4047 s at a928641 and 3852 s at 46da77d), kmod measures each vmod level over 100 carrier cycles in place of 200, the flow places wl_cal in a 115 um die in place of 105 um, which shortened its detailed routing, and the unit tests run beside signoff (doc/notes/ci-time.md, fifth round). The machine's speed under this load has moved by up to 9% between runs of the same tree, so half a minute is no margin.
 
 ## Using it
 
@@ -82,7 +82,7 @@ The project needs the `signoff` command installed on this machine, which is its 
 | Command | What it does |
 |---|---|
 | `make sim` | the whole macro with wl_cal in the loop at CORNER (tt) and TARGET (1.80e9); prints the final code and the carrier |
-| `make test` | the project's own tests (pytest), the drawn core and its extraction (`make pex`), then `signoff run` of signoff/wl_vco.toml and of signoff/wrasse_lock.toml; `.ci/run` calls it |
+| `make test` | the drawn core and its extraction (`make pex`), then the project's own tests (pytest) beside `signoff run` of signoff/wl_vco.toml and of signoff/wrasse_lock.toml; `.ci/run` calls it |
 | `make corners` | cal at 1.80 GHz and startup at every corner, recorded in results/ |
 | `make mc SEEDS=20 CORNER=ss VDD=1.62` | the mismatch start-up runs, recorded in results/ |
 | `make sweep-codes` | all 32 codes at every corner, recorded in results/sweep-codes |
@@ -93,12 +93,15 @@ The project needs the `signoff` command installed on this machine, which is its 
 | `make crossed` | each block's shortest bench at the crossed points of supply, temperature and the kit's passives, recorded in results/crossed |
 | `make wiring-spread` | the range ends with the tank wiring scaled by 0.85 and 1.30, recorded in results/wiring-spread |
 | `make supply-pushing` | codes 0 and 31 at 1.62 and 1.98 V at each locked corner, recorded in results/supply-pushing |
+| `make varactor-cv` | one modulation varactor's C-V at 1.8 GHz at each corner, with its edge and its slope weighted over 0.25 to 0.40 V of swing against bias, recorded in results/varactor-cv |
 | `make logic` | the logic's self-checking bench around the model and its reset test, in Icarus |
-| `make model-check TARGET=1.80e9 CORNER=tt` | the model bench at one corner: the transistors' code and carrier, the model's, and the two figures; it fails when a model row is missed (needs `make pex` first) |
+| `make model-check TARGET=1.80e9 CORNER=tt` | the model bench at one corner: the transistors' code and carrier, the model's, and the two figures; it fails when a model row is missed |
 | `make model-sweep` | every target from 1.70 to 1.90 GHz and the modulation line at each carrier on the model fitted at each corner, recorded in results/model-sweep |
 | `make flow` | wl_cal through the stock ORFS flow on sky130hd (slow and fast corners, 550 MHz, 5% derate), with its work in build/flow; the same script is the bench flow of signoff/wrasse_lock.toml (flow/README.md) |
 | `make clock-load` | after `make flow`, writes the routed wl_cal's clock input (the port's routed wire and the clock gate's input capacitance) into benches/cal_clock.spice, the converter's load in every macro bench |
 | `make record-ci`, `make plots` | after `make test`, keep the datasheet's inputs in results/ci, and draw them into doc/plots |
+
+Every target that simulates the macro first builds what it needs in a fresh clone: the extracted netlist (`make pex`) when it is missing or older than the layout script and the netlist steps, and the Verilator library of wl_cal for the benches that run the logic in the loop.
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 wrasse-lock is a 1.8 GHz LC VCO hard macro on SKY130 for the phase path of a polar transmitter. When en rises it calibrates its 5-bit capacitor bank against a 2.5 MHz reference, so that the carrier lands within 30 MHz of a target between 1.70 and 1.90 GHz in under 2.5 us. A differential modulation input then moves the carrier by 3 to 8 MHz/V, and a fine input, held at 0.9 V during the search, is left for a later fine-tuning loop.
 
-Every figure below names its source: extracted (the drawn VCO core from its layout, with the rest of the macro as schematic with estimated wire loads between blocks), schematic, or model (the real-number model wl_vco_model fitted at the same corner). Unless a line says otherwise it comes from `.ci/run` in a clean clone of commit a928641, the run recorded in results/ci by `make record-ci`.
+Every figure below names its source: extracted (the drawn VCO core from its layout, with the rest of the macro as schematic with estimated wire loads between blocks), schematic, or model (the real-number model wl_vco_model fitted at the same corner). Unless a line says otherwise it comes from `.ci/run` in a clean clone of commit 645da43, the run recorded in results/ci by `make record-ci`.
 
 ## Pins
 
@@ -44,7 +44,7 @@ The time from en to a settled code is at most the arming time plus one reference
 
 | Quantity | Figure | Source |
 |---|---|---|
-| arming after en | 28.0 to 32.0 ns | schematic logic, extracted core, cal |
+| arming after en | 28.0 to 31.9 ns | schematic logic, extracted core, cal |
 | settle time, worst reference phase | 2.440 to 2.446 us at 1.70, 1.80 and 1.90 GHz and every corner | extracted, cal |
 | settle time over 16 reference phases, every target and the one-count case | at most 2.5 us, checked in each case | model with the RTL, logic bench |
 
@@ -56,34 +56,34 @@ The plot shows the cal run at tt onto 1.80 GHz (results/ci/cal-trace.csv): the c
 
 | Quantity | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| carrier error after calibration | 1.70 / 1.80 / 1.90 GHz | within 30 MHz | -3.1 / -0.9 / +7.3 MHz | 1.80 GHz: +3.6 MHz | 1.80 GHz: +1.8 MHz | extracted, cal |
+| carrier error after calibration | 1.70 / 1.80 / 1.90 GHz | within 30 MHz | -3.1 / -0.8 / +7.3 MHz | 1.80 GHz: +3.6 MHz | 1.80 GHz: +1.8 MHz | extracted, cal |
 | settle time from en, worst reference phase | 1.70 / 1.80 / 1.90 GHz | at most 2.5 us | 2.446 / 2.445 / 2.443 us | 2.443 us | 2.440 us | extracted, cal |
-| supply power after calibration, logic clock gated | 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | 18.37 / 18.39 / 18.41 mW | | | extracted, cal |
+| supply power after calibration, logic clock gated | 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | 18.36 / 18.38 / 18.40 mW | | | extracted, cal |
 | code 0 | vfine 0.9 V | at least 1.94 GHz | 1.9687 GHz | 1.9498 GHz (1.9500 GHz at 1.98 V) | 1.9851 GHz | extracted, codes and range |
 | code 31 | vfine 0.9 V | at most 1.66 GHz | 1.6028 GHz | 1.5500 GHz | 1.6546 GHz (1.6552 GHz at 1.62 V) | extracted, codes and range |
 | largest step between adjacent codes | | at most 20 MHz | 15.98 MHz | 18.11 MHz | 13.98 MHz | extracted, codes |
 | smallest fall between adjacent codes | | above 0 | 8.50 MHz | 8.95 MHz | 8.01 MHz | extracted, codes |
 | differential swing, peak, lowest code | | at least 0.4 V | 0.628 V | 0.558 V (0.480 V at 85 C) | 0.680 V | extracted, codes and range |
 | carrier 100 ns after every bank bit changes, against 370 ns after | | at most 1 MHz | 0.13 MHz | 0.24 MHz | 0.04 MHz | extracted, codestep |
-| divide ratio after start-up | code 31 and code 0 | 3.96 to 4.04 | 3.99993 | 4.00011 | 3.99993 | extracted, startup |
+| divide ratio after start-up | code 31 and code 0 | 3.96 to 4.04 | 3.99997 | 4.00011 | 4.00012 | extracted, startup |
 | divide ratio, 20 mismatch samples | ss, 1.62 V, -40 and 85 C | 3.96 to 4.04 | | 3.99994 to 4.00024 | | extracted core, schematic mismatch of the rest, startup |
 | logic held until the tank has 90% of its swing | first / second enable | margin at least 0 | 7.1 / 6.4 ns | 8.5 / 8.2 ns | 6.1 / 5.9 ns | extracted, startup and reenable |
-| largest device voltage on the tank swing | all codes | at most 1.98 V | 1.834 V | 1.791 V | 1.914 V | extracted, codes |
+| largest device voltage on the tank swing | all codes | at most 1.98 V | 1.833 V | 1.791 V | 1.914 V | extracted, codes |
 | phase noise at 400 kHz from 1.80 GHz | estimate from .noise, linear time-invariant | stretch: at most -107 dBc/Hz | -116.6 dBc/Hz | -117.1 dBc/Hz | -116.0 dBc/Hz | extracted, noise (an estimate) |
 
 ![codes](plots/codes.png)
 
 ## Modulation
 
-The gain is measured by the kmod bench at the code that its own search finds for each target, from seven 200-cycle windows of vmod at 0, -35, 70, 0, -70, 35 and 0 mV. The order keeps a drift that is linear or quadratic in time out of the gain, and the drift between the 0 mV windows is taken out before the straight-line fit.
+The gain is measured by the kmod bench at the code that its own search finds for each target, from seven 100-cycle windows of vmod at 0, -35, 70, 0, -70, 35 and 0 mV. The order keeps a drift that is linear or quadratic in time out of the gain, and the drift between the 0 mV windows is taken out before the straight-line fit.
 
 | Target | tt: code, gain, nonlinearity | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| 1.70 GHz | 20, 4.09 MHz/V, 2.14% | 16, 6.08 MHz/V, 0.86% | 25, 2.67 MHz/V, 2.76% | extracted, kmod |
-| 1.80 GHz | 11, 5.04 MHz/V, 1.81% | 9, 6.75 MHz/V, 0.92% | 15, 2.98 MHz/V, 2.61% | extracted, kmod |
-| 1.90 GHz | 4, 5.86 MHz/V, 1.51% | 2, 7.35 MHz/V, 0.92% | 6, 3.72 MHz/V, 2.37% | extracted, kmod |
+| 1.70 GHz | 20, 4.07 MHz/V, 2.03% | 16, 6.05 MHz/V, 1.07% | 25, 2.66 MHz/V, 2.47% | extracted, kmod |
+| 1.80 GHz | 11, 5.01 MHz/V, 1.71% | 9, 6.70 MHz/V, 0.92% | 15, 2.97 MHz/V, 2.45% | extracted, kmod |
+| 1.90 GHz | 4, 5.83 MHz/V, 1.44% | 2, 7.29 MHz/V, 0.92% | 6, 3.70 MHz/V, 2.18% | extracted, kmod |
 
-The specification asks for 3 to 8 MHz/V and 5% of full scale. The gain is missed at ff_hot below 1.90 GHz (2.67 and 2.98 MHz/V), because the varactors' C-V slope falls by half from ss_cold to ff_hot, more than the cube law leaves room for (signoff/pending). The 0 mV point repeats within +55 to +131 kHz at the end of the sweep, against the 5 kHz planned: a drift that decays over a few hundred nanoseconds after start-up, which the sweep order keeps out of the gain. The model's line is straighter than the transistors' (0.04 to 0.14%, results/model-sweep), since it holds the modulation capacitance linear in vmod.
+The specification asks for 3 to 8 MHz/V and 5% of full scale. The gain is missed at ff_hot below 1.90 GHz (2.66 and 2.97 MHz/V), because the pair sits at the foot of its accumulation edge, where its C-V slope falls by about half from ss_cold to ff_hot, more than the cube law leaves room for (signoff/pending, results/varactor-cv). The 0 mV point repeats within +46 to +108 kHz at the end of the sweep, against the 5 kHz planned. The drift behind it is vacc, the wells of the fixed capacitors, settling after start-up with a time constant of 470 ns (results/kmod-drift), and the sweep order keeps it out of the gain. The model's line is straighter than the transistors' (0.04 to 0.14%, results/model-sweep), since it holds the modulation capacitance linear in vmod.
 
 ![modulation](plots/modulation.png)
 
@@ -105,13 +105,13 @@ At tt code 12 sits 0.14 MHz below the target (1.79987 GHz in the model bench's h
 |---|---|---|
 | self-checking bench around the model: every target, 16 reference phases, en dropped in each window, en raised with ref high, targets beyond code 0 and code 31, ref stuck low and high, the clock gate after done, and code 12 half a count below 1.80 GHz at four phases; on an ideal clock, windows of exactly target - 1, target and target + 1 cycles at 170, 180 and 190, and the gate forced open for 16 edges after done | 62 cases, 0 failures | model with the RTL, logic bench (Icarus) |
 | reset test, en low from power-up and again after done | 0 unknown samples of 12,350 | RTL, logic bench (Icarus) |
-| place and route on sky130hd at 550 MHz (1.8182 ns) with a 5% derate, slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries | setup slack +0.127 ns (slow), hold slack +0.138 ns (fast), 0 route violations; 5,121 um^2 of cells in a 105 by 105 um block | routed wl_cal, flow bench (flow/README.md) |
+| place and route on sky130hd at 550 MHz (1.8182 ns) with a 5% derate, slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries | setup slack +0.077 ns (slow), hold slack +0.127 ns (fast), 0 route violations; 5,179 um^2 of cells in a 115 by 115 um block | routed wl_cal, flow bench (flow/README.md) |
 
-The logic has one clock gate, the first cell of its tree, which stops it after done; its enable is a two-cycle path, because once the last decision is taken no register that reaches code or done changes on the edges that follow. The converter drives the routed block's clock input in every bench: 10.7 fF of routed wire on the clock port and 4.2 fF for the clock gate's input (benches/cal_clock.spice).
+The logic has one clock gate, the first cell of its tree, which stops it after done; its enable is a two-cycle path, because once the last decision is taken no register that reaches code or done changes on the edges that follow. The converter drives the routed block's clock input in every bench: 3.3 fF of routed wire on the clock port and 4.2 fF for the clock gate's input (benches/cal_clock.spice).
 
 ## Area
 
-The drawn VCO core wl_vco is 269 by 454 um (122,106 um^2, figure wl_vco.area_um2 of `signoff run signoff/wl_vco.toml`). It passes KLayout's kit DRC deck, Magic's full rules and LVS. The inductor is a lumped model outside the drawn core, and the dividers, converter, buffer and reset hold are not drawn yet, so no macro outline is given. The logic is placed and routed apart, as a 105 by 105 um block (flow/README.md).
+The drawn VCO core wl_vco is 269 by 454 um (122,106 um^2, figure wl_vco.area_um2 of `signoff run signoff/wl_vco.toml`). It passes KLayout's kit DRC deck, Magic's full rules and LVS. The inductor is a lumped model outside the drawn core, and the dividers, converter, buffer and reset hold are not drawn yet, so no macro outline is given. The logic is placed and routed apart, as a 115 by 115 um block (flow/README.md).
 
 ![wl_vco](wl_vco.png)
 
@@ -119,6 +119,6 @@ The drawn VCO core wl_vco is 269 by 454 um (122,106 um^2, figure wl_vco.area_um2
 
 | Row | Best figure | Reason |
 |---|---|---|
-| modulation gain, 3 to 8 MHz/V | 2.67 MHz/V at ff_hot, 1.70 GHz; 2.98 MHz/V at ff_hot, 1.80 GHz | the varactors' slope at ff_hot; three recorded attempts in doc/notes/kmod-gain-low.md |
+| modulation gain, 3 to 8 MHz/V | 2.66 MHz/V at ff_hot, 1.70 GHz; 2.97 MHz/V at ff_hot, 1.80 GHz | the varactors' slope at ff_hot, where the pair sits at the foot of its accumulation edge; three recorded attempts in doc/notes/kmod-gain-low.md |
 
-Also open, outside the specification's rows: the converter's output reaches 2.038 V for a moment at ff_hot into the routed logic's clock input, through the gate-drain capacitance of its output inverter, which no sizing removes (the kit's clock gate behind it reaches 2.032 V under the same edges, doc/notes/converter-overshoot.md); and Magic's nominal extraction counts the MIM's metal4 over metal3 as wiring, which `make pex` takes out (signoff/pending).
+Also open, outside the specification's rows: the converter's output reaches 2.046 V for a moment at ff_hot into the routed logic's clock input, through the gate-drain capacitance of its output inverter, which no sizing removes (the kit's clock gate behind it reaches 2.032 V under the same edges, doc/notes/converter-overshoot.md); and Magic's nominal extraction counts the MIM's metal4 over metal3 as wiring, which `make pex` takes out (signoff/pending).

@@ -44,25 +44,25 @@ A missing tool, a stage that fails, a report without its line, a missing corner 
 
 ## Status
 
-The last full run, through the bench `flow` of the configuration (`signoff sim signoff/wrasse_lock.toml flow`) on this RTL, took 15.0 minutes on two threads (17.6 minutes of CPU time), 11.4 of them in detailed routing. Its cells cover 5,121 um^2, 58% of the core.
+The last full run, through the bench `flow` of the configuration in the clean-clone CI run of commit 645da43, took 12.2 minutes on two threads beside the macro's last benches, 6.9 of them in detailed routing (7.0 minutes alone, `make flow` in a copy of that tree; results/ci-time/flow-floorplans.txt). Its cells cover 5,179 um^2, 48% of the core of the 115 um die.
 
 | figure | value | corner |
 |---|---|---|
 | `period_ns` | 1.8182 | |
 | `derate_pct` | 5 | |
-| `setup_slack_ns` | 0.1267 | slow (fast: +1.065) |
-| `hold_slack_ns` | 0.1375 | fast (slow: +0.211) |
+| `setup_slack_ns` | 0.0766 | slow (fast: +1.068) |
+| `hold_slack_ns` | 0.1274 | fast (slow: +0.191) |
 | `route_violations` | 0 | |
 
-The worst setup path at the slow corner is a decision pulse, a nand and a nor after a flop, as the budget allows:
+The worst setup path at the slow corner is a decision pulse, a nor and a nand after a flop, as the budget allows:
 
 | stage | delay (ns) | arrival (ns) |
 |---|---|---|
-| `clk` port, the clock gate, `clkbuf_0_gclk`, `clkbuf_3_0__f_gclk` | 1.187 | 1.187 |
-| `decide_ahead` clock to output (dfxtp_2) | 0.747 | 1.934 |
-| `decide_ahead & !reached` (nor2b_4, fanout 5) | 0.403 | 2.337 |
-| `clear_n[3]` (nand2_1) | 0.168 | 2.505 |
+| `clk` port, the clock gate, `clkbuf_0_gclk`, `clkbuf_3_3__f_gclk` | 1.117 | 1.117 |
+| `decide_ahead` clock to output (dfxtp_2) | 0.757 | 1.874 |
+| `decide_ahead & !reached` (nor2b_4, fanout 5) | 0.417 | 2.291 |
+| `clear_n[3]` (nand2_1) | 0.189 | 2.480 |
 
-It is required at 2.632 ns (the next edge at the register, 2.900 ns, plus 0.084 ns of reconvergence pessimism, less a setup time of 0.352 ns).
+It is required at 2.557 ns (the next edge at the register, 2.832 ns, plus 0.077 ns of reconvergence pessimism, less a setup time of 0.352 ns).
 
 The first routed run, with three cascaded clock gates whose enables came from registers below them in the tree, missed setup by 1.455 ns at the slow corner on 30 endpoints; doc/notes/routed-logic-timing.md gives its cause and the three steps that closed it.

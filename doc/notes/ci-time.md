@@ -101,3 +101,40 @@ Tried: the flow with a 125 um die (core 115 um, 38% of it in cells, against 58% 
 A second clean clone, of commit 46da77d, took 3852 s (64.2 minutes) with the same figures: 416 core-minutes of CPU time, cal runs of 34.2 to 34.8 minutes and codes runs of about 17 (results/ci-time/run-folders-46da77d.txt).
 
 Not done: the cut of at least 60 core-minutes that the plan asks for once the flow is in CI (finding 23), whose candidates are kmod's code trials, the held times in codes and a shorter flow. Until it is made CI is over its 60 minutes.
+
+## Fifth round: kmod's windows, the flow's floorplan and the unit tests
+
+Seen: the fourth round's runs (4047 and 3852 s) were over the 60 minutes with the flow in CI. The flow ended last, and the cal runs, which set CI's floor, took 34 to 38 minutes.
+
+Cause, from those runs' folders:
+
+- kmod's sweep was 1.16 us at 10 ps: 200 ns of start-up, then seven levels of 20 ns settling and a window of 200 carrier cycles. The windows were two thirds of it, and kmod's nine runs were 90 core-minutes.
+- The flow spent 11.4 of its 15 minutes in detailed routing. At 58% of the core in cells the router laid 7.3 mm of met1 among the cells' pins and spent four iterations of about two minutes each on 583 met1 shorts (5_2_route.log). Its log gives the same CPU time as wall time for each iteration, so two threads did not shorten them.
+- The unit tests (about a minute) ran before signoff.
+
+Tried (results/ci-time/kmod-cycles.txt and results/ci-time/flow-floorplans.txt):
+
+| change | effect | kept |
+|---|---|---|
+| kmod windows of 100 cycles (sweep 0.75 us) | gain -0.5% at tt 1.80 GHz and -0.8% at ss_cold 1.90 GHz, nonlinearity within 0.1 point, the same codes | yes |
+| flow at a 115 um die, density 0.50 (48% of the core in cells) | 7.0 minutes alone, 3.8 of them routing; setup +0.077 ns, hold +0.127 ns | yes |
+| flow at a 120 um die, density 0.45 | 7.9 minutes; hold +0.023 ns | no |
+| flow at a 115 um die, density 0.45 | 9.3 minutes; setup -0.008 ns | no |
+| flow with signals routed from met2 up (MIN_ROUTING_LAYER) | first routing iteration over 3 minutes, 2,493 violations at 125 um | no |
+
+The code trials stay as they were (third round). Their window starts 30 ns after time zero because the frequency still moves by 0.1 to 0.3 MHz after the tank reaches full swing at 18 to 23 ns (ss_cold and ff_hot trials of the a928641 run), and 20 cycles need 12 ns at 1.65 GHz.
+
+Fix:
+
+- benches/kmod.py measures each level over 100 carrier cycles, as the model bench's modulation points do. Its tests now take 240 kHz/us as the largest drift seen, where they took 40.
+- flow/wl_cal/config.mk places wl_cal in a 115 um die at density 0.50. The routed clock port's wire fell from 10.7 to 3.3 fF, so benches/cal_clock.spice was made again (`make flow`, `make clock-load`), and the converter's overshoot at ff_hot rose from 2.038 to 2.046 V (doc/notes/converter-overshoot.md).
+- `make test` runs pytest beside both signoff runs.
+
+Result: `.ci/run` took 3571 s (59.5 minutes) in a clean clone of commit 645da43 with an empty HOME, exit 0, SIGNOFF OPEN for the macro (open only kmod_gain) and SIGNOFF PASS for wl_vco, all four planted faults caught. `make test` used 411 core-minutes of CPU time, and the macro's run folders add up to 412 minutes (results/ci-time/run-folders-645da43.txt): cal 181, kmod 69 (90 before), codes 54, startup 43, codestep 20, the flow 12 (15 before), model 13, noise 8, range 7 and reenable 4. The macro's benches took 3349 s and its faults 178 s. The cal runs took 36.0 to 36.5 minutes. Under CI's load the flow took 12.2 minutes against 7 alone, and it started at minute 43.4 because its rows follow the model's, so it again ended last, at minute 55.6, 2.7 minutes after the last codestep run. CI is under its 60 minutes by half a minute on this machine, which is no margin against the 9% that its speed moves between runs.
+
+Tried after that run, alone on the machine: four threads for the flow gave the same figures in 8.2 minutes (its routing iterations ran on one thread either way), and three settings of the global router's layer adjustment left fewer met1 shorts but iterations of the same minute each (results/ci-time/flow-floorplans.txt). Neither was taken.
+
+Left, with what each would need:
+
+- The flow's place in the order. signoff starts it after the model's runs, which the specification's rows fix, so it starts near minute 43 and takes 12 minutes beside the last benches. Built ahead by `make test` beside the cal runs, as the plan has it, the bench would have to time a build that it did not make, which needs a check that the build comes from the tree's sources; the bench builds afresh instead.
+- The start-up current's breakpoints. Each of its 500 points cuts ngspice's step, and every run simulates its first 100 ns under it: the 45 ns code trials of kmod and the model bench wholly, and the startup bench for most of its 122 ns. A current with the same values that sets no breakpoints would shorten those runs, but it changes every start-up and needs its own check against the noise density.
