@@ -101,7 +101,7 @@ The project needs the `signoff` command installed on this machine, which is its 
 | `make clock-load` | after `make flow`, writes the routed wl_cal's clock input (the port's routed wire and the clock gate's input capacitance) into benches/cal_clock.spice, the converter's load in every macro bench |
 | `make record-ci`, `make plots` | after `make test`, keep the datasheet's inputs in results/ci, and draw them into doc/plots |
 
-Every target that simulates the macro first builds what it needs in a fresh clone: the extracted netlist (`make pex`) when it is missing or older than the layout script and the netlist steps, and the Verilator library of wl_cal for the benches that run the logic in the loop.
+Every target that simulates the macro first builds what it needs in a fresh clone: the extracted netlist (`make pex`) when it is missing or older than the layout script and the netlist steps, and the Verilator library of wl_cal for the benches that run the logic in the loop. `make sim` in a fresh clone built both and ended on code 12 at 1.7992 GHz (results/fresh-clone-sim).
 
 ## Layout of the repository
 
