@@ -73,7 +73,7 @@ The halved time step was run on this tree's extracted core (`make timestep`; res
 
 The modulation gain misses its window at ff_hot below 1.90 GHz, and stands in `signoff/pending` with its three recorded attempts, together with the project's own open finds. kmod's nonlinearity is 0.92 to 2.47% at the nine points; the 0 mV repeat is +46 to +108 kHz, from vacc, the wells of the fixed capacitors, which settles after start-up with a time constant of 470 ns (results/kmod-drift; signoff/pending, row kmod_repeat). The sweep order keeps it out of the gain. The C-V record of the varactor (`make varactor-cv`) places the pair at the foot of its accumulation edge and shows a spread of 1.4 over the nine points once biased 0.2 to 0.25 V into it (doc/notes/kmod-gain-low.md).
 
-CI took 3571 s (59.5 minutes) in that clean clone on 8 cores, under the plan's 60 minutes by half a minute, with the flow in it. `make test` took 3561 s of wall time and 411 core-minutes of CPU time (24,483 s user and 168 s system, which `.ci/run` prints), and the macro's run folders add up to 412 minutes (results/ci-time/run-folders-645da43.txt, summed as its command.txt says): cal 181, kmod 69, codes 54, startup 43, codestep 20, the flow 12, model 13, noise 8, range 7 and reenable 4. The macro's benches took 3349 s and its two planted faults 178 s after them; the drawn core's configuration and the unit tests ran beside them. The five cal runs set CI's floor: each is 2.56 us of the whole macro at 6 ps, and they took 36.0 to 36.5 minutes on five cores. signoff starts the runs in the order of the specification's rows, so the flow started at minute 43.4, after the model's runs, and ended last at minute 55.6, 2.7 minutes after the last codestep run. Against the runs before (4047 s at a928641 and 3852 s at 46da77d), kmod measures each vmod level over 100 carrier cycles in place of 200, the flow places wl_cal in a 115 um die in place of 105 um, which shortened its detailed routing, and the unit tests run beside signoff (doc/notes/ci-time.md, fifth round). The machine's speed under this load has moved by up to 9% between runs of the same tree, so half a minute is no margin.
+CI took 3571 s (59.5 minutes) in that clean clone on 8 cores, under the plan's 60 minutes by half a minute, with the flow in it. `make test` took 3561 s of wall time and 411 core-minutes of CPU time (24,483 s user and 168 s system, which `.ci/run` prints), and the macro's run folders add up to 412 minutes (results/ci-time/run-folders-645da43.txt, summed as its command.txt says): cal 181, kmod 69, codes 54, startup 43, codestep 20, the flow 12, model 13, noise 8, range 7 and reenable 4. The macro's benches took 3349 s and its two planted faults 178 s after them; the drawn core's configuration and the unit tests ran beside them. The five cal runs set CI's floor: each is 2.56 us of the whole macro at 6 ps, and they took 36.0 to 36.5 minutes on five cores. signoff starts the runs in the order of the specification's rows, so the flow started at minute 43.4, after the model's runs, and ended last at minute 55.6, 2.7 minutes after the last codestep run. Against the runs before (4047 s at a928641 and 3852 s at 46da77d), kmod measures each vmod level over 100 carrier cycles in place of 200, the flow places wl_cal in a 115 um die in place of 105 um, which shortened its detailed routing, and the unit tests run beside signoff (doc/notes/ci-time.md, fifth round). A second clean clone, of commit b570cbe (make targets that build what they need, the varactor C-V bench, which no row runs, and docs), took 3942 s (65.7 minutes) with every figure the same to the last digit: 456 core-minutes of CPU time for the same work, 11% more than the run before, and 452 minutes of run folders, the benches after the cal runs taking a fifth to a quarter longer (results/ci-time/run-folders-b570cbe.txt). On this machine CI is therefore at its 60 minutes and not under them: the flow, which starts after the model's runs at minute 43 to 46 and ends last, and the cal runs, which fill five cores for 36 to 38 minutes, set the time (doc/notes/ci-time.md, fifth round).
 
 ## Using it
 

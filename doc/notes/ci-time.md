@@ -122,7 +122,7 @@ Tried (results/ci-time/kmod-cycles.txt and results/ci-time/flow-floorplans.txt):
 | flow at a 115 um die, density 0.45 | 9.3 minutes; setup -0.008 ns | no |
 | flow with signals routed from met2 up (MIN_ROUTING_LAYER) | first routing iteration over 3 minutes, 2,493 violations at 125 um | no |
 
-The code trials stay as they were (third round). Their window starts 30 ns after time zero because the frequency still moves by 0.1 to 0.3 MHz after the tank reaches full swing at 18 to 23 ns (ss_cold and ff_hot trials of the a928641 run), and 20 cycles need 12 ns at 1.65 GHz.
+The code trials stay as they were (third round). Their window starts 30 ns after time zero because the frequency still moves by 0.1 to 0.3 MHz after the tank reaches full swing at 18 to 23 ns (four trials at ss_cold, tt and ff_hot in the a928641 run), and 20 cycles need 12 ns at 1.65 GHz.
 
 Fix:
 
@@ -132,9 +132,11 @@ Fix:
 
 Result: `.ci/run` took 3571 s (59.5 minutes) in a clean clone of commit 645da43 with an empty HOME, exit 0, SIGNOFF OPEN for the macro (open only kmod_gain) and SIGNOFF PASS for wl_vco, all four planted faults caught. `make test` used 411 core-minutes of CPU time, and the macro's run folders add up to 412 minutes (results/ci-time/run-folders-645da43.txt): cal 181, kmod 69 (90 before), codes 54, startup 43, codestep 20, the flow 12 (15 before), model 13, noise 8, range 7 and reenable 4. The macro's benches took 3349 s and its faults 178 s. The cal runs took 36.0 to 36.5 minutes. Under CI's load the flow took 12.2 minutes against 7 alone, and it started at minute 43.4 because its rows follow the model's, so it again ended last, at minute 55.6, 2.7 minutes after the last codestep run. CI is under its 60 minutes by half a minute on this machine, which is no margin against the 9% that its speed moves between runs.
 
-Tried after that run, alone on the machine: four threads for the flow gave the same figures in 8.2 minutes (its routing iterations ran on one thread either way), and three settings of the global router's layer adjustment left fewer met1 shorts but iterations of the same minute each (results/ci-time/flow-floorplans.txt). Neither was taken.
+A second clean clone, of commit b570cbe, took 3942 s (65.7 minutes) with the same figures to the last digit, and with 11% more CPU time for the same work (456 core-minutes): the machine was slower, most of all after the cal runs, where startup took 55 minutes of run folders against 43 and codestep 25 against 20 (results/ci-time/run-folders-b570cbe.txt). The flow started at minute 46.2 and ended at 61.0, 2.3 minutes after the last codestep run, and the faults took 227 s against 178. Over the two runs CI is at its 60 minutes on this machine, not reliably under them. The landing's CI of commit 0dcb777, the tree of 46da77d with docs and before this round's cuts, took 3339 s, against 3852 s for that tree here.
+
+Tried after the first run: four threads for the flow gave the same figures in 8.2 minutes with one other run on the machine (its routing iterations ran on one thread either way), and three settings of the global router's layer adjustment, run three at a time, left fewer met1 shorts but iterations of the same minute each (results/ci-time/flow-floorplans.txt). Neither was taken.
 
 Left, with what each would need:
 
 - The flow's place in the order. signoff starts it after the model's runs, which the specification's rows fix, so it starts near minute 43 and takes 12 minutes beside the last benches. Built ahead by `make test` beside the cal runs, as the plan has it, the bench would have to time a build that it did not make, which needs a check that the build comes from the tree's sources; the bench builds afresh instead.
-- The start-up current's breakpoints. Each of its 500 points cuts ngspice's step, and every run simulates its first 100 ns under it: the 45 ns code trials of kmod and the model bench wholly, and the startup bench for most of its 122 ns. A current with the same values that sets no breakpoints would shorten those runs, but it changes every start-up and needs its own check against the noise density.
+- The start-up current's breakpoints. Each of its 500 points cuts ngspice's step, and every run simulates its first 100 ns under it: the 45 ns code trials of kmod and the model bench wholly, and the startup bench for most of its 122 ns. Their cost is small, though: a code trial of kmod at tt and 1.80 GHz (kmod_trial16.sp of the 645da43 run) took 8,110 time points in its 45 ns at 6 ps, 8% over the 7,500 of the step alone, so a current without breakpoints would gain at most that much of the runs under it.

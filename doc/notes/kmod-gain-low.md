@@ -28,6 +28,6 @@ The tank side of the pair was biased from vmid = vdd/2, while vmod sits at 0.9 V
 
 The cause of the spread is where the pair sits on its C-V curve. `make varactor-cv` runs one varactor of the pair (pfet_01v8, w = 4.5 um, l = 0.5 um, m = 6, gate against its joined source, drain and well) at 1.8 GHz from -0.6 to 1.0 V at each corner (results/varactor-cv). Its accumulation edge is steepest at Vgw = +0.125 V at ss_cold, +0.26 V at tt and +0.38 V at ff_hot, and the pair sits at Vgw = 0, the foot of that edge, where the small-signal slope is 124, 63 and 39 fF/V.
 
-A varactor under a large swing acts by its first-harmonic capacitance, C(Vgw + A cos t) weighted by sin^2 t over a cycle, so the swing matters. On the extracted core the pair sees 0.29 to 0.40 V peak, rising with the carrier: 0.29 to 0.32 V at 1.70 GHz and 0.39 to 0.40 V at 1.90 GHz over the corners (results/varactor-cv/swing.txt, from the nine kmod runs of CI at commit 645da43). At those swings and Vgw = 0 the weighted slope is 118 to 100 fF/V at ss_cold, 82 to 83 at tt and 49 to 54 at ff_hot. With the cube of the carrier that predicts a spread of 2.83 over the nine points, against 2.74 measured (7.29 over 2.66 MHz/V) and the 2.67 that the row allows.
+A varactor under a large swing acts by its first-harmonic capacitance, C(Vgw + A cos t) weighted by sin^2 t over a cycle, so the swing matters. On the extracted core the pair sees 0.29 to 0.40 V peak, rising with the carrier: 0.29 to 0.32 V at 1.70 GHz and 0.39 to 0.40 V at 1.90 GHz over the corners (results/varactor-cv/swing.txt: 300 ns at vmod = 0 with the code that each of the nine kmod runs of the CI run of commit 645da43 found). At those swings and Vgw = 0 the weighted slope is 118 to 100 fF/V at ss_cold, 82 to 83 at tt and 49 to 54 at ff_hot. With the cube of the carrier that predicts a spread of 2.83 over the nine points, against 2.74 measured (7.29 over 2.66 MHz/V) and the 2.67 that the row allows.
 
 Biased on the edge the slope hardly moves with the corner: at Vgw = +0.2 V it is 96 to 114 fF/V over the nine points, a spread of 1.41 with the cube law, and 1.36 at +0.225 V. The larger swing at 1.90 GHz also lowers the slope there, which takes part of the cube law back. The pair's bias has to move onto the edge, with the offset taken from this record. That is the fourth attempt, which changes the tank and its layout and is not made yet.
