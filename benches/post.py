@@ -347,17 +347,6 @@ CV_BIASES = tuple(round(0.05 * step, 2) for step in range(-2, 9))
 CV_DELTA = 0.01  # V, half the step of the slope's central difference
 
 
-def check_cv(vgw, capacitance):
-    if len(vgw) < 5 or len(vgw) != len(capacitance):
-        raise ValueError(f"{len(vgw)} bias points and {len(capacitance)} capacitances")
-    if not (np.all(np.isfinite(vgw)) and np.all(np.isfinite(capacitance))):
-        raise ValueError("C-V holds a value that is not a finite number")
-    if not np.all(np.diff(vgw) > 0):
-        raise ValueError("the C-V bias does not rise monotonically")
-    if np.any(capacitance <= 0):
-        raise ValueError("C-V holds a capacitance that is not positive")
-
-
 def weighted_capacitance(vgw, capacitance, bias, swing, steps=256):
     """Large-signal capacitance at the first harmonic: (1/pi) times the integral of C(bias + A cos t) sin^2 t over a cycle."""
     phase = (np.arange(steps) + 0.5) * 2 * math.pi / steps
@@ -384,8 +373,12 @@ def capacitance_voltage(folder, vdd):
     data = wm.read_wrdata(folder / "cv.dat")
     if set(data) != {"vgw", "c_ff"}:
         raise ValueError(f"cv.dat holds {', '.join(data)}, not vgw and c_ff")
+    # read_wrdata has checked that the bias rises and that every value is a finite number
     vgw, capacitance = data["vgw"], data["c_ff"]
-    check_cv(vgw, capacitance)
+    if len(vgw) < 5:
+        raise ValueError(f"cv.dat holds {len(vgw)} bias points, at least 5 needed")
+    if np.any(capacitance <= 0):
+        raise ValueError("C-V holds a capacitance that is not positive")
     for swing in CV_SWINGS:
         for bias in CV_BIASES:
             print(f"swing {swing:.2f} V, bias {bias:+.2f} V: C {weighted_capacitance(vgw, capacitance, bias, swing):7.2f} fF, "
