@@ -9,3 +9,7 @@ The kmod bench swept vmod in one direction (-70, -35, 0, 35, 70 mV) and repeated
 - The bench prints the drift rate (drift_khz_per_us) and the uncorrected nonlinearity (nonlinearity_raw_pct) beside the judged figures. At the drift seen so far, up to about 45 kHz/us, the uncorrected figure would carry about 2% of full scale from drift alone.
 
 The unit tests add a pure linear drift of 40 kHz/us to a straight line and get its gain back to 1e-9, and show that the same drift on the old one-way order moves the gain by more than 2%. The bench itself has not been rerun on the transistors with this order.
+
+## Where the drift comes from
+
+The 0 mV repeat stayed at +46 to +108 kHz after the varactors' bias was fixed (doc/notes/vcm-drift.md). We ran kmod's deck at ss_cold and 1.90 GHz for 1.5 us with vmod held at 0 and the tank's bias nets saved (results/kmod-drift). Only vacc, the wells of the fixed accumulation capacitors, moves with the carrier. Start-up leaves it 5 mV under its final level, and it recovers with a time constant of 470 ns, which is rdrop (54 kohm) against about 8.6 pF at vacc. The carrier follows with 490 ns at 45 MHz/V. The fix is a lower source impedance at vacc, which changes the tank and its layout and is not made yet (signoff/pending, row kmod_repeat).
