@@ -2,7 +2,7 @@ wrasse-lock modulation varactor C-V: gate against its joined source, drain and w
 * One varactor of the modulation pair as drawn. The well is grounded, so the
 * gate voltage is Vgw.
 vg gate 0 dc 0 ac 1
-xvar 0 gate 0 0 sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 m=6 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xvar 0 gate 0 0 sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 m=5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 .control
 set wr_singlescale

@@ -53,17 +53,28 @@ xcon von vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * FIXED CAPACITANCE
 * pfet accumulation capacitors move by under 1% over the corners, MIM moves by 15%.
 * Their C still moves by 6%/V with bias, so vacc must track vdd exactly.
-xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=4.555 l=0.5 nf=1 m=175 ad=1.321 as=1.321 pd=9.69 ps=9.69   $ 3.4 pF a side at 1.35 V, trimmed on the extracted core with its 280 fF a side of tank wiring, and centred on the range rows with that wiring 15% low and 30% high
-xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=4.555 l=0.5 nf=1 m=175 ad=1.321 as=1.321 pd=9.69 ps=9.69
+xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=4.545 l=0.5 nf=1 m=175 ad=1.318 as=1.318 pd=9.67 ps=9.67   $ 3.4 pF a side at 1.35 V, trimmed on the extracted core with its 280 fF a side of tank wiring, and centred on the range rows with that wiring 15% low and 30% high
+xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=4.545 l=0.5 nf=1 m=175 ad=1.318 as=1.318 pd=9.67 ps=9.67
+
+* MODULATION PAIR BIAS
+* The pair sits on its accumulation edge, where the swing-weighted slope moves
+* least over the corners: the p side's gate and the n side's well are held
+* vcm/4 (0.225 V) off x. Each offset is half the loop's current vcm/rx in one of
+* rx's two units, so it is a ratio of resistors times vcm. xoffp's current leaves
+* x again through xoffn, since a net current at x moves vacc by 54 mV per uA.
+xoffp modbp aout vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ half of xasrc
+xroffp modbp x vss sky130_fd_pr__res_high_po w=0.35 l=17   $ 18k, one unit of rx
+xroffn x modbn vss sky130_fd_pr__res_high_po w=0.35 l=17
+xoffn modbn adn vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ half of xadn
 
 * MODULATION VARACTORS
 * Opposite orientation, so a differential vmod moves both halves the same way and a common-mode move cancels
 xcmodp tankp modgp sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.45 pF, ten times the varactor, so its own spread hardly reaches the tank
-xrmodp modgp x vss sky130_fd_pr__res_high_po w=0.35 l=23   $ 20k, settles a vmod step in 10 ns and loads the tank by 1%
-xvmodp vmodp modgp vmodp vmodp sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 m=6 ad=1.305 as=1.305 pd=9.58 ps=9.58   $ 27 um; 33 um gave 5.2 MHz/V at 1.70 GHz and 7.5 at 1.90 GHz, tt
+xrmodp modgp modbp vss sky130_fd_pr__res_high_po w=0.35 l=23   $ 20k, settles a vmod step in 10 ns and loads the tank by 1%
+xvmodp vmodp modgp vmodp vmodp sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 m=5 ad=1.305 as=1.305 pd=9.58 ps=9.58   $ 27 um; 33 um gave 5.2 MHz/V at 1.70 GHz and 7.5 at 1.90 GHz, tt
 xcmodn tankn modwn sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xrmodn modwn x vss sky130_fd_pr__res_high_po w=0.35 l=23
-xvmodn modwn vmodn modwn modwn sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 m=6 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xrmodn modwn modbn vss sky130_fd_pr__res_high_po w=0.35 l=23
+xvmodn modwn vmodn modwn modwn sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 m=5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * CONTROL DECOUPLING
 * The control side of each varactor needs an RF ground on chip. Fed only through

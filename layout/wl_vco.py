@@ -508,7 +508,7 @@ def bank(layout):
 FIXED_Y = 1000
 FIXED_ROWS = 5
 FIXED_FINGERS = 35
-FIXED_W, FIXED_L = 4555, 500   # trim of the accumulation capacitors, centred on the tank wiring's spread
+FIXED_W, FIXED_L = 4545, 500   # trim of the accumulation capacitors, centred on the tank wiring's spread
 FIXED_GAP = 160                # diffusion to gate bar; every finger runs into both bars, so no end cap needs clearing
 FIXED_STUB = 300
 RAIL_Y = FIXED_Y + FIXED_GAP + BAR + FIXED_W + FIXED_GAP + BAR // 2     # met5 rail of tankp, over the first shared bar
@@ -588,7 +588,7 @@ def varactor_band(canvas, modulation_on_gate):
     The coupling capacitors sit on the tank rail; the varactors, their bias resistors, the vmod decoupling
     capacitor and the vcm resistor lie outward of them. On the tankp side the modulation varactor's gate faces the
     tank, on the tankn side its well does. Returns the met3 of the modulation pin and the met2 of the bias line,
-    which carries x, the loop's copy of vcm.
+    which carries x, the loop's copy of vcm, and the met2 of the modulation pair's offset bias line.
     """
 
     # COUPLING CAPACITORS ON THE RAIL
@@ -615,7 +615,7 @@ def varactor_band(canvas, modulation_on_gate):
     # MODULATION VARACTOR
     # Its bias resistor runs down to the coupling capacitor's bottom plate. The pin leaves on a met3 line that
     # keeps 1.4 um from the fine coupling capacitor and passes under the spines.
-    island, mod_bus, strips, bottom, top = varactor_island(canvas, 26500, 19000, 4500, 6)
+    island, mod_bus, strips, bottom, top = varactor_island(canvas, 26500, 19000, 4500, 5)
     mod_heads = res(canvas, BAND_MOD_RES_X - 175, 27000, 23000)
     canvas.box(MET1, BAND_MOD_RES_X - 130, 16800, BAND_MOD_RES_X + 130, mod_heads[0][1] + 100)
     canvas.via(MET1, MET3, BAND_MOD_RES_X - 250, 16800, BAND_MOD_RES_X + 250, 17300)
@@ -637,12 +637,15 @@ def varactor_band(canvas, modulation_on_gate):
     canvas.box(MET3, VSS_X - 350, 74000, 2000, 76000)
     canvas.via(MET1, MET3, VSS_X - 350, 74000, VSS_X + 350, 76000)
 
-    # BIAS LINE AND VCM
-    # The bias resistors' tops on one met2 line (x), and the 115 um resistor from vmod along the band's far edge,
-    # whose vcm end runs on met2 from the axis, where it meets the other side's, up to the vcm line along the bank,
-    # which passes under the bias line. No met3 fits between the band's and the bank's capacitors.
-    for heads in (fine_heads, mod_heads):
-        canvas.via(MET1, MET2, heads[1][0] - 55, BIAS_LINE_Y - 200, heads[1][2] + 55, BIAS_LINE_Y + 200)
+    # BIAS LINES AND VCM
+    # The fine resistor's top on the bias line (x), the modulation resistor's on the line of its offset bias
+    # (modbp on the tankp side, modbn on the tankn side), and the 115 um resistor from vmod along the band's far
+    # edge, whose vcm end runs on met2 from the axis, where it meets the other side's, up to the vcm line along the
+    # bank, which passes under the bias line. No met3 fits between the band's and the bank's capacitors.
+    canvas.via(MET1, MET2, fine_heads[1][0] - 55, BIAS_LINE_Y - 200, fine_heads[1][2] + 55, BIAS_LINE_Y + 200)
+    canvas.box(MET1, mod_heads[1][0], mod_heads[1][3] - 500, mod_heads[1][2], MODBP_LINE_Y + 200)
+    canvas.via(MET1, MET2, mod_heads[1][0] - 55, MODBP_LINE_Y - 200, mod_heads[1][2] + 55, MODBP_LINE_Y + 200)
+    offset_line = canvas.box(MET2, MODB_X - 200, MODBP_LINE_Y - 200, BAND_VCM_RES_X + 1000, MODBP_LINE_Y + 200)
     line = canvas.box(MET2, VCM_X - 200, BIAS_LINE_Y - 200, BAND_VCM_RES_X + 1000, BIAS_LINE_Y + 200)
     canvas.via(MET2, MET3, VCM_X - 200, BIAS_LINE_Y - 200, VCM_X + 200, BIAS_LINE_Y + 200)
     heads = res(canvas, BAND_VCM_RES_X - 175, 14000, VCM_RES_L)
@@ -656,7 +659,7 @@ def varactor_band(canvas, modulation_on_gate):
     canvas.box(MET4, 36000, plate[3] + 1200, 36500, y)
     canvas.box(MET4, plate[2] - 500, plate[3] + 1200, 36500, plate[3] + 1700)
     canvas.box(MET4, plate[2] - 500, plate[3] - 300, plate[2], plate[3] + 1700)
-    return pin, line
+    return pin, line, offset_line
 
 
 BAND_FINE_EDGE = 3000           # where the met5 rail ends on the fine coupling capacitor's top plate
@@ -667,6 +670,9 @@ BAND_VCM_RES_X = 40500
 VCM_RES_L = 115000
 BIAS_LINE_Y = 51000             # the bands' bias line (x) and its run along the bank
 VCM_LINE_Y = 50000              # vcm along the bank, under the bias line
+MODBP_LINE_Y = 58000            # each band's offset bias line, and modbp's run along the bank
+MODBN_LINE_Y = 58800            # modbn along the bank on the tankp side, to its crossing of the axis
+MODB_X = -1100                  # modbn's met3 across the axis, 1.35 um from the fine capacitors' capm
 VCM_RISER_X = BAND_VCM_RES_X + 800  # vcm's met2 from the axis, beside the vcm resistor
 VCM_X = -3000                   # met3 lines in the channel between the fixed capacitors and the band
 VFINE_X = -2000
@@ -847,10 +853,14 @@ def acc_bias(layout):
     tail, _, tail_bars = mos(canvas, 1500, 1500, "n", 2000, 500, "t")
     pair, _, pair_bars = mos(canvas, 4000, 1500, "n", 4000, 1000, "ttbb")
     sink_w, sink_fingers = ACC_SINK
-    sink, _, sink_bars = mos(canvas, 13000, 1500, "n", sink_w, 4000, "t" * (2 * sink_fingers))
+    sink, _, sink_bars = mos(canvas, 13000, 1500, "n", sink_w, 4000, "t" * (2 * sink_fingers + ACC_OFFSET_FINGERS))
     load, _, load_bars = mos(canvas, 4000, 25000, "p", 4000, 1000, "bbbb")
     mirror_w, mirror_fingers = ACC_MIRROR
-    mirror, mirror_box, mirror_bars = mos(canvas, 13000, 25000, "p", mirror_w, 2000, "b" * (2 * mirror_fingers))
+    mirror, mirror_box, mirror_bars = mos(canvas, 13000, 25000, "p", mirror_w, 2000,
+                                          "b" * (2 * mirror_fingers + ACC_OFFSET_FINGERS))
+    # The offset copies take the last fingers of each island, on the last drain column.
+    paired = 2 * mirror_fingers
+    offset_drain = paired + 1
     well_y = 25000 + max(mirror_w, 4000) + 1500
     well = tap(canvas, "n", 4000, well_y, mirror_box[2], well_y + 410)
     canvas.box(NWELL, 3820, 24820, mirror_box[2] + 180, well_y + 590)
@@ -888,31 +898,33 @@ def acc_bias(layout):
 
     # adn: drains of xacopy and xadn, gates of xadn and xasink
     _, first, last, y = sink_bars[0]
-    for x in sink[1::4]:
+    for x in sink[1:paired:4]:
         canvas.box(MET1, x - 130, 1500 + sink_w, x + 130, y + 130)
     strap_y = 25000 + mirror_w - 2000
-    for x in mirror[3::4]:
+    for x in mirror[3:paired:4]:
         canvas.via(MET1, MET2, x - 130, strap_y - 200, x + 130, strap_y + 200)
-    canvas.box(MET2, mirror[3] - 130, strap_y - 200, mirror[-2] + 130, strap_y + 200)
+    canvas.box(MET2, mirror[3] - 130, strap_y - 200, mirror[paired - 1] + 130, strap_y + 200)
     x = mirror[3]
     canvas.via(MET2, MET3, x - 200, strap_y - 200, x + 200, strap_y + 200)
     canvas.box(MET3, x - 200, y - 200, x + 200, strap_y + 200)
     canvas.via(MET1, MET3, x - 200, y - 200, x + 200, y + 200)
 
     # RESISTORS
-    # rd1 to rd3 (vdd down to vacc) beside rx1 and rx2 (x down to vss), all of one kind so that vacc tracks vdd
+    # rd1 to rd3 (vdd down to vacc) beside rx1 and rx2 (x down to vss), all of one kind so that vacc tracks vdd,
+    # and the pair's offsets roffp (modbp down to x) and roffn (modbn down to x) of the same kind
     heads = [res(canvas, x - 175, 27080, ACC_RES_L) for x in ACC_RES_X]
-    (rd1, rd2, rd3, rx1, rx2) = heads
+    (rd1, rd2, rd3, rx1, rx2, roffp, roffn) = heads
     canvas.box(MET1, rd1[0][0], rd1[0][1], rd2[0][2], rd1[0][1] + 370)
     canvas.box(MET1, rd2[1][0], rd2[1][3] - 370, rd3[1][2], rd2[1][3])
     canvas.box(MET1, rx1[1][0], rx1[1][3] - 370, rx2[1][2], rx1[1][3])
 
     # x: drains of xasrc, gate of xain1, top of rx1
     x_y = 26600
-    for x in mirror[1::4]:
+    for x in mirror[1:paired:4]:
         canvas.via(MET1, MET2, x - 130, x_y - 200, x + 130, x_y + 200)
-    canvas.box(MET2, 10800, x_y - 200, rx1[0][2], x_y + 200)
-    canvas.via(MET1, MET2, rx1[0][0], x_y - 200, rx1[0][2], x_y + 200)
+    canvas.box(MET2, 10800, x_y - 200, roffn[0][2], x_y + 200)
+    for bottom in (rx1[0], roffp[0], roffn[0]):
+        canvas.via(MET1, MET2, bottom[0], x_y - 200, bottom[2], x_y + 200)
     canvas.via(MET2, MET3, 10800, x_y - 200, 11200, x_y + 200)
     _, first, last, y = pair_bars[0]
     canvas.box(MET3, 10800, y - 200, 11200, ACC_BIAS_Y + 200)
@@ -924,8 +936,8 @@ def acc_bias(layout):
     pins["x"] = (MET2, -1000, ACC_BIAS_Y)
 
     # vacc: drains of xasink, bottom of rd3, top plate of xcacc, and down to the axis
-    vacc_x = sink[3::4][-1]
-    for x in sink[3::4]:
+    vacc_x = sink[3:paired:4][-1]
+    for x in sink[3:paired:4]:
         canvas.via(MET1, MET2, x - 130, 11300, x + 130, 11700)
     canvas.box(MET2, sink[3] - 130, 11300, vacc_x + 200, 11700)
     canvas.via(MET2, MET4, vacc_x - 200, 11300, vacc_x + 200, 11700)
@@ -935,6 +947,26 @@ def acc_bias(layout):
     canvas.via(MET2, MET4, vacc_x - 200, y, vacc_x + 200, y + 400)
     canvas.box(MET4, vacc_x - 200, -ACC_Y - 250, vacc_x + 200, ACC_CAP_Y + 400)
     pins["vacc"] = (MET4, vacc_x, -ACC_Y)
+
+    # modbp: the last mirror column up on met3 over the well tie, and the top of roffp, out at the left edge on
+    # met2; modbn: the last sink column up on met3, then on met1 under the vcm and modbp lines. Both risers stop
+    # 2.8 um short of the capacitors' plates.
+    x = mirror[offset_drain]
+    canvas.via(MET1, MET3, x - 200, 33600, x + 200, 34000)
+    canvas.box(MET3, x - 150, 33600, x + 150, 46900)
+    canvas.via(MET2, MET3, x - 200, 46500, x + 200, 46900)
+    canvas.box(MET2, x - 200, 46500, x + 200, ACC_MODBP_Y + 200)
+    x = sink[offset_drain]
+    canvas.via(MET1, MET3, x - 200, 11300, x + 200, 11700)
+    canvas.box(MET3, x - 150, 11300, x + 150, 45500)
+    canvas.via(MET1, MET3, x - 200, 45100, x + 200, 45500)
+    canvas.box(MET1, x - 130, 45100, x + 130, ACC_MODBN_Y + 200)
+    canvas.via(MET1, MET2, x - 130, ACC_MODBN_Y - 200, x + 130, ACC_MODBN_Y + 200)
+    for name, top, line_y in (("modbp", roffp[1], ACC_MODBP_Y), ("modbn", roffn[1], ACC_MODBN_Y)):
+        canvas.box(MET1, top[0], top[3] - 500, top[2], line_y + 200)
+        canvas.via(MET1, MET2, top[0] - 55, line_y - 200, top[2] + 55, line_y + 200)
+        canvas.box(MET2, -1500, line_y - 200, top[2] + 55, line_y + 200)
+        pins[name] = (MET2, -1000, line_y)
 
     # vss: bottom of rx2 to the vss line at the right edge
     canvas.via(MET1, MET2, rx2[0][0], y, rx2[0][2], y + 400)
@@ -1001,11 +1033,14 @@ ACC_X, ACC_Y = DRIVER_X + 1000, 10000
 ACC_SINK = (20000, 4)           # xadn and xasink: finger width and fingers each, l = 4 um
 ACC_MIRROR = (10000, 4)         # xasrc and xacopy: 4 fingers of 10 um each for the schematic's 8 of 5 um, l = 2 um
 ACC_RES_L = 17000
-ACC_RES_X = [35000, 37500, 40000, 42500, 45000]                 # rd1, rd2, rd3, rx1, rx2
+ACC_OFFSET_FINGERS = 2          # xoffp and xoffn, half of xasrc and of xadn
+ACC_RES_X = [37500, 40000, 42500, 45000, 47500, 52500, 55000]   # rd1, rd2, rd3, rx1, rx2, roffp, roffn
 ACC_CAP_Y = 50000
 ACC_VCM_Y = 47000
 ACC_BIAS_Y = BIAS_LINE_Y - ACC_Y
 ACC_VCM_LEFT_Y = VCM_LINE_Y - ACC_Y
+ACC_MODBP_Y = MODBP_LINE_Y - ACC_Y
+ACC_MODBN_Y = MODBN_LINE_Y - ACC_Y
 
 
 def tank(layout):
@@ -1029,7 +1064,7 @@ def tank(layout):
         side.box(MET5, fixed_x + strip - 710, RAIL_Y - RAIL_W // 2, BAND_FINE_EDGE, RAIL_Y + RAIL_W // 2)
         side.box(MET5, BAND_MOD_EDGE, RAIL_Y - RAIL_W // 2, BANK_X + UNIT_PITCH + UNIT_MIM - 500, RAIL_Y + RAIL_W // 2)
         pins[net] = (MET5, fixed_x + strip, sign * RAIL_Y)
-        pin, line = varactor_band(side, not flip)
+        pin, line, offset_line = varactor_band(side, not flip)
         pins["vmodn" if flip else "vmodp"] = (MET3, (pin[0] + pin[2]) // 2, sign * 38000)
 
     # CHANNEL BESIDE THE FIXED CAPACITORS
@@ -1066,8 +1101,14 @@ def tank(layout):
     cell.insert(db.CellInstArray(bias_cell.cell_index(), db.Trans(ACC_X, ACC_Y)))
     pins["ibias"] = (MET4, ACC_X + bias_pins["ibias"][1], ACC_Y + bias_pins["ibias"][2])
 
-    # the bias line (x) and vcm along the bank to the bias, on the tankp side
+    # the bias line (x), modbp and vcm along the bank to the bias, on the tankp side; modbn along the bank beside
+    # modbp and across the axis to the tankn band's offset line
     canvas.box(MET2, line[2] - 500, line[1], ACC_X + bias_pins["x"][1], line[3])
+    canvas.box(MET2, offset_line[2] - 500, offset_line[1], ACC_X + bias_pins["modbp"][1], offset_line[3])
+    canvas.box(MET2, MODB_X - 200, MODBN_LINE_Y - 200, ACC_X + bias_pins["modbn"][1], MODBN_LINE_Y + 200)
+    canvas.via(MET2, MET3, MODB_X - 200, MODBN_LINE_Y - 200, MODB_X + 200, MODBN_LINE_Y + 200)
+    canvas.box(MET3, MODB_X - 150, -MODBP_LINE_Y - 200, MODB_X + 150, MODBN_LINE_Y + 200)
+    canvas.via(MET2, MET3, MODB_X - 200, -MODBP_LINE_Y - 200, MODB_X + 200, -MODBP_LINE_Y + 200)
     canvas.box(MET2, VCM_RISER_X - 200, VCM_LINE_Y - 200, ACC_X + bias_pins["vcm"][1], VCM_LINE_Y + 200)
 
     # vacc from the bias along the axis to the fixed capacitors' well ties
