@@ -20,7 +20,7 @@ EXTRACTED := build/extracted/wl_vco_reduced.spice
 EXTRACTION_SOURCES := layout/wl_vco.py signoff/wl_vco.toml scripts/fold_parallel.py scripts/mim_overlap.py \
 	scripts/ground_coupling.py
 
-.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check model-sweep crossed wiring-spread supply-pushing varactor-cv logic record-ci plots flow clock-load
+.PHONY: sim corners mc sweep-codes test unit timestep layout lvs pex model-check model-sweep crossed wiring-spread supply-pushing kmod-crossed varactor-cv logic record-ci plots flow clock-load
 
 # MAIN JOB
 # The whole macro with wl_cal in the loop at one corner and one carrier.
@@ -79,6 +79,11 @@ supply-pushing: $(EXTRACTED)
 	scripts/record.sh results/supply-pushing/tt range --corner tt --at vdd=1.62,1.98 --at temp=27 --samples 0 -j 2
 	scripts/record.sh results/supply-pushing/ss_cold range --corner ss_cold --at vdd=1.62,1.98 --at temp=-40 --samples 0 -j 2
 	scripts/record.sh results/supply-pushing/ff_hot range --corner ff_hot --at vdd=1.62,1.98 --at temp=85 --samples 0 -j 2
+
+# The modulation gain at each process with the supply and the temperature at
+# both ends of their range, the points that the locked corners leave out.
+kmod-crossed: $(EXTRACTED)
+	scripts/record.sh results/kmod-crossed kmod --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-40,85 --samples 0 -j 8
 
 # One modulation varactor's C-V at each corner, and its slope weighted over a
 # swing against bias, for the choice of the pair's bias.

@@ -145,8 +145,8 @@ Held with the core drawn, the model built and the logic routed. Cases the benche
    * - 21
      - high
      - kmod_gain is 2.67 MHz/V at ff_hot and 1.70 GHz and 7.35 MHz/V at ss_cold and 1.90 GHz. The modulation pair sits at the foot of its accumulation edge, where the varactor's slope averaged over the swing moves by 2.4 over the corners, while the cube law leaves room for 1.9.
-     - Not built yet. The pair is to be biased on the edge, about 0.2 V into accumulation, from a ratio of resistors times vcm, and shrunk by about a third. The C-V record gives the edge at +0.125, +0.26 and +0.38 V at ss_cold, tt and ff_hot, and with the swing that the pair sees on the extracted core (0.29 to 0.40 V peak) a spread of 2.83 over the nine points at today's bias against 1.36 to 1.41 at +0.2 to +0.25 V (doc/notes/kmod-gain-low.md).
-     - ``make varactor-cv`` (results/varactor-cv, with the swing in swing.txt). Not built yet: ``kmod`` at every corner on the biased pair (rows kmod_gain and kmod_linearity; kmod_gain is in ``signoff/pending`` with its three attempts in doc/notes/kmod-gain-low.md).
+     - The pair is biased on its accumulation edge at Vgw = +0.225 V: the p side's gate and the n side's well sit vcm/4 off x, each from half of the loop's current vcm/rx copied into one unit of rx, and the two copies' currents cancel at x. The pair went from six fingers a side to five, and the accumulation capacitors from 4.555 to 4.545 um for the tank's new rest capacitance. The C-V record gave the offset: at the swing that the pair sees on the extracted core (0.29 to 0.40 V peak) the spread over the nine points is 2.83 at the foot and 1.36 at +0.225 V (doc/notes/kmod-gain-low.md, attempt 4).
+     - ``make varactor-cv`` (results/varactor-cv, with the swing in swing.txt). ``kmod`` at every corner (rows kmod_gain and kmod_linearity): 4.39 to 5.82 MHz/V and 1.11 to 1.87% on commit 8a17bbc (results/kmod-edge), and the CI run in the README. ``make kmod-crossed`` at each process with the supply and temperature at both ends (results/kmod-crossed). The range rows again on the new core: ``codes`` and ``range`` in CI, ``make wiring-spread``, ``make supply-pushing`` and ``make crossed``.
    * - 22
      - high
      - An enable mux in place of the SAR's clock gate does not fit at the slow corner: a flop's falling Q, an a21o, a mux2 and setup take 2.50 ns with the 5% derate, against the 1.818 ns period.

@@ -79,11 +79,13 @@ The gain is measured by the kmod bench at the code that its own search finds for
 
 | Target | tt: code, gain, nonlinearity | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| 1.70 GHz | 20, 4.07 MHz/V, 2.03% | 16, 6.05 MHz/V, 1.07% | 25, 2.66 MHz/V, 2.47% | extracted, kmod |
-| 1.80 GHz | 11, 5.01 MHz/V, 1.71% | 9, 6.70 MHz/V, 0.92% | 15, 2.97 MHz/V, 2.45% | extracted, kmod |
-| 1.90 GHz | 4, 5.83 MHz/V, 1.44% | 2, 7.29 MHz/V, 0.92% | 6, 3.70 MHz/V, 2.18% | extracted, kmod |
+| 1.70 GHz | 20, 4.73 MHz/V, 1.11% | 16, 4.39 MHz/V, 1.87% | 25, 4.43 MHz/V, 1.31% | extracted, kmod |
+| 1.80 GHz | 11, 5.34 MHz/V, 1.12% | 9, 5.00 MHz/V, 1.76% | 15, 4.75 MHz/V, 1.33% | extracted, kmod |
+| 1.90 GHz | 4, 5.82 MHz/V, 1.24% | 2, 5.64 MHz/V, 1.71% | 6, 5.34 MHz/V, 1.16% | extracted, kmod |
 
-The specification asks for 3 to 8 MHz/V and 5% of full scale. The gain is missed at ff_hot below 1.90 GHz (2.66 and 2.97 MHz/V), because the pair sits at the foot of its accumulation edge, where its C-V slope falls by about half from ss_cold to ff_hot, more than the cube law leaves room for (signoff/pending, results/varactor-cv). The 0 mV point repeats within +46 to +108 kHz at the end of the sweep, against the 5 kHz planned. The drift behind it is vacc, the wells of the fixed capacitors, settling after start-up with a time constant of 470 ns (results/kmod-drift), and the sweep order keeps it out of the gain. The model's line is straighter than the transistors' (0.04 to 0.14%, results/model-sweep), since it holds the modulation capacitance linear in vmod.
+The specification asks for 3 to 8 MHz/V and 5% of full scale. The pair rests on its accumulation edge at Vgw = +0.225 V, where the varactor's slope averaged over the swing hardly moves with the corner, so the gain spans only 1.33 over the nine points. At each process with the supply at 1.62 and 1.98 V and the temperature at -40 and 85 C the gain stays within 4.16 to 5.97 MHz/V and the nonlinearity within 1.87% (`make kmod-crossed`, results/kmod-crossed: 36 runs on commit 8a17bbc).
+
+The 0 mV point repeats within +50 to +110 kHz at the end of the sweep, against the 5 kHz planned. The drift behind it is vacc, the wells of the fixed capacitors, settling after start-up with a time constant of 470 ns (results/kmod-drift), and the sweep order keeps it out of the gain. The model's line is straighter than the transistors' (0.04 to 0.14%, results/model-sweep), since it holds the modulation capacitance linear in vmod.
 
 ![modulation](plots/modulation.png)
 

@@ -1,5 +1,5 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| code 0 at the slow corner with the supply at 1.98 V, the crossed point that lowers it | at least 1.94 | 1.9889 | GHz | ff_hot temp=85.0 vdd=1.98 | 1.9889 | 1.9897 | met on the schematic |
-| code 31 at the fast corner with the supply at 1.62 V, the crossed point that raises it | at most 1.66 | 1.6578 | GHz | ff_hot temp=85.0 vdd=1.62 | 1.6572 | 1.6578 | met on the schematic |
-| swing of codes 0 and 31 at the slow corner, 1.62 V and 85 C | at least 0.4 | 0.63534 | V | ff_hot temp=85.0 vdd=1.62 | 0.63534 | 0.67938 | met on the schematic |
+| code 0 at the slow corner with the supply at 1.98 V, the crossed point that lowers it | at least 1.94 | 1.9891 | GHz | ff_hot temp=85.0 vdd=1.98 | 1.9891 | 1.9898 | met on the schematic |
+| code 31 at the fast corner with the supply at 1.62 V, the crossed point that raises it | at most 1.66 | 1.6577 | GHz | ff_hot temp=85.0 vdd=1.62 | 1.6572 | 1.6577 | met on the schematic |
+| swing of codes 0 and 31 at the slow corner, 1.62 V and 85 C | at least 0.4 | 0.6352 | V | ff_hot temp=85.0 vdd=1.62 | 0.6352 | 0.6794 | met on the schematic |

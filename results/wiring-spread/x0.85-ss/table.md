@@ -1,5 +1,5 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| code 0 at the slow corner with the supply at 1.98 V, the crossed point that lowers it | at least 1.94 | 1.9533 | GHz | ss_cold temp=-40.0 vdd=1.62 | 1.9533 | 1.9535 | met on the schematic |
-| code 31 at the fast corner with the supply at 1.62 V, the crossed point that raises it | at most 1.66 | 1.552 | GHz | ss_cold temp=-40.0 vdd=1.62 | 1.5517 | 1.552 | met on the schematic |
-| swing of codes 0 and 31 at the slow corner, 1.62 V and 85 C | at least 0.4 | 0.5559 | V | ss_cold temp=-40.0 vdd=1.62 | 0.5559 | 0.60067 | met on the schematic |
+| code 0 at the slow corner with the supply at 1.98 V, the crossed point that lowers it | at least 1.94 | 1.9536 | GHz | ss_cold temp=-40.0 vdd=1.62 | 1.9536 | 1.9539 | met on the schematic |
+| code 31 at the fast corner with the supply at 1.62 V, the crossed point that raises it | at most 1.66 | 1.5516 | GHz | ss_cold temp=-40.0 vdd=1.62 | 1.5514 | 1.5516 | met on the schematic |
+| swing of codes 0 and 31 at the slow corner, 1.62 V and 85 C | at least 0.4 | 0.55546 | V | ss_cold temp=-40.0 vdd=1.62 | 0.55546 | 0.60044 | met on the schematic |

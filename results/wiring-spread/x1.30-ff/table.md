@@ -1,5 +1,5 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| code 0 at the slow corner with the supply at 1.98 V, the crossed point that lowers it | at least 1.94 | 1.9778 | GHz | ff_hot temp=85.0 vdd=1.98 | 1.9778 | 1.9787 | met on the schematic |
-| code 31 at the fast corner with the supply at 1.62 V, the crossed point that raises it | at most 1.66 | 1.6502 | GHz | ff_hot temp=85.0 vdd=1.62 | 1.6496 | 1.6502 | met on the schematic |
-| swing of codes 0 and 31 at the slow corner, 1.62 V and 85 C | at least 0.4 | 0.6294 | V | ff_hot temp=85.0 vdd=1.62 | 0.6294 | 0.67326 | met on the schematic |
+| code 0 at the slow corner with the supply at 1.98 V, the crossed point that lowers it | at least 1.94 | 1.978 | GHz | ff_hot temp=85.0 vdd=1.98 | 1.978 | 1.9787 | met on the schematic |
+| code 31 at the fast corner with the supply at 1.62 V, the crossed point that raises it | at most 1.66 | 1.6501 | GHz | ff_hot temp=85.0 vdd=1.62 | 1.6496 | 1.6501 | met on the schematic |
+| swing of codes 0 and 31 at the slow corner, 1.62 V and 85 C | at least 0.4 | 0.6292 | V | ff_hot temp=85.0 vdd=1.62 | 0.6292 | 0.67315 | met on the schematic |

@@ -1,5 +1,5 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| code 0 at the slow corner with the supply at 1.98 V, the crossed point that lowers it | at least 1.94 | 1.9429 | GHz | ss_cold temp=-40.0 vdd=1.62 | 1.9429 | 1.943 | met on the schematic |
-| code 31 at the fast corner with the supply at 1.62 V, the crossed point that raises it | at most 1.66 | 1.5458 | GHz | ss_cold temp=-40.0 vdd=1.62 | 1.5455 | 1.5458 | met on the schematic |
-| swing of codes 0 and 31 at the slow corner, 1.62 V and 85 C | at least 0.4 | 0.55138 | V | ss_cold temp=-40.0 vdd=1.62 | 0.55138 | 0.59581 | met on the schematic |
+| code 0 at the slow corner with the supply at 1.98 V, the crossed point that lowers it | at least 1.94 | 1.9431 | GHz | ss_cold temp=-40.0 vdd=1.62 | 1.9431 | 1.9434 | met on the schematic |
+| code 31 at the fast corner with the supply at 1.62 V, the crossed point that raises it | at most 1.66 | 1.5454 | GHz | ss_cold temp=-40.0 vdd=1.62 | 1.5451 | 1.5454 | met on the schematic |
+| swing of codes 0 and 31 at the slow corner, 1.62 V and 85 C | at least 0.4 | 0.55085 | V | ss_cold temp=-40.0 vdd=1.62 | 0.55085 | 0.59535 | met on the schematic |

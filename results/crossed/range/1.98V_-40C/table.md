@@ -1,5 +1,5 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| code 0 at the slow corner with the supply at 1.98 V, the crossed point that lowers it | at least 1.94 | 1.95 | GHz | ss_cold_hv temp=-40.0 vdd=1.98 | 1.95 | 1.9544 | met on the schematic |
-| code 31 at the fast corner with the supply at 1.62 V, the crossed point that raises it | at most 1.66 | 1.5511 | GHz | ff_rchigh_cold temp=-40.0 vdd=1.98 | 1.5496 | 1.5511 | met on the schematic |
-| swing of codes 0 and 31 at the slow corner, 1.62 V and 85 C | at least 0.4 | 0.59905 | V | ss_cold_hv temp=-40.0 vdd=1.98 | 0.59905 | 0.63546 | met on the schematic |
+| code 0 at the slow corner with the supply at 1.98 V, the crossed point that lowers it | at least 1.94 | 1.9504 | GHz | ss_cold_hv temp=-40.0 vdd=1.98 | 1.9504 | 1.9547 | met on the schematic |
+| code 31 at the fast corner with the supply at 1.62 V, the crossed point that raises it | at most 1.66 | 1.5508 | GHz | ff_rchigh_cold temp=-40.0 vdd=1.98 | 1.5493 | 1.5508 | met on the schematic |
+| swing of codes 0 and 31 at the slow corner, 1.62 V and 85 C | at least 0.4 | 0.59868 | V | ss_cold_hv temp=-40.0 vdd=1.98 | 0.59868 | 0.63531 | met on the schematic |
