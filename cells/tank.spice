@@ -4,8 +4,8 @@
 * VARACTOR REFERENCE
 * vcm is the common mode of vmodp and vmodn, the one level at the pins that
 * moves with neither vdd nor the corner. The loop below copies it onto x, which
-* biases the tank side of both varactor pairs, and it sets the fixed capacitors'
-* bias. vcm itself carries only xccm and a gate, so it settles in 40 ns.
+* biases the fine pair's tank side and, vcm/4 off it, the modulation pair's, and
+* it sets the fixed capacitors' bias. vcm itself carries only xccm and a gate, so it settles in 40 ns.
 xrcmp vmodp vcm vss sky130_fd_pr__res_high_po w=0.35 l=115   $ 100k a side, 0.5% of a 1k source's vmod
 xrcmn vmodn vcm vss sky130_fd_pr__res_high_po w=0.35 l=115
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, carrier on vcm cancels here
@@ -53,7 +53,7 @@ xcon von vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * FIXED CAPACITANCE
 * pfet accumulation capacitors move by under 1% over the corners, MIM moves by 15%.
 * Their C still moves by 6%/V with bias, so vacc must track vdd exactly.
-xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=4.545 l=0.5 nf=1 m=175 ad=1.318 as=1.318 pd=9.67 ps=9.67   $ 3.4 pF a side at 1.35 V, trimmed on the extracted core with its 280 fF a side of tank wiring, and centred on the range rows with that wiring 15% low and 30% high
+xcfp vacc tankp vacc vacc sky130_fd_pr__pfet_01v8 w=4.545 l=0.5 nf=1 m=175 ad=1.318 as=1.318 pd=9.67 ps=9.67   $ 3.4 pF a side at 1.35 V, trimmed on the extracted core with its 121 fF a side of tank wiring, and centred on the range rows with that wiring 15% low and 30% high
 xcfn vacc tankn vacc vacc sky130_fd_pr__pfet_01v8 w=4.545 l=0.5 nf=1 m=175 ad=1.318 as=1.318 pd=9.67 ps=9.67
 
 * MODULATION PAIR BIAS
@@ -70,8 +70,8 @@ xoffn modbn adn vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=2 ad=5.8 as=5.8 pd=40
 * MODULATION VARACTORS
 * Opposite orientation, so a differential vmod moves both halves the same way and a common-mode move cancels
 xcmodp tankp modgp sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.45 pF, ten times the varactor, so its own spread hardly reaches the tank
-xrmodp modgp modbp vss sky130_fd_pr__res_high_po w=0.35 l=23   $ 20k, settles a vmod step in 10 ns and loads the tank by 1%
-xvmodp vmodp modgp vmodp vmodp sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 m=5 ad=1.305 as=1.305 pd=9.58 ps=9.58   $ 27 um; 33 um gave 5.2 MHz/V at 1.70 GHz and 7.5 at 1.90 GHz, tt
+xrmodp modgp modbp vss sky130_fd_pr__res_high_po w=0.35 l=23   $ 20k; with roffp a vmod step settles with about 20 ns, and the tank is loaded by 1%
+xvmodp vmodp modgp vmodp vmodp sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 m=5 ad=1.305 as=1.305 pd=9.58 ps=9.58   $ 22.5 um, five sixths of the pair at the foot, since on the edge the slope at tt is 1.28 times higher
 xcmodn tankn modwn sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xrmodn modwn modbn vss sky130_fd_pr__res_high_po w=0.35 l=23
 xvmodn modwn vmodn modwn modwn sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 m=5 ad=1.305 as=1.305 pd=9.58 ps=9.58

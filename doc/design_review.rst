@@ -156,7 +156,7 @@ Held with the core drawn, the model built and the logic routed. Cases the benche
      - high
      - CI does not stay under 60 minutes once the flow joins it: about 440 core-minutes of macro benches, 24 for the flow and 18 for the vco bench of the drawn core, before a fault phase of 2 to 3 minutes.
      - The drawn core's configuration simulates Magic's extraction with its parallel fingers folded into m (42 s a vco run against 4 minutes 13 s at tt, the same swing), and its tail fault is the same slip in the schematic and the drawing, which only the swing catches. startup and vco save only the nets they read and end at 122 ns. Not taken, with the reasons in doc/notes/ci-time.md: shorter holds in codes (after code 16 to 15 at ss_cold the carrier is still 0.56 MHz from settled in the bench's window), and fewer code trials in kmod. The flow joined CI as a bench of the macro's configuration. kmod then measured each vmod level over 100 carrier cycles in place of 200 (90 to 69 minutes of run folders, gain within 1%), the flow placed wl_cal in a 115 um die at density 0.50 (15 to 12 minutes under CI's load), and the unit tests ran beside signoff (doc/notes/ci-time.md, fifth round). The flow still starts at about minute 43, after the model's rows, and ends last.
-     - CI in clean clones with an empty HOME: 2926 s at commit 3021e38 (348 core-minutes of CPU time, 339 minutes of the macro's run folders) and 3190 s at c50fdf8 (386 and 378), the same figures; with the flow in it, 4047 s at a928641 (426 and 446), over the budget, and 3571 s at 645da43 (411 and 412), under it by half a minute, and 3942 s at b570cbe (456 and 452) with the same figures on a slower machine, over it (README, results/ci-time).
+     - CI in clean clones with an empty HOME: 2926 s at commit 3021e38 (348 core-minutes of CPU time, 339 minutes of the macro's run folders) and 3190 s at c50fdf8 (386 and 378), the same figures; with the flow in it, 4047 s at a928641 (426 and 446), over the budget, and 3571 s at 645da43 (411 and 412), under it by half a minute, and 3942 s at b570cbe (456 and 452) with the same figures on a slower machine, over it (README, results/ci-time). With the modulation pair on its edge, 1276 s at 6dc6637 (146 core-minutes, 141 of run folders), SIGNOFF PASS for both configurations; one cal run at tt alone took 680 s on that machine, so CI's work was 12.9 cal runs (README, results/ci-time, doc/notes/ci-time.md, sixth round).
    * - 24
      - medium
      - A two-cycle setup exception alone moves the hold check to the next edge, giving -1.1 ns of hold at the fast corner, and each delay cell added for it costs about 1.1 ns at the slow corner.

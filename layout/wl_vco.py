@@ -950,7 +950,7 @@ def acc_bias(layout):
 
     # modbp: the last mirror column up on met3 over the well tie, and the top of roffp, out at the left edge on
     # met2; modbn: the last sink column up on met3, then on met1 under the vcm and modbp lines. Both risers stop
-    # 2.8 um short of the capacitors' plates.
+    # at least 2.8 um short of the capacitors' plates.
     x = mirror[offset_drain]
     canvas.via(MET1, MET3, x - 200, 33600, x + 200, 34000)
     canvas.box(MET3, x - 150, 33600, x + 150, 46900)

@@ -1,8 +1,8 @@
 # wrasse-lock datasheet
 
-wrasse-lock is a 1.8 GHz LC VCO hard macro on SKY130 for the phase path of a polar transmitter. When en rises it calibrates its 5-bit capacitor bank against a 2.5 MHz reference, so that the carrier lands within 30 MHz of a target between 1.70 and 1.90 GHz in under 2.5 us. A differential modulation input then moves the carrier by 3 to 8 MHz/V, and a fine input, held at 0.9 V during the search, is left for a later fine-tuning loop.
+wrasse-lock is a 1.8 GHz LC VCO hard macro on SKY130 for the phase path of a polar transmitter. When en rises it calibrates its 5-bit capacitor bank against a 2.5 MHz reference, so that the carrier lands within 30 MHz of a target between 1.70 and 1.90 GHz in under 2.5 us. A differential modulation input then moves the carrier by 4.4 to 5.8 MHz/V at the signoff corners, and a fine input, held at 0.9 V during the search, is left for a later fine-tuning loop.
 
-Every figure below names its source: extracted (the drawn VCO core from its layout, with the rest of the macro as schematic with estimated wire loads between blocks), schematic, or model (the real-number model wl_vco_model fitted at the same corner). Unless a line says otherwise it comes from `.ci/run` in a clean clone of commit 645da43, the run recorded in results/ci by `make record-ci`.
+Every figure below names its source: extracted (the drawn VCO core from its layout, with the rest of the macro as schematic with estimated wire loads between blocks), schematic, or model (the real-number model wl_vco_model fitted at the same corner). Unless a line says otherwise it comes from `.ci/run` in a clean clone of commit 6dc6637, the run recorded in results/ci by `make record-ci`.
 
 ## Pins
 
@@ -34,7 +34,7 @@ The signoff corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C h
 
 ## Calibration sequence
 
-1. en rises. The VCO starts from noise in about 11 to 39 ns (startup bench, every corner and mismatch sample), and wl_endelay holds the logic's own enable low until the tank's amplitude detector trips and a short ramp from ibias has run (about 25 ns at tt). The logic's clock, the carrier divided by 4, already runs during the hold.
+1. en rises. The VCO starts from noise in about 11 to 38 ns (startup bench, every corner and mismatch sample), and wl_endelay holds the logic's own enable low until the tank's amplitude detector trips and a short ramp from ibias has run (about 25 ns at tt). The logic's clock, the carrier divided by 4, already runs during the hold.
 2. Two div4 cycles after its reset releases, the logic arms. A reference that is already high then is not taken as an edge.
 3. Each rising edge of ref closes one window and opens the next. In a window the logic counts div4 cycles in an LFSR, and at its end it keeps the trial bit when the count reached the target (carrier at or above the target), MSB first, starting from code 10000.
 4. After the fifth window done rises, the code is held and the logic's clock is gated off.
@@ -44,8 +44,8 @@ The time from en to a settled code is at most the arming time plus one reference
 
 | Quantity | Figure | Source |
 |---|---|---|
-| arming after en | 28.0 to 31.9 ns | schematic logic, extracted core, cal |
-| settle time, worst reference phase | 2.440 to 2.446 us at 1.70, 1.80 and 1.90 GHz and every corner | extracted, cal |
+| arming after en | 26.8 to 30.8 ns | schematic logic, extracted core, cal |
+| settle time, worst reference phase | 2.439 to 2.444 us at 1.70, 1.80 and 1.90 GHz and every corner | extracted, cal |
 | settle time over 16 reference phases, every target and the one-count case | at most 2.5 us, checked in each case | model with the RTL, logic bench |
 
 ![calibration](plots/calibration.png)
@@ -56,19 +56,19 @@ The plot shows the cal run at tt onto 1.80 GHz (results/ci/cal-trace.csv): the c
 
 | Quantity | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| carrier error after calibration | 1.70 / 1.80 / 1.90 GHz | within 30 MHz | -3.1 / -0.8 / +7.3 MHz | 1.80 GHz: +3.6 MHz | 1.80 GHz: +1.8 MHz | extracted, cal |
-| settle time from en, worst reference phase | 1.70 / 1.80 / 1.90 GHz | at most 2.5 us | 2.446 / 2.445 / 2.443 us | 2.443 us | 2.440 us | extracted, cal |
-| supply power after calibration, logic clock gated | 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | 18.36 / 18.38 / 18.40 mW | | | extracted, cal |
-| code 0 | vfine 0.9 V | at least 1.94 GHz | 1.9687 GHz | 1.9498 GHz (1.9500 GHz at 1.98 V) | 1.9851 GHz | extracted, codes and range |
-| code 31 | vfine 0.9 V | at most 1.66 GHz | 1.6028 GHz | 1.5500 GHz | 1.6546 GHz (1.6552 GHz at 1.62 V) | extracted, codes and range |
-| largest step between adjacent codes | | at most 20 MHz | 15.98 MHz | 18.11 MHz | 13.98 MHz | extracted, codes |
-| smallest fall between adjacent codes | | above 0 | 8.50 MHz | 8.95 MHz | 8.01 MHz | extracted, codes |
-| differential swing, peak, lowest code | | at least 0.4 V | 0.628 V | 0.558 V (0.480 V at 85 C) | 0.680 V | extracted, codes and range |
-| carrier 100 ns after every bank bit changes, against 370 ns after | | at most 1 MHz | 0.13 MHz | 0.24 MHz | 0.04 MHz | extracted, codestep |
-| divide ratio after start-up | code 31 and code 0 | 3.96 to 4.04 | 3.99997 | 4.00011 | 4.00012 | extracted, startup |
-| divide ratio, 20 mismatch samples | ss, 1.62 V, -40 and 85 C | 3.96 to 4.04 | | 3.99994 to 4.00024 | | extracted core, schematic mismatch of the rest, startup |
-| logic held until the tank has 90% of its swing | first / second enable | margin at least 0 | 7.1 / 6.4 ns | 8.5 / 8.2 ns | 6.1 / 5.9 ns | extracted, startup and reenable |
-| largest device voltage on the tank swing | all codes | at most 1.98 V | 1.833 V | 1.791 V | 1.914 V | extracted, codes |
+| carrier error after calibration | 1.70 / 1.80 / 1.90 GHz | within 30 MHz | -3.4 / -1.0 / -7.4 MHz | 1.80 GHz: +3.5 MHz | 1.80 GHz: -8.8 MHz | extracted, cal |
+| settle time from en, worst reference phase | 1.70 / 1.80 / 1.90 GHz | at most 2.5 us | 2.444 / 2.443 / 2.444 us | 2.443 us | 2.439 us | extracted, cal |
+| supply power after calibration, logic clock gated | 1.70 / 1.80 / 1.90 GHz | at most 25 mW at tt | 18.38 / 18.40 / 18.42 mW | | | extracted, cal |
+| code 0 | vfine 0.9 V | at least 1.94 GHz | 1.9688 GHz | 1.9500 GHz (1.9504 GHz at 1.98 V) | 1.9853 GHz | extracted, codes and range |
+| code 31 | vfine 0.9 V | at most 1.66 GHz | 1.6024 GHz | 1.5496 GHz | 1.6547 GHz (1.6551 GHz at 1.62 V) | extracted, codes and range |
+| largest step between adjacent codes | | at most 20 MHz | 16.02 MHz | 18.17 MHz | 14.00 MHz | extracted, codes |
+| smallest fall between adjacent codes | | above 0 | 8.50 MHz | 8.95 MHz | 7.99 MHz | extracted, codes |
+| differential swing, peak, lowest code | | at least 0.4 V | 0.628 V | 0.557 V (0.480 V at 85 C) | 0.680 V | extracted, codes and range |
+| carrier 100 ns after every bank bit changes, against 370 ns after | | at most 1 MHz | 0.14 MHz | 0.25 MHz | 0.05 MHz | extracted, codestep |
+| divide ratio after start-up | code 31 and code 0 | 3.96 to 4.04 | 3.99995 | 4.00022 | 3.99994 | extracted, startup |
+| divide ratio, 20 mismatch samples | ss, 1.62 V, -40 and 85 C | 3.96 to 4.04 | | 3.99992 to 4.00024 | | extracted core, schematic mismatch of the rest, startup |
+| logic held until the tank has 90% of its swing | first / second enable | margin at least 0 | 6.9 / 6.6 ns | 8.4 / 8.4 ns | 5.9 / 5.9 ns | extracted, startup and reenable |
+| largest device voltage on the tank swing | all codes | at most 1.98 V | 1.839 V | 1.796 V | 1.914 V | extracted, codes |
 | phase noise at 400 kHz from 1.80 GHz | estimate from .noise, linear time-invariant | stretch: at most -107 dBc/Hz | -116.6 dBc/Hz | -117.1 dBc/Hz | -116.0 dBc/Hz | extracted, noise (an estimate) |
 
 ![codes](plots/codes.png)
@@ -95,11 +95,11 @@ The model, wl_vco_model, computes the carrier as 1/(2 pi sqrt(L C)) from a fixed
 
 | Corner | transistors' code and carrier | model's code | model at the transistors' code | code error (within 1) | carrier error (within 8 MHz) | Source |
 |---|---|---|---|---|---|---|
-| tt | 11, 1.8123 GHz | 12 | 1.8124 GHz | +1 | +0.12 MHz | model and extracted, model bench |
-| ss_cold | 9, 1.8043 GHz | 9 | 1.8037 GHz | 0 | -0.52 MHz | model and extracted, model bench |
-| ff_hot | 15, 1.8022 GHz | 15 | 1.8038 GHz | 0 | +1.61 MHz | model and extracted, model bench |
+| tt | 11, 1.8122 GHz | 12 | 1.8123 GHz | +1 | +0.15 MHz | model and extracted, model bench |
+| ss_cold | 9, 1.8042 GHz | 9 | 1.8037 GHz | 0 | -0.49 MHz | model and extracted, model bench |
+| ff_hot | 15, 1.8023 GHz | 15 | 1.8039 GHz | 0 | +1.58 MHz | model and extracted, model bench |
 
-At tt code 12 sits 0.14 MHz below the target (1.79987 GHz in the model bench's held run), about a seventieth of a count, so a window holds 179 or 180 cycles by phase: the transistors' rule clears the bit, and the model's search with the cal phase keeps it, as the cal run does. Over every target from 1.70 to 1.90 GHz the model's worst carrier error is 11.3 MHz at tt, 13.5 MHz at ss_cold and 7.6 MHz at ff_hot (`make model-sweep`, results/model-sweep).
+At tt code 12 sits 0.30 MHz below the target (1.79970 GHz in the model bench's trial run), about a thirty-third of a count, so a window holds 179 or 180 cycles by phase: the transistors' rule clears the bit, and the model's search with the cal phase keeps it, as the cal run does. Over every target from 1.70 to 1.90 GHz the model's worst carrier error is 11.4 MHz at tt, 13.6 MHz at ss_cold and 6.9 MHz at ff_hot (`make model-sweep`, results/model-sweep, on the tree of commit 8a17bbc).
 
 ## Logic
 
@@ -119,8 +119,4 @@ The drawn VCO core wl_vco is 269 by 454 um (122,106 um^2, figure wl_vco.area_um2
 
 ## Open rows
 
-| Row | Best figure | Reason |
-|---|---|---|
-| modulation gain, 3 to 8 MHz/V | 2.66 MHz/V at ff_hot, 1.70 GHz; 2.97 MHz/V at ff_hot, 1.80 GHz | the varactors' slope at ff_hot, where the pair sits at the foot of its accumulation edge; three recorded attempts in doc/notes/kmod-gain-low.md |
-
-Also open, outside the specification's rows: the converter's output reaches 2.046 V for a moment at ff_hot into the routed logic's clock input, through the gate-drain capacitance of its output inverter, which no sizing removes (the kit's clock gate behind it reaches 2.032 V under the same edges, doc/notes/converter-overshoot.md); and Magic's nominal extraction counts the MIM's metal4 over metal3 as wiring, which `make pex` takes out (signoff/pending).
+Every row of the specification is met in the run above. Open, outside them: the modulation sweep's 0 mV point repeats within +50 to +110 kHz against the 5 kHz planned, from vacc settling after start-up (Modulation, above); the converter's output reaches 2.046 V for a moment at ff_hot into the routed logic's clock input, through the gate-drain capacitance of its output inverter, which no sizing removes (the kit's clock gate behind it reaches 2.032 V under the same edges, doc/notes/converter-overshoot.md); and Magic's nominal extraction counts the MIM's metal4 over metal3 as wiring, which `make pex` takes out (signoff/pending).

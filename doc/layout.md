@@ -22,13 +22,13 @@ The tank is drawn about a horizontal axis and turned by 90 degrees in wl_vco, so
 | wl_tank | 428 x 269 um | two wl_fixed_half, the varactor band, wl_bank, drivers, bank levels, wl_acc_bias |
 | wl_bank | 283 x 269 um | 31 bank units and two dummy units |
 | wl_fixed_half | 30.9 x 26.7 um | one side's accumulation capacitors, placed twice, the second mirrored |
-| wl_acc_bias | 68.3 x 113 um | the vacc loop, rdrop and rx, xacomp, xcacc and xccm |
+| wl_acc_bias | 68.3 x 113 um | the vacc loop, rdrop and rx, the modulation pair's offset copies and resistors, xacomp, xcacc and xccm |
 
 ## Tank nodes
 
 The core's tankp and tankn leave the pair on met3, 12 um either side of its middle, and land on the first gate strip of the fixed capacitors. From there a 1.6 um met5 rail runs to the fine coupling capacitor, a met4 joint joins it to the modulation coupling capacitor, and met5 runs again over the first dummy to the bank's first unit. Along the bank, each unit's top plate joins the next with a 1.5 um met4 joint on its inner edge. Each unit's met3 tab covers only the via from its riser, so the joints pass over no switch node but the riser itself. Why the tank is drawn this way is in doc/notes/tank-wiring.md.
 
-The ibias spine (34 um from the axis) and the two vdd spines (35.5 um) run on met4 outside the fixed capacitors and beyond the 8 um fringe halo of the rail. The varactors' bias line (x, the bias loop's copy of vcm) crosses the axis on met3 in the channel between the fixed capacitors and the band, next to vfine, and reaches the bias on a met2 line along the bank at 51 um from the axis. vcm, from the two 100 kohm resistors at the band's far edge, joins across the axis on met2 beside the first dummy, where no met3 fits between the band's and the bank's capacitors, and reaches the bias on its own met2 line 1 um nearer the axis.
+The ibias spine (34 um from the axis) and the two vdd spines (35.5 um) run on met4 outside the fixed capacitors and beyond the 8 um fringe halo of the rail. The varactors' bias line (x, the bias loop's copy of vcm) crosses the axis on met3 in the channel between the fixed capacitors and the band, next to vfine, and reaches the bias on a met2 line along the bank at 51 um from the axis. vcm, from the two 100 kohm resistors at the band's far edge, joins across the axis on met2 beside the first dummy, where no met3 fits between the band's and the bank's capacitors, and reaches the bias on its own met2 line 1 um nearer the axis. The modulation pair's offset biases leave the bias on two met2 lines at 58 and 58.8 um from the axis: modbp runs to the tankp band's modulation resistor, and modbn past it to a met3 crossing of the axis at 1.1 um from it, 1.35 um clear of the fine coupling capacitors, and on to the tankn band's resistor. Each band has the same met2 line at 58 um, so the two resistors and varactors stay mirror images.
 
 ## Devices
 
@@ -37,14 +37,14 @@ The ibias spine (34 um from the axis) and the two vdd spines (35.5 um) run on me
 | tail and reference | one row of 8 um fingers at 0.5 um, 22 tail fingers and the reference in the left island, 22 tail fingers in the right one |
 | cross-coupled pair | 20 fingers of 4 um in pairs that share a drain, in the order ABBAABBAAB, with a dummy finger at each end tied to tail |
 | enable switch | 6 fingers of 10 um |
-| accumulation capacitors | fingers of 4.58 um, gates contacted at both ends with the bars 160 nm from the diffusion, each source and drain contacted by one 300 nm stub at the middle of the finger |
-| varactors | fingers of 5 um (4.5 um for the modulation pair), gates contacted at both ends, sources and drains along their full width |
+| accumulation capacitors | fingers of 4.545 um, gates contacted at both ends with the bars 160 nm from the diffusion, each source and drain contacted by one 300 nm stub at the middle of the finger |
+| varactors | fingers of 5 um, 20 a side for the fine pair, and 5 of 4.5 um a side for the modulation pair, gates contacted at both ends, sources and drains along their full width |
 | bank unit | two MIMs of 6.24 um at a pitch of 8.41 um, the switch as 2 fingers of 5 um, two straight res_high_po of 115 um |
 | dummy bank unit | both MIMs with both plates on vss, the top plate only along the outer edge, at each end of the array |
 | off drivers xds*p | pfet_01v8_lvt of l = 0.35 um: 7, 4, 2 and 1 fingers of 8 um for bits 4 to 1 and one of 4 um for bit 0, in one well on voff, apart from the drivers' vdd well, under one lvtn band |
-| xadn and xasink | 4 fingers of 20 um at 4 um each, interleaved in one island on shared sources |
-| xasrc and xacopy | 4 fingers of 10 um at 2 um each for the schematic's 8 of 5 um, interleaved in one island |
-| rdrop and rx | five straight res_high_po of 17 um side by side, rd1 to rd3 beside rx1 and rx2 |
+| xadn, xasink and xoffn | 4, 4 and 2 fingers of 20 um at 4 um, one island on shared sources, xadn and xasink interleaved and xoffn at the end |
+| xasrc, xacopy and xoffp | 4, 4 and 2 fingers of 10 um at 2 um for the schematic's 8, 8 and 4 of 5 um, one island, xasrc and xacopy interleaved and xoffp at the end |
+| rdrop, rx and the offsets | seven straight res_high_po of 17 um side by side, rd1 to rd3, rx1 and rx2, then roffp and roffn |
 | xrlv3 | res_high_po of 5.73 um with ten slot contacts at each end |
 
 The bits are placed symmetrically about the middle column, the LSB at the middle and the MSB at both ends. The sizes that may still be trimmed are one constant each near the top of their section of the script:
@@ -73,7 +73,7 @@ Two planted faults in signoff/wl_vco.toml show that the checks see a broken core
 
 ## Extracted core
 
-The extracted wl_vco has 758 devices (`make pex` on commit 7f18e72): 424 pfet_01v8 (350 of them in the accumulation capacitors), 15 pfet_01v8_lvt (the bank's off drivers), 163 nfet_01v8, 79 cap_mim_m3_1 and 77 res_high_po. `python3 scripts/wiring.py NETLIST tankp tankn` lists the wiring capacitance of the tank nodes by the net at the other end. Before and after the tank was redrawn (the first drawing brought up to the schematics of that time, with units of 6.03 um and fingers of 4.98 um, then this one):
+The extracted wl_vco has 762 devices (`make pex` on commit 8a17bbc): 424 pfet_01v8 (350 of them in the accumulation capacitors), 15 pfet_01v8_lvt (the bank's off drivers), 165 nfet_01v8, 79 cap_mim_m3_1 and 79 res_high_po. Each tank node carries 121.2 fF of wiring once the MIM overlap is taken out, as before the offset bias. `python3 scripts/wiring.py NETLIST tankp tankn` lists the wiring capacitance of the tank nodes by the net at the other end. Before and after the tank was redrawn (the first drawing brought up to the schematics of that time, with units of 6.03 um and fingers of 4.98 um, then this one):
 
 | Wiring from tankp to | Before | After |
 |---|---|---|

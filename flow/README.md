@@ -44,7 +44,7 @@ A missing tool, a stage that fails, a report without its line, a missing corner 
 
 ## Status
 
-The last full run, through the bench `flow` of the configuration in the clean-clone CI run of commit 645da43, took 12.2 minutes on two threads beside the macro's last benches, 6.9 of them in detailed routing (7.0 minutes alone, `make flow` in a copy of that tree; results/ci-time/flow-floorplans.txt). Its cells cover 5,179 um^2, 48% of the core of the 115 um die.
+The last full run, through the bench `flow` of the configuration in the clean-clone CI run of commit 6dc6637, took 5.4 minutes on two threads beside the macro's last benches, 3.1 of them in detailed routing (results/ci-time/run-folders-6dc6637.txt, and the flow's 5_2_route.log). The same flow took 7.0 minutes alone on a slower machine (`make flow` on commit 645da43's tree; results/ci-time/flow-floorplans.txt). Its cells cover 5,179 um^2, 48% of the core of the 115 um die.
 
 | figure | value | corner |
 |---|---|---|

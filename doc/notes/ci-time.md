@@ -140,3 +140,13 @@ Left, with what each would need:
 
 - The flow's place in the order. signoff starts it after the model's runs, which the specification's rows fix, so it starts near minute 43 and takes 12 minutes beside the last benches. Built ahead by `make test` beside the cal runs, as the plan has it, the bench would have to time a build that it did not make, which needs a check that the build comes from the tree's sources; the bench builds afresh instead.
 - The start-up current's breakpoints. Each of its 500 points cuts ngspice's step, and every run simulates its first 100 ns under it: the 45 ns code trials of kmod and the model bench wholly, and the startup bench for most of its 122 ns. Their cost is small, though: a code trial of kmod at tt and 1.80 GHz (kmod_trial16.sp of the 645da43 run) took 8,110 time points in its 45 ns at 6 ps, 8% over the 7,500 of the step alone, so a current without breakpoints would gain at most that much of the runs under it.
+
+## Sixth round: CI's time against a yardstick
+
+Seen: the fifth round's clean clones took 3571 and 3942 s, and an earlier clean clone of the same tree (commit e1fcdce) took 1198 s and 131 core-minutes on another 8-core machine, with every figure the same. CI's wall time therefore says more about the machine than about the benches.
+
+We now time one cal run at tt alone on the machine that ran CI, in the CI clone once CI has built the extracted netlist and the cosim library (`time make sim`), and count CI's work in those cal runs: its core-minutes over the cal run's minutes. At e1fcdce that was about 14 cal runs (131 core-minutes, a cal run 9.4 minutes alone).
+
+Result: `.ci/run` took 1276 s (21.3 minutes) in a clean clone of commit 6dc6637 with an empty HOME, exit 0, SIGNOFF PASS for both configurations and all four planted faults caught. `make test` used 146 core-minutes of CPU time (8,733 s user and 52 s system), and the macro's run folders add up to 141 minutes (results/ci-time/run-folders-6dc6637.txt). The yardstick took 680 s on that machine (results/ci-time/yardstick-6dc6637.txt), so CI's work was 12.9 cal runs, against about 14 at e1fcdce. The offset bias of the modulation pair adds four devices to the extracted core and no bench, and the work did not grow. The cal runs filled five cores for the first 11.6 minutes, and the flow started at minute 14.2 and ended last, at minute 19.6.
+
+Under CI's load the longest cal run took 11.6 minutes here, against 36.5 minutes in the fifth round's run of commit 645da43, a factor of 3.1, and that run's 3571 s is 2.8 times this one's. No yardstick was timed on that machine.
