@@ -858,9 +858,8 @@ def acc_bias(layout):
     mirror_w, mirror_fingers = ACC_MIRROR
     mirror, mirror_box, mirror_bars = mos(canvas, 13000, 25000, "p", mirror_w, 2000,
                                           "b" * (2 * mirror_fingers + ACC_OFFSET_FINGERS))
-    # The offset copies take the last fingers of each island, on the last drain column.
-    paired = 2 * mirror_fingers
-    offset_drain = paired + 1
+    # The offset copies take the last fingers of each island, on its last drain column.
+    sink_paired, mirror_paired = 2 * sink_fingers, 2 * mirror_fingers
     well_y = 25000 + max(mirror_w, 4000) + 1500
     well = tap(canvas, "n", 4000, well_y, mirror_box[2], well_y + 410)
     canvas.box(NWELL, 3820, 24820, mirror_box[2] + 180, well_y + 590)
@@ -898,12 +897,12 @@ def acc_bias(layout):
 
     # adn: drains of xacopy and xadn, gates of xadn and xasink
     _, first, last, y = sink_bars[0]
-    for x in sink[1:paired:4]:
+    for x in sink[1:sink_paired:4]:
         canvas.box(MET1, x - 130, 1500 + sink_w, x + 130, y + 130)
     strap_y = 25000 + mirror_w - 2000
-    for x in mirror[3:paired:4]:
+    for x in mirror[3:mirror_paired:4]:
         canvas.via(MET1, MET2, x - 130, strap_y - 200, x + 130, strap_y + 200)
-    canvas.box(MET2, mirror[3] - 130, strap_y - 200, mirror[paired - 1] + 130, strap_y + 200)
+    canvas.box(MET2, mirror[3] - 130, strap_y - 200, mirror[mirror_paired - 1] + 130, strap_y + 200)
     x = mirror[3]
     canvas.via(MET2, MET3, x - 200, strap_y - 200, x + 200, strap_y + 200)
     canvas.box(MET3, x - 200, y - 200, x + 200, strap_y + 200)
@@ -918,9 +917,9 @@ def acc_bias(layout):
     canvas.box(MET1, rd2[1][0], rd2[1][3] - 370, rd3[1][2], rd2[1][3])
     canvas.box(MET1, rx1[1][0], rx1[1][3] - 370, rx2[1][2], rx1[1][3])
 
-    # x: drains of xasrc, gate of xain1, top of rx1
+    # x: drains of xasrc, gate of xain1, top of rx1, bottoms of roffp and roffn
     x_y = 26600
-    for x in mirror[1:paired:4]:
+    for x in mirror[1:mirror_paired:4]:
         canvas.via(MET1, MET2, x - 130, x_y - 200, x + 130, x_y + 200)
     canvas.box(MET2, 10800, x_y - 200, roffn[0][2], x_y + 200)
     for bottom in (rx1[0], roffp[0], roffn[0]):
@@ -936,8 +935,8 @@ def acc_bias(layout):
     pins["x"] = (MET2, -1000, ACC_BIAS_Y)
 
     # vacc: drains of xasink, bottom of rd3, top plate of xcacc, and down to the axis
-    vacc_x = sink[3:paired:4][-1]
-    for x in sink[3:paired:4]:
+    vacc_x = sink[3:sink_paired:4][-1]
+    for x in sink[3:sink_paired:4]:
         canvas.via(MET1, MET2, x - 130, 11300, x + 130, 11700)
     canvas.box(MET2, sink[3] - 130, 11300, vacc_x + 200, 11700)
     canvas.via(MET2, MET4, vacc_x - 200, 11300, vacc_x + 200, 11700)
@@ -951,12 +950,12 @@ def acc_bias(layout):
     # modbp: the last mirror column up on met3 over the well tie, and the top of roffp, out at the left edge on
     # met2; modbn: the last sink column up on met3, then on met1 under the vcm and modbp lines. Both risers stop
     # at least 2.8 um short of the capacitors' plates.
-    x = mirror[offset_drain]
+    x = mirror[mirror_paired + 1]
     canvas.via(MET1, MET3, x - 200, 33600, x + 200, 34000)
     canvas.box(MET3, x - 150, 33600, x + 150, 46900)
     canvas.via(MET2, MET3, x - 200, 46500, x + 200, 46900)
     canvas.box(MET2, x - 200, 46500, x + 200, ACC_MODBP_Y + 200)
-    x = sink[offset_drain]
+    x = sink[sink_paired + 1]
     canvas.via(MET1, MET3, x - 200, 11300, x + 200, 11700)
     canvas.box(MET3, x - 150, 11300, x + 150, 45500)
     canvas.via(MET1, MET3, x - 200, 45100, x + 200, 45500)
