@@ -36,7 +36,7 @@ Biased on the edge the slope hardly moves with the corner: at Vgw = +0.2 V it is
 
 Both varactors now rest at Vgw = +0.225 V, on the edge, where the record above gives a spread of 1.36. The p side's gate sits that far above x and the n side's well that far below it. Each offset is half of the bias loop's current vcm/rx, copied by xoffp (half of xasrc) and xoffn (half of xadn), in one 18 kohm unit of rx's two, so it is vcm/4 at every supply and resistor corner. xoffp's current enters x through roffp and xoffn takes it out through roffn, so no net current reaches x, where 1 uA would move vacc by 54 mV. On the edge the slope at tt is 1.28 times that at the foot, so the pair went from six fingers a side to five.
 
-The copies take the last fingers of the islands of the devices they copy, and roffp and roffn sit beside rx. modbp runs along the bank to the tankp band, and modbn beside it and across the axis to the tankn band, so the two bands stay mirror images. The tank's rest capacitance moved with the change: on the drawn core code 0 at ss_cold fell by 1.5 MHz and code 31 at ff_hot by 1.0 MHz (codes bench, before the trim). The accumulation capacitors' fingers went from 4.555 to 4.545 um (about 7.5 fF a side), after which `make wiring-spread` gives code 0 at ss, -40 C, 1.62 V of 1.9431 GHz with the tank wiring 30% high and code 31 at ff, 85 C, 1.62 V of 1.6577 GHz with it 15% low (results/wiring-spread), 3.1 and 2.3 MHz inside the rows.
+The copies take the last fingers of the islands of the devices they copy, and roffp and roffn sit beside rx. modbp runs along the bank to the tankp band, and modbn beside it and across the axis to the tankn band, so the two bands stay mirror images. The tank's rest capacitance moved with the change: on the drawn core code 0 at ss_cold fell by 1.5 MHz and code 31 at ff_hot by 1.0 MHz (`signoff sim signoff/wrasse_lock.toml codes` on the drawn core with the old fingers, a run whose output was not kept). The accumulation capacitors' fingers went from 4.555 to 4.545 um (about 7.5 fF a side), after which `make wiring-spread` gives code 0 at ss, -40 C, 1.62 V of 1.9431 GHz with the tank wiring 30% high and code 31 at ff, 85 C, 1.62 V of 1.6577 GHz with it 15% low (results/wiring-spread), 3.1 and 2.3 MHz inside the rows.
 
 `signoff sim signoff/wrasse_lock.toml kmod --samples 0` on commit 8a17bbc (results/kmod-edge) gave, in MHz/V:
 
@@ -50,6 +50,6 @@ The gain spans 4.39 to 5.82 MHz/V, a spread of 1.33, inside the specification's 
 
 A first cut with full copies into two units in parallel (9 kohm) was simulated before the layout was drawn, on the extracted netlist with the devices added by hand (results/kmod-edge/first-cut). Its gain was the same within 1% (4.40 to 5.84 MHz/V), with a nonlinearity of 0.90 to 1.58%. A vmod step moves charge onto the varactor's tank side, which relaxes through 20 plus 9 kohm there and through 20 plus 18 kohm in the drawn design. Half copies were drawn because they fit the existing islands and halve the current that a mismatch of the two copies leaves at x.
 
-At each process with the supply at 1.62 and 1.98 V and the temperature at -40 and 85 C, the points that the locked corners leave out, the gain stays within 4.16 to 5.97 MHz/V and the nonlinearity within 1.16 to 1.87% (`make kmod-crossed`, 36 runs, results/kmod-crossed). The lowest gain is at tt, -40 C, 1.98 V and 1.70 GHz, where the larger swing and the cold edge add up.
+At each process with the supply at 1.62 and 1.98 V and the temperature at -40 and 85 C, the points that the locked corners leave out, the gain stays within 4.16 to 5.97 MHz/V and the nonlinearity within 1.16 to 1.87% (`make kmod-crossed`, 36 runs, results/kmod-crossed). The lowest gain, 4.16 MHz/V, is at tt, -40 C, 1.98 V and 1.70 GHz.
 
 The offsets come out as designed. At ss_cold and 1.90 GHz modbp sits 224 mV above x and modbn 226 mV below it, and from 200 ns, where the sweep starts, to 1.45 us they move by under 0.2 mV (results/kmod-drift-edge, the drift trace run again with both nodes saved). The 0 mV repeat is +50 to +110 kHz, as at the foot (+46 to +108 kHz), and that trace shows it still comes from vacc alone (doc/notes/kmod-drift-in-gain.md).
