@@ -45,7 +45,7 @@ The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from it
 | swing, lowest over the codes | at least 0.4 V peak | extracted core | 0.628 V | 0.557 V | 0.680 V |
 | swing at ss, 85 C, 1.62 V, codes 0 and 31 (project row swing_slow_hot) | at least 0.4 V peak | extracted core | | 0.480 V | |
 | swing of wl_vco alone with Magic's own extraction, parallel fingers folded (wl_vco configuration) | at least 0.4 V peak | extracted core | 0.609 V | 0.542 V | 0.659 V |
-| device voltage on the tank swing (project row) | at most 1.98 V | extracted core | 1.839 V | 1.796 V | 1.914 V (LSB switch, code 1) |
+| device voltage on the tank swing (project row) | at most 1.98 V | extracted core | 1.839 V | 1.796 V | 1.914 V (LSB switch, gate to source) |
 | carrier 100 ns after every bank bit changes, against 370 ns after (project row code_settle) | at most 1 MHz | extracted core | 0.14 MHz | 0.25 MHz | 0.05 MHz |
 | modulation gain at 1.70 / 1.80 / 1.90 GHz | 3 to 8 MHz/V | extracted core | 4.73 / 5.34 / 5.82 MHz/V | 4.39 / 5.00 / 5.64 MHz/V | 4.43 / 4.75 / 5.34 MHz/V |
 | modulation nonlinearity, drift taken out | at most 5% | extracted core | 1.11 / 1.12 / 1.24% | 1.87 / 1.76 / 1.71% | 1.31 / 1.33 / 1.16% |
