@@ -59,6 +59,8 @@ The VCO core is drawn (doc/layout.md). Rows marked extracted simulate it from it
 | logic bench around the model / reset test (Icarus) | 0 failures / 0 unknowns | model with the RTL | 0 of 62 cases / 0 of 12,350 samples | | |
 | flow timing and routing of wl_cal (bench flow, slow and fast libraries) | period 1.8182 ns, derate 5%, slack at least 0, no violations | routed wl_cal | setup +0.077 ns (slow corner), hold +0.127 ns (fast corner), 0 violations (flow/README.md) | | |
 
+At ff_hot the search ended on code 16, 8.8 MHz under the target. Code 16 runs at 1.7913 GHz there, so a 400 ns window holds 179.1 div4 cycles, and the first window counted 180 edges by its phase, so the MSB was kept on one count. A count over one reference period is 10 MHz of carrier, and the error stays within it (results/cal-phase-ff_hot).
+
 The drawn core is 269 by 454 um (122,106 um^2, figure wl_vco.area_um2 of `signoff run signoff/wl_vco.toml`). It passes KLayout's kit deck, Magic's full rules and the LVS match. The extracted core has 762 devices, which `make pex` folds into 239 lines, and 919 wiring capacitors, of which it grounds the 355 couplings under 2% of both of their nets (doc/notes/ci-time.md). Each tank node carries 121 fF of wiring once the MIM overlap is taken out, against the 60 fF a side of the plan (doc/notes/tank-wiring.md).
 
 The four planted faults are caught in that run: a bank unit left off the tank's plate joints (layout, by lvs of wl_vco), the tail's bias node tied to vss in the schematic and drawn to match, so that LVS passes (circuit, by vco_swing), the logic keeping a trial bit whose window fell short (logic, by the logic bench) and the top wiring code bits 4 and 3 to the core's b3 and b4 (circuit, by `make model-check` through model_carrier, -19.7 MHz).
