@@ -149,4 +149,6 @@ We now time one cal run at tt alone on the machine that ran CI, in the CI clone 
 
 Result: `.ci/run` took 1276 s (21.3 minutes) in a clean clone of commit 6dc6637 with an empty HOME, exit 0, SIGNOFF PASS for both configurations and all four planted faults caught. `make test` used 146 core-minutes of CPU time (8,733 s user and 52 s system), and the macro's run folders add up to 141 minutes (results/ci-time/run-folders-6dc6637.txt). The yardstick took 680 s on that machine (results/ci-time/yardstick-6dc6637.txt), so CI's work was 12.9 cal runs, against about 14 at e1fcdce. The offset bias of the modulation pair adds four devices to the extracted core and no bench, and the work did not grow. The cal runs filled five cores for the first 11.6 minutes, and the flow started at minute 14.2 and ended last, at minute 19.6.
 
+A second clean clone, of commit 321f68d (comments, docs and a layout script that draws the same shapes), took 1381 s and 160 core-minutes on the same machine, with values.csv of both configurations the same byte for byte. A few short jobs ran beside it, and no yardstick was timed for it.
+
 Under CI's load the longest cal run took 11.6 minutes here, against 36.5 minutes in the fifth round's run of commit 645da43, a factor of 3.1, and that run's 3571 s is 2.8 times this one's. No yardstick was timed on that machine.
