@@ -5,7 +5,8 @@
 * vcm is the common mode of vmodp and vmodn, the one level at the pins that
 * moves with neither vdd nor the corner. The loop below copies it onto x, which
 * biases the fine pair's tank side and, vcm/4 off it, the modulation pair's, and
-* it sets the fixed capacitors' bias. vcm itself carries only xccm and a gate, so it settles in 40 ns.
+* it sets the fixed capacitors' bias. vcm itself carries only xccm and a gate, so
+* it settles in 40 ns.
 xrcmp vmodp vcm vss sky130_fd_pr__res_high_po w=0.35 l=115   $ 100k a side, 0.5% of a 1k source's vmod
 xrcmn vmodn vcm vss sky130_fd_pr__res_high_po w=0.35 l=115
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, carrier on vcm cancels here
