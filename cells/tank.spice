@@ -69,7 +69,7 @@ xroffn x modbn vss sky130_fd_pr__res_high_po w=0.35 l=17
 xoffn modbn adn vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ half of xadn
 
 * MODULATION VARACTORS
-* Opposite orientation, so a differential vmod moves both halves the same way and a common-mode move cancels
+* Opposite orientation, so a differential vmod moves both halves the same way
 xcmodp tankp modgp sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.45 pF, ten times the varactor, so its own spread hardly reaches the tank
 xrmodp modgp modbp vss sky130_fd_pr__res_high_po w=0.35 l=23   $ 20k; with roffp a vmod step settles with about 20 ns, and the tank is loaded by 1%
 xvmodp vmodp modgp vmodp vmodp sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 m=5 ad=1.305 as=1.305 pd=9.58 ps=9.58   $ 22.5 um, five sixths of the pair at the foot, since on the edge the slope at tt is 1.28 times higher

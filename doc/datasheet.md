@@ -14,7 +14,7 @@ Every figure below names its source: extracted (the drawn VCO core from its layo
 | target[7:0] | in | CMOS, static | carrier in units of 10 MHz (170 to 190) |
 | ibias | in | 100 uA into the pin | bias reference current |
 | vfine | in | 0 to 1.8 V, 0.9 V during calibration | fine tuning, about 40 MHz/V at 0.9 V |
-| vmodp, vmodn | in | 0.9 V common mode, -70 to 70 mV differential | modulation |
+| vmodp, vmodn | in | 0.9 V common mode, -70 to 70 mV differential | modulation. The common mode must be held at 0.9 V, because it biases the varactors and fixed capacitors and the carrier follows it far more strongly than the differential input |
 | outp, outn | out | CML | carrier into the driver |
 | code[4:0] | out | CMOS | calibrated bank code; code 0 is the highest frequency |
 | done | out | CMOS | calibration finished, logic clock stopped |
@@ -34,7 +34,7 @@ The signoff corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C h
 
 ## Calibration sequence
 
-1. en rises. The VCO starts from noise in about 11 to 38 ns (startup bench, every corner and mismatch sample), and wl_endelay holds the logic's own enable low until the tank's amplitude detector trips and a short ramp from ibias has run (about 25 ns at tt). The logic's clock, the carrier divided by 4, already runs during the hold.
+1. en rises, after vdd has settled. Every settle figure on this sheet assumes it, since each run starts with vdd settled and en low. With en tied high while vdd ramps, the code was seen to settle later than 2.5 us after the ramp at the slow corner, in a run that no bench here repeats. The VCO starts from noise in about 11 to 38 ns (startup bench, every corner and mismatch sample), and wl_endelay holds the logic's own enable low until the tank's amplitude detector trips and a short ramp from ibias has run (about 25 ns at tt). The logic's clock, the carrier divided by 4, already runs during the hold.
 2. Two div4 cycles after its reset releases, the logic arms. A reference that is already high then is not taken as an edge.
 3. Each rising edge of ref closes one window and opens the next. In a window the logic counts div4 cycles in an LFSR, and at its end it keeps the trial bit when the count reached the target (carrier at or above the target), MSB first, starting from code 10000.
 4. After the fifth window done rises, the code is held and the logic's clock is gated off.
