@@ -2,7 +2,7 @@
 
 wrasse-lock is a 1.8 GHz LC VCO hard macro on SKY130 for the phase path of a polar transmitter. From enable it calibrates its 5-bit capacitor bank onto any carrier from 1.70 to 1.90 GHz within 30 MHz in under 2.5 us, from a 1.62 to 1.98 V supply over -40 to 85 C.
 
-An NMOS cross-coupled pair drives a tank made of a lumped 3 nH differential inductor, fixed pfet accumulation capacitance, two pfet varactor pairs and a binary-weighted MIM bank. The modulation pair is wired in opposite orientation on the two tank halves, so a differential voltage on vmodp and vmodn moves both halves the same way. Its gain does not depend on the fine voltage, and scales with the cube of the carrier. Two CML dividers and a CML-to-CMOS converter clock the SystemVerilog calibration logic at a quarter of the carrier. It counts that clock over one 400 ns reference period and binary-searches the bank, MSB first. Every capacitor on the tank is biased by a level that does not move with the supply: the varactors from the common mode of vmodp and vmodn, copied onto a low-impedance node by the loop that also sets the fixed capacitors 1.35 V below the tank's common mode, and the bank's off and on levels from their own divider. The common mode of vmodp and vmodn therefore sets the bias of the varactors and the fixed capacitors, and the carrier follows it far more strongly than the differential input. The modulation pair rests a quarter of that common mode off the copy, on its accumulation edge, where its slope hardly moves with the corner.
+An NMOS cross-coupled pair drives a tank made of a lumped 3 nH differential inductor, fixed pfet accumulation capacitance, two pfet varactor pairs and a binary-weighted MIM bank. The modulation pair is wired in opposite orientation on the two tank halves, so a differential voltage on vmodp and vmodn moves both halves the same way. Its gain does not depend on the fine voltage, and scales with the cube of the carrier. Two CML dividers and a CML-to-CMOS converter clock the SystemVerilog calibration logic at a quarter of the carrier. It counts that clock over one 400 ns reference period and binary-searches the bank, MSB first. Every capacitor on the tank is biased by a level that does not move with the supply: the varactors from the common mode of vmodp and vmodn (vcm), copied onto a low-impedance node by the loop that also sets the fixed capacitors 1.5 vcm (1.35 V) below the tank's common mode, and the bank's off and on levels from their own divider. vcm therefore sets the bias of the varactors and the fixed capacitors, and the carrier follows it far more strongly than the differential input. The modulation pair rests a quarter of that common mode off the copy, on its accumulation edge, where its slope hardly moves with the corner.
 
 ```
              vdd (centre tap)

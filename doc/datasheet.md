@@ -14,7 +14,7 @@ Every figure below names its source: extracted (the drawn VCO core from its layo
 | target[7:0] | in | CMOS, static | carrier in units of 10 MHz (170 to 190) |
 | ibias | in | 100 uA into the pin | bias reference current |
 | vfine | in | 0 to 1.8 V, 0.9 V during calibration | fine tuning, about 40 MHz/V at 0.9 V |
-| vmodp, vmodn | in | 0.9 V common mode, -70 to 70 mV differential | modulation. The common mode must be held at 0.9 V, because it biases the varactors and fixed capacitors and the carrier follows it far more strongly than the differential input |
+| vmodp, vmodn | in | 0.9 V common mode, -70 to 70 mV differential | modulation. The common mode must be held there, because it biases the varactors and fixed capacitors and the carrier follows it far more strongly than the differential input |
 | outp, outn | out | CML | carrier into the driver |
 | code[4:0] | out | CMOS | calibrated bank code; code 0 is the highest frequency |
 | done | out | CMOS | calibration finished, logic clock stopped |
